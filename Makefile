@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+HOME_DIR := $(if $(HOME),$(HOME),/tmp)
+
+CELLS := bail_bias bail_vtoi bail_ring bail_buf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/bail.toml
+
+.PHONY: all netlists test signoff osc ties phases crossings clean
+
+all: netlists build/substrate.spice
+
+netlists: $(NETLISTS)
+
+# xschem can exit 0 without a netlist, so the subcircuit line is checked
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME_DIR)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
+
+# the committed substrate values must equal a fresh run of their generator
+build/substrate.spice: layout/substrate.tcl layout/floorplan.tcl
+	@mkdir -p build
+	tclsh layout/substrate.tcl > $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+osc: all
+	signoff sim $(CONFIG) osc --corner tt
+
+ties: all
+	tclsh bench/ties.tcl $(CONFIG)
+
+# sixteen aggressor delays over one ring period at the typical corner
+phases: all
+	BAIL_DELAYS="$$(tclsh bench/delays.tcl 16 1.25e-9)" signoff sim $(CONFIG) jitter --corner tt
+
+crossings: all
+	tclsh bench/crossings.tcl $(CONFIG)
+
+clean:
+	rm -rf build

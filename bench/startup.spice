@@ -1,0 +1,28 @@
+bail startup: enable step at the ends of the control span in the lowest and highest bands
+.include ../cells/bail.spice
+.include fixture.spice
+.param vdd=1.2 control=0.6 band_high=0 band_low=1
+
+xvco vdd vss vsub en band1 band0 vctrl clk bail
+
+.save v(clk) v(en) v(vdd)
+.control
+set num_threads=1
+foreach band 0 3
+  if $band = 0
+    alterparam band_high=0
+    alterparam band_low=0
+  else
+    alterparam band_high=1
+    alterparam band_low=1
+  end
+  foreach point 0.3 0.9
+    alterparam control=$point
+    reset
+    tran 5p 100n
+    wrdata startup_{$band}_{$point}.txt v(clk) v(en) v(vdd)
+    destroy all
+  end
+end
+.endc
+.end
