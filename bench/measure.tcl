@@ -295,4 +295,21 @@ proc measure::resonance {frequencies magnitudes} {
     return [list $centre [expr {$centre / ($upper - $lower)}]]
 }
 
+# last time the signal lies farther than tolerance from final, or the first time when it never does
+proc measure::last_excursion {times values final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: last_excursion needs two equal lists of two or more points"
+    }
+    set last [lindex $times 0]
+    foreach time $times value $values {
+        if {abs($value - $final) > $tolerance} {
+            set last $time
+        }
+    }
+    if {$last == [lindex $times end]} {
+        error "measure: the signal is still outside the band at the end of the record"
+    }
+    return $last
+}
+
 package provide measure 1.0

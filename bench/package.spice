@@ -75,15 +75,16 @@ lgndio_pin gndio gndio_wire 6n
 rgndio_pin gndio_wire 0 0.1
 vdrive drive_source 0 pulse(0 {vddio*aggressor_on} {10n + aggressor_delay} 2n 2n 8n 20n)
 rdrive drive_source drive 50
-xdriver1 drive pad1 vddio gndio pad_inverter scale=1
-xdriver2 pad1 pad2 vddio gndio pad_inverter scale=4
-xdriver3 pad2 pad3 vddio gndio pad_inverter scale=16
-xdriver4 pad3 pad vddio gndio pad_inverter scale=64
+* the last stage has the output devices of the kit's 30 mA pad (66 um and 200 um at 0.6 um), tapered by 4
+xdriver1 drive pad1 vddio gndio pad_inverter wn=1.1u wp=3.3u ng=1
+xdriver2 pad1 pad2 vddio gndio pad_inverter wn=4.4u wp=13.3u ng=1
+xdriver3 pad2 pad3 vddio gndio pad_inverter wn=16.5u wp=50u ng=4
+xdriver4 pad3 pad vddio gndio pad_inverter wn=66u wp=200u ng=15
 cpad pad 0 5p
 
-.subckt pad_inverter in out supply ground scale=1
-xp out in supply supply sg13_hv_pmos w={4u*scale} l=0.45u ng={scale} m=1
-xn out in ground ground sg13_hv_nmos w={2u*scale} l=0.45u ng={scale} m=1
+.subckt pad_inverter in out supply ground wn=1u wp=1u ng=1
+xp out in supply supply sg13_hv_pmos w={wp} l=0.6u ng={ng} m=1
+xn out in ground ground sg13_hv_nmos w={wn} l=0.6u ng={ng} m=1
 .ends pad_inverter
 
 * substrate: the aggressor's ground reaches the substrate under the VCO through 30 Ohm

@@ -5,7 +5,7 @@ bail startup: enable step at the ends of the control span in the lowest and high
 
 xvco vdd vss vsub en band1 band0 vctrl clk bail
 
-.save v(clk) v(en) v(vdd)
+.save v(clk) v(en) v(vdd) v(xvco.vp)
 .control
 set num_threads=1
 foreach band 0 3
@@ -19,8 +19,8 @@ foreach band 0 3
   foreach point 0.3 0.9
     alterparam control=$point
     reset
-    tran 5p 100n
-    wrdata startup_{$band}_{$point}.txt v(clk) v(en) v(vdd)
+    tran 10p 100n
+    wrdata startup_{$band}_{$point}.txt v(clk) v(en) v(vdd) v(xvco.vp)
     destroy all
   end
 end

@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# enable to a settled clock, and enable to vp within 3 mV of its final value
 proc startup_time {path} {
-    set rows [measure::read_table $path 6]
+    set rows [measure::read_table $path 8]
     set times [measure::column $rows 0]
     set clock [measure::column $rows 1]
     set enable [measure::column $rows 3]
@@ -13,7 +14,18 @@ proc startup_time {path} {
         error "startup: enable never rises in $path"
     }
     set edges [measure::crossings $times $clock $half rise]
-    return [expr {[measure::settle_time $edges 0.05 8] - $enabled}]
+    set clock_time [expr {[measure::settle_time $edges 0.05 8] - $enabled}]
+
+    set control [measure::column $rows 7]
+    set tail {}
+    foreach time $times value $control {
+        if {$time >= [lindex $times end] - 10e-9} {
+            lappend tail $value
+        }
+    }
+    set final [measure::mean $tail]
+    set control_time [expr {[measure::last_excursion $times $control $final 3e-3] - $enabled}]
+    return [list $clock_time $control_time]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
@@ -21,9 +33,10 @@ if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} 
     if {[catch {
         foreach band {0 3} {
             foreach point {0.3 0.9} {
-                set time [startup_time [file join $folder startup_${band}_$point.txt]]
+                lassign [startup_time [file join $folder startup_${band}_$point.txt]] clock_time control_time
                 puts "band $band control $point"
-                puts [format "t_osc_ns = %.2f" [expr {$time * 1e9}]]
+                puts [format "t_osc_ns = %.2f" [expr {$clock_time * 1e9}]]
+                puts [format "t_vp_ns = %.2f" [expr {$control_time * 1e9}]]
             }
         }
     } message]} {

@@ -68,7 +68,7 @@ proc vco::frequency {fixture parameters settle stop control} {
     set name search_$count
     set table [file join [setting DIR] $name.txt]
     set deck [deck $name $fixture [concat $parameters [list control $control]] \
-        "tran 5p $stop\nwrdata $name.txt v(clk)"]
+        "tran 10p $stop\nwrdata $name.txt v(clk)"]
     run $deck
     set rows [measure::read_table $table 2]
     set edges [measure::crossings [measure::column $rows 0] [measure::column $rows 1] \

@@ -249,3 +249,15 @@ test resonance-at-end {a magnitude that only rises has no resonance} -body {
 test resonance-too-short {fewer than three points fail} -body {
     measure::resonance {1 2} {1 2}
 } -returnCodes error -match glob -result {*three or more*}
+
+test excursion-known {the last sample outside the band is found} -body {
+    measure::last_excursion {0 1 2 3 4 5} {1.0 0.5 0.2 0.102 0.099 0.1} 0.1 0.005
+} -result 2
+
+test excursion-never-settles {a signal still outside at the end fails} -body {
+    measure::last_excursion {0 1 2} {1.0 0.5 0.2} 0.1 0.005
+} -returnCodes error -match glob -result {*still outside*}
+
+test excursion-sign {an excursion below the final value counts as one above} -body {
+    measure::last_excursion {0 1 2 3 4} {0.1 -0.2 0.1 0.1 0.1} 0.1 0.005
+} -result 1

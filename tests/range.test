@@ -2,28 +2,49 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. bench range_post.tcl]
+source [file join $here .. bench range.tcl]
 
-test range-known-log {a known log picks band 1 and prints its ends and steps} -body {
-    set output [exec tclsh [file join $here .. bench range_post.tcl] [file join $here cases range_log.txt]]
-    list [regexp {band = 1\n} $output] [regexp {f_low_mhz = 450.0} $output] \
-        [regexp {f_high_mhz = 1080.0} $output] [regexp -all {kvco_ghz_v = } $output] \
-        [regexp {kvco_ghz_v = 1.300} $output]
-} -result {1 1 1 6 1}
+proc captured {script} {
+    set lines {}
+    rename ::puts ::puts_original
+    proc ::puts {args} {
+        lappend ::captured_lines [lindex $args end]
+    }
+    set ::captured_lines {}
+    set status [catch {uplevel 1 $script} result]
+    rename ::puts {}
+    rename ::puts_original ::puts
+    if {$status} {
+        error $result
+    }
+    return [list $result $::captured_lines]
+}
 
-test range-broken-band {a band that stops at a point is left out and said so} -body {
-    set output [exec tclsh [file join $here .. bench range_post.tcl] [file join $here cases range_log.txt]]
-    regexp {band 3 does not oscillate} $output
+set curves [dict create \
+    0 {{0.3 480.0} {0.4 560.0} {0.5 640.0} {0.6 720.0} {0.7 800.0} {0.8 880.0} {0.9 1010.0}} \
+    1 {{0.3 450.0} {0.4 550.0} {0.5 650.0} {0.6 750.0} {0.7 850.0} {0.8 950.0} {0.9 1080.0}} \
+    2 {{0.3 560.0} {0.9 1280.0}}]
+
+test range-report-band {the band with most margin is reported with its ends} -body {
+    lassign [captured {range::report $curves}] band lines
+    list $band [lindex $lines 0] [lindex $lines 2] [lindex $lines 3]
+} -result {1 {band = 1} {f_low_mhz = 450.0} {f_high_mhz = 1080.0}}
+
+test range-report-kvco {six Kvco steps in GHz/V, the last one steeper} -body {
+    lassign [captured {range::report [dict create 1 [dict get $curves 1]]}] band lines
+    lrange $lines 4 end
+} -result {{kvco_ghz_v = 1.000} {kvco_ghz_v = 1.000} {kvco_ghz_v = 1.000} {kvco_ghz_v = 1.000} {kvco_ghz_v = 1.000} {kvco_ghz_v = 1.300}}
+
+test range-report-margin {the margin is the worse end, in percent} -body {
+    lassign [captured {range::report [dict create 1 [dict get $curves 1]]}] band lines
+    lindex $lines 1
+} -result {margin_pct = 8.00}
+
+test range-report-order {the choice does not depend on the order of the bands} -body {
+    set reversed [dict create 2 [dict get $curves 2] 1 [dict get $curves 1] 0 [dict get $curves 0]]
+    lindex [captured {range::report $reversed}] 0
 } -result 1
 
-test range-short-log {a log without all 28 points fails} -body {
-    read_points [file join $here cases range_short.txt]
-} -returnCodes error -match glob -result {*not 28*}
-
-test range-missing-log {a missing log fails} -body {
-    read_points [file join $here cases no_such_log.txt]
-} -returnCodes error -match glob -result {*no log*}
-
-test range-garbled-log {a garbled point line fails} -body {
-    read_points [file join $here cases garbled.txt]
-} -returnCodes error -match glob -result {*not 28*}
+test range-report-empty {no curves fail} -body {
+    captured {range::report [dict create]}
+} -returnCodes error -match glob -result {*no band*}

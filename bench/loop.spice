@@ -1,0 +1,56 @@
+bail loop: loop gain of the V-to-I loop broken at the amplifier output, Tian's method
+.param vdd=1.2 band_high=0 band_low=0 control=0.6
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsub vsub 0 0
+ven en 0 {vdd}
+vband1 band1 0 {band_high*vdd}
+vband0 band0 0 {band_low*vdd}
+vcontrol vctrl 0 {control}
+
+* one copy takes the voltage injection and the other the current injection;
+* the ring's slaves load the pass device's gate as in the VCO
+.subckt half_loop vdd vss vsub en band1 band0 vctrl voltage=0 current=0
+xbias vdd vss vsub en pbias nbias bail_bias
+xvtoi vdd vss vsub en band1 band0 vctrl pbias nbias amplifier gate bail_vtoi
+vinject gate amplifier dc 0 ac {voltage}
+iinject 0 gate dc 0 ac {current}
+xring vdd vss vsub en gate ring bail_ring
+.ends half_loop
+xvoltage vdd vss vsub en band1 band0 vctrl half_loop voltage=1 current=0
+xcurrent vdd vss vsub en band1 band0 vctrl half_loop voltage=0 current=1
+
+.control
+set num_threads=1
+foreach high 0 1
+  foreach low 0 1
+    alterparam band_high=$high
+    alterparam band_low=$low
+    foreach point 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+      alterparam control=$point
+      reset
+      ac dec 40 10k 10g
+      let ratio_voltage = -v(xvoltage.amplifier)/v(xvoltage.gate)
+      let ratio_current = i(v.xcurrent.vinject)
+      let ratio_current = ratio_current/(1 - ratio_current)
+      let gain = (ratio_voltage*ratio_current - 1)/(ratio_voltage + ratio_current + 2)
+      let gain_db = db(gain)
+      let phase = 180/pi*cph(gain)
+      let crossover = -1
+      meas ac crossover when gain_db=0 fall=last
+      if crossover > 0
+        meas ac phase_at find phase at=crossover
+        let margin = 180 + phase_at
+        echo "point $high $low $point crossover_hz $&crossover"
+        echo "pm_deg = $&margin"
+      else
+        echo "point $high $low $point no crossover"
+        echo "pm_deg = nan"
+      end
+      destroy all
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each entry records a failure met while the VCO was designed, its cause and
+the fix that was made.
+
+Ring stages fed from one rail by a bare current
+-----------------------------------------------
+
+Five inverters fed from one rail by a current source ran with f close to
+I^0.68 at tt (1059 to 2241 MHz for 100 to 300 uA). The rail voltage rises
+with the current, so the charge moved per cycle rises too. A band then
+covers less than the 2:1 span between 500 MHz and 1 GHz for a 3:1 current
+span. The fix is a bleed resistor (rppd, 9.8 kOhm) from the rail to vss in
+``bail_ring``. It takes a current close to rail/R out of the ring current,
+which straightens f against the slave current to a ratio of 2.84 to 3.06
+over 0.3 to 0.9 V in band 1 at the three corners.
+
+One starving slave for each inverter
+------------------------------------
+
+With a slave of W = 10 um in each stage and an inverter NMOS of 0.5 um, the
+ring reached only 270 to 310 MHz at 70 to 250 uA at tt. The inverter PMOS
+stays on while the slow starved input crosses the middle, so the NMOS must
+sink more than the slave current before the output can fall, and the trip
+point moves up with the current. Wider NMOS devices reached only 480 MHz at
+200 uA, because of their gate and Miller load. A slave wide enough for the
+headroom at ss_cold has about 78 fF on its drain, more than the stage load,
+and a cascode that keeps it off the output has no headroom at 1.08 V. The
+fix is the shared rail above, where every slave drain sits on one node
+decoupled by a 1 pF MIM, so no drain charge jumps onto a stage output.
+
+Pass device not built from the slave unit
+-----------------------------------------
+
+The first whole-circuit run oscillated at 3.0 GHz at tt. The pass device
+was four copies of a provisional 20 um unit while the ring used 140 um
+slaves, so the slaves carried seven times the intended current. The pass
+device is now four copies of the slave unit (W 140 um, L 0.5 um, 14
+fingers), and the Miller capacitor was raised from 4.4 pF to 7.8 pF for
+the larger gate load on vp.
+
+Decoupling capacitors with the gate on the wrong pin
+----------------------------------------------------
+
+The on-chip decoupling of the jitter bench first read a resonance of
+1.5 GHz with a Q of 8.8. The MOS capacitors had vdd on their drain and
+the damping node on their gate, so only overlap capacitance was seen. With
+the gate on vdd and source and drain on the damping resistor, 24 devices of
+12.5 pF put the resonance at 88 MHz with a Q of 1.3 at tt.
