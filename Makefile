@@ -7,7 +7,7 @@ CELLS := bail_bias bail_vtoi bail_ring bail_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bail.toml
 
-.PHONY: all netlists test signoff osc ties phases crossings clean
+.PHONY: all netlists test signoff osc ties phases review clean
 
 all: netlists build/substrate.spice
 
@@ -41,8 +41,13 @@ ties: all
 phases: all
 	BAIL_DELAYS="$$(tclsh bench/delays.tcl 16 1.25e-9)" signoff sim $(CONFIG) jitter --corner tt
 
-crossings: all
-	tclsh bench/crossings.tcl $(CONFIG)
+# runs of the design review, each at the condition its case names
+review: all
+	signoff sim $(CONFIG) ring_sweep --corner ss_cold
+	signoff sim $(CONFIG) headroom --corner ff_hot
+	signoff sim $(CONFIG) headroom --corner ss_cold
+	signoff sim $(CONFIG) tracking --corner ss_cold
+	signoff sim $(CONFIG) finger --corner tt
 
 clean:
 	rm -rf build

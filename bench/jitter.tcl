@@ -21,7 +21,7 @@ proc record {name parameters} {
     global settle periods
     set table $name.txt
     set deck [vco::deck $name package.spice $parameters \
-        "tran 2p 125n\nwrdata $table v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub)"]
+        "tran 5p 125n\nwrdata $table v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub)"]
     vco::run $deck
     set rows [measure::read_table [file join [vco::setting DIR] $table] 6]
     set times [measure::column $rows 0]

@@ -10,16 +10,21 @@ vband0 band0 0 {band_low*vdd}
 vcontrol vctrl 0 {control}
 
 * one copy takes the voltage injection and the other the current injection;
-* the ring's slaves load the pass device's gate as in the VCO
+* the ring's slaves load the pass device's gate as in the VCO, with the ring held still by its
+* enable, because a running ring has no operating point and its metastable one often fails to converge
 .subckt half_loop vdd vss vsub en band1 band0 vctrl voltage=0 current=0
 xbias vdd vss vsub en pbias nbias bail_bias
 xvtoi vdd vss vsub en band1 band0 vctrl pbias nbias amplifier gate bail_vtoi
 vinject gate amplifier dc 0 ac {voltage}
 iinject 0 gate dc 0 ac {current}
-xring vdd vss vsub en gate ring bail_ring
+xring vdd vss vsub ring_en gate ring bail_ring
+vring_en ring_en vss 0
 .ends half_loop
 xvoltage vdd vss vsub en band1 band0 vctrl half_loop voltage=1 current=0
 xcurrent vdd vss vsub en band1 band0 vctrl half_loop voltage=0 current=1
+
+* a tiny shunt on every node lets source stepping find the operating point at every band and control
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -48,3 +48,24 @@ The on-chip decoupling of the jitter bench first read a resonance of
 the damping node on their gate, so only overlap capacitance was seen. With
 the gate on vdd and source and drain on the damping resistor, 24 devices of
 12.5 pF put the resonance at 88 MHz with a Q of 1.3 at tt.
+
+Loop bench with a running ring
+------------------------------
+
+The loop bench first loaded the V-to-I converter with a running ring. At
+ss_cold in band 2 at 0.75 V the operating point failed in every stepping
+method and ngspice fell back to a transient operating point that did not
+finish. A running ring has only a metastable operating point. The ring is
+now held still by its own enable in the loop and tracking benches, which
+leaves its slaves in saturation and keeps their gate load, and a 1 TOhm
+shunt on every node lets source stepping converge.
+
+Range points below the record
+-----------------------------
+
+The first range bench measured ten periods after 30 ns in a 70 ns record,
+so band 0 at 0.3 V and 85 C, which runs below 275 MHz, read as stopped
+and the band was dropped from the choice with a false message. The bench
+now simulates the ends of every band first, measures from two rising edges
+after 30 ns in a 60 ns record, and reports a point without a frequency as
+one that stopped or ran below what the record resolves.

@@ -1,0 +1,45 @@
+Jitter attempts
+===============
+
+The row asks for 15 ps peak to peak at 800 MHz with the pad drivers
+switching. The runs below used the jitter bench
+(``signoff sim signoff/bail.toml jitter --corner tt``); the first four were
+made with ``BAIL_DELAYS=0`` (one aggressor delay) and a 2 ps time step, the
+last with the four delays and 5 ps of the committed bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Condition
+     - jitter_pp_ps
+     - vsub - vss (mV)
+   * - clean tie, planned ring resistance 674.8 Ohm
+     - ``BAIL_TIE=0``
+     - 175.6
+     - 697
+   * - separate tie, 674.8 Ohm
+     - ``BAIL_TIE=2``
+     - 176.7
+     - 708
+   * - separate tie, ring resistance 0
+     - ``BAIL_TIE=2 BAIL_JITTER_PARAMETERS="ring_ohms 0"``
+     - 79.4
+     - 378
+   * - clean tie, ring resistance 0
+     - ``BAIL_TIE=0 BAIL_JITTER_PARAMETERS="ring_ohms 0"``
+     - 14.4
+     - 0.03
+   * - committed design, clean tie, four delays, all corners
+     - ``signoff run signoff/bail.toml``
+     - 218.2 (tt), 296.7 (ss_cold), 215.0 (ff_hot)
+     - 619 to 743
+
+The substrate under the VCO follows the pad drivers' ground, which bounces by
+about 1 V on its 6 nH pin, through the 30 Ohm injection path. With the
+ring resistance that the floorplan gives for a 50 Ohm cm substrate, the
+guard ring holds vsub only weakly, and the inverters' NMOS body effect
+(about 0.2 ps per mV) dominates. The clean tie is adopted because it is
+never worse than the others. The row is not claimed out of reach: NMOS
+bodies in an isolated p-well, or a tap layout that brings the ring
+resistance near 1 Ohm, are the next designs to try.

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second set of cases was found later by
+reading the plan again. Each case below is one that could be shown with a
+failing example. The last column names the run that covers it and what that
+run printed. Runs named ``signoff run`` are the whole sign-off run of
+``signoff/bail.toml``; the others are ``signoff sim signoff/bail.toml BENCH
+--corner CORNER`` as stated.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and what it printed
+   * - 1
+     - The nominal string was the slowest band, so at -20 C no band reached down to 500 MHz.
+     - blocks range_low
+     - Band 1 is nominal; one band is slower and two faster (2.56, 2.0, 1.56 and 1.22 kOhm).
+     - ``signoff run``, range at both temperature ends: a covering band at every corner and end, f(0.3 V) 338.5 to 428.8 MHz, margin 16.6 to 28.0 %.
+   * - 2
+     - The unstarved part of the period narrowed each band below the band step.
+     - blocks range_low, range_high
+     - The ring feeds all stages from one rail with a bleed resistor, so f(0.9 V) / f(0.3 V) is 3.0 to 3.5 in the covering band and no unstarved part remains.
+     - ``signoff run``, range: f(0.3 V) and f(0.9 V) of every band printed as point lines; f(0.9 V) 1168.2 to 1362.9 MHz in the covering band.
+   * - 3
+     - The amplifier output stopped at vdd - 0.4 V, so at ff, 85 C, band 0, 0.3 V the loop railed.
+     - blocks range_low, kvco, loop_pm
+     - The second stage is a PMOS common source with a degenerated NMOS sink, and reaches within 0.28 V of vdd.
+     - ``signoff sim signoff/bail.toml headroom --corner ff_hot``: string top within 0.22 mV of vctrl, vdd - vp 0.277 V at band 0, 0.3 V. At ss_cold vdd - vp is at most 0.548 V.
+   * - 4
+     - The mirror's gate charge could not be slewed in time, and start-up and phase margin could not both hold.
+     - blocks startup or loop_pm
+     - A start pulse diode-connects the pass device at enable, and a boost window quadruples the amplifier's tails while the Miller capacitor slews.
+     - ``signoff run``, startup: t_osc 24.2 ns (tt), 51.3 ns (ss_cold, band 0, 0.9 V, not met), 13.1 ns (ff_hot); vp settles within 3 mV in 49.5 ns at that worst point. Pending.
+   * - 5
+     - A loop bench at three control points missed the worst margin where both input pairs conduct.
+     - hides a loop_pm miss
+     - The loop bench steps vctrl by 0.05 V from 0.3 to 0.9 V in every band.
+     - ``signoff sim signoff/bail.toml loop`` at each corner: LOOP_SUMMARY.
+   * - 6
+     - A model joined through a fixed 4:1 mirror errs by up to 8 % in frequency.
+     - blocks model
+     - The model will join the two block curves at vp. Not built yet.
+     - None yet; the model is on the pending list.
+   * - 7
+     - A slave wide enough for the headroom put more capacitance on its drain than the stage load, so the rising edge was not starved.
+     - blocks kvco, range
+     - All slave drains share one rail decoupled by 1 pF, so no drain charge reaches a stage output.
+     - ``signoff sim signoff/bail.toml ring_sweep --corner ss_cold``: f 243.8, 458.2, 693.8, 903.9, 1266.2, 1549.5 and 1727.1 MHz at 30 to 250 uA per slave; no frequency within the record at 20 uA.
+   * - 8
+     - NMOS bodies behind the ring resistance saw only part of the bounce.
+     - jitter proves nothing
+     - vsub is the substrate node and the ring resistance runs from vsub to the guard ring's tie.
+     - ``signoff run``, jitter: vsub - vss 619 to 743 mV; runs with the ring resistance at 0 are in the jitter attempts.
+   * - 9
+     - The package loop rang at 142 MHz with a Q near 2.9.
+     - costs jitter margin
+     - 24 MOS capacitors of 12.5 pF with a 4 Ohm rppd in the bench's package model.
+     - ``signoff run``, jitter: resonance 87.9, 90.0 and 85.9 MHz with Q 1.32, 1.21 and 1.44 at tt, ss_cold and ff_hot.
+   * - 10
+     - vp followed vdd only through gate capacitance, so the jitter budget summed over 15 ps.
+     - blocks jitter at the extremes
+     - vp is decoupled to vdd by 1.9 pF. The 98 % tracking is not reached above 10 MHz.
+     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: 99.5 to 103.4 % at 10 MHz, 93.4 to 95.2 % at 100 MHz, 92.4 to 95.7 % at 1 GHz. ``signoff run``, jitter: vdd - vp bounce 3.2 to 4.1 mV.
+   * - 11
+     - One outer guard ring leaves NMOS devices over 20 um from a tap (latch-up rule LU.b).
+     - blocks drc
+     - The floorplan has tap fingers at 20 um pitch and substrate.tcl counts them. Not drawn yet.
+     - None yet; the layout is on the pending list.
+   * - 12
+     - The kit's PMOS model reads a much higher threshold for one wide finger.
+     - costs accuracy of every wide PMOS
+     - Every PMOS finger is 10 um or less.
+     - ``signoff sim signoff/bail.toml finger --corner tt``: one 40 um finger carries 8.8 uA against 119.7 uA for four 10 um fingers at the same bias.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and what it printed
+   * - 1
+     - The 50 MHz aggressor is exactly 16 ring periods, so one run samples one alignment only.
+     - hides a jitter miss
+     - Fixed. The jitter bench runs four aggressor delays over one 1.25 ns ring period and prints each, and ``make phases`` runs sixteen.
+     - ``signoff run``, jitter at tt: 187.6, 203.3, 129.1 and 218.2 ps at delays of 0, 0.31, 0.63 and 0.94 ns.
+   * - 2
+     - Slaves wide enough for the headroom carry more drain capacitance than the stage load.
+     - blocks kvco, range
+     - Fixed by the shared slave drain that the case suggests, with a bleed resistor that restores the linearity the shared rail loses.
+     - As case 7 above; ``signoff run``, range and kvco met at every corner and end.
+   * - 3
+     - Substrate bounce reaches vp through the amplifier's NMOS body.
+     - costs jitter margin
+     - Partly fixed. The NMOS on vp is degenerated, and a replica on the same body drives its gate, so the injection falls; vp is decoupled to vdd. The remaining coupling is kept as the project's own row vp_injection, which is still open.
+     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: vdd - vp 0.18 to 0.256 mV at 50 MHz and 0.03 to 0.09 mV at 150 MHz for 15 mV of vsub. Pending.

@@ -1,0 +1,112 @@
+# Bail
+
+Bail is a current-starved ring VCO for the clock PLL of IHP SG13G2 chips. It
+runs at 800 MHz from a clean 1.2 V supply (1.08 to 1.32 V, -20 to 85 C) with
+sg13_lv devices only, and its main figure is the period jitter while pad
+drivers beside it switch. Every device that sets the frequency (the pass
+device, the mirror slaves that starve the ring and the bias mirrors) is a
+PMOS in an n-well tied to vdd, so substrate bounce does not move their
+thresholds.
+
+```
+            en ─────────┬──────────────┬───────────────┐
+                        │              │               │
+                  ┌─────┴─────┐  pbias │               │
+                  │ bail_bias ├────────┤               │
+                  └───────────┘  nbias │               │
+                                 ┌─────┴─────┐   vp  ┌─┴─────────┐ ring ┌──────────┐
+  vctrl, band[1:0] ─────────────►│ bail_vtoi ├──────►│ bail_ring ├─────►│ bail_buf ├──► clk
+                                 └───────────┘       └───────────┘      └──────────┘
+```
+
+The V-to-I converter forces vctrl across a tapped rsil string through a PMOS
+pass device, with a two-stage amplifier whose complementary input pairs
+cover 0.3 to 0.9 V. The pass device is the master of a 4:1 mirror. Its five
+slaves feed one shared rail that supplies the five inverters of the ring,
+and a bleed resistor from the rail to vss keeps the frequency proportional
+to the control voltage. The buffer is AC coupled to one ring node and
+restores a full-swing clock into a 20 fF divider input.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well |
+| vss | ground | sources of every NMOS |
+| vsub | ground | p+ guard ring and taps, body of every NMOS |
+| en | input | enable, active high; low stops the ring and the bias |
+| band1, band0 | input | band select, binary, 0 is the slowest band |
+| vctrl | input | control voltage, 0.3 to 0.9 V, gates only |
+| clk | output | full-swing clock into the divider (20 fF) |
+
+## Results
+
+Figures come from schematics with estimated wire loads; no cell is drawn
+yet. Unless the last column says otherwise they are from the whole sign-off
+run ``signoff run signoff/bail.toml`` at each corner (tt: 1.2 V, 27 C;
+ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C). The range rows run
+at both temperature ends of every corner and show the worse end.
+
+| Row | Limit | tt | ss_cold | ff_hot | Met | Run |
+|---|---|---|---|---|---|---|
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 769.1 | | | yes | signoff run, tt |
+| swing at clk | at least 90 % | 105.8 | 109.5 | 103.9 | yes | signoff run |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 428.8 | 415.8 | 411.9 | yes | signoff run, -20 and 85 C |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1287.4 | 1168.2 | 1262.1 | yes | signoff run, -20 and 85 C |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.36 to 1.59 | 1.21 to 1.94 | 1.34 to 1.61 | yes | signoff run, -20 and 85 C |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.93 | 3.14 | 2.18 | yes | signoff run |
+| jitter, 64 periods, aggressor running | at most 15 ps | 218.2 | 296.7 | 215.0 | no | signoff run |
+| jitter_stretch | at most 8 ps | 218.2 | 296.7 | 215.0 | no (stretch) | signoff run |
+| ring_symmetry | at most 5 % | 1.18 | 0.85 | 1.46 | yes | signoff run |
+| startup | at most 50 ns | 24.2 | 51.3 | 13.1 | no | signoff run |
+| ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | signoff run |
+| loop_pm | at least 45 deg | LOOP_TT | LOOP_SS | LOOP_FF | LOOP_MET | signoff sim signoff/bail.toml loop, each corner |
+| power at 800 MHz | at most 1.6 mW | 1.218 | | | yes | signoff run, tt |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 785.3 to 817.0 | | | yes | signoff run, tt |
+| model | at most 3 % | | | | not built | |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | TRACK_TT | 0.256 | TRACK_FF | no | signoff sim signoff/bail.toml tracking, each corner |
+
+The band that covers 500 MHz to 1 GHz, with its margin, is band 1 at tt and
+-20 C (26.4 %), band 2 at tt and 85 C (16.6 %), band 2 at ss_cold at both
+ends (20.3 % and 16.8 %), band 0 at ff_hot and -20 C (28.0 %) and band 1 at
+ff_hot and 85 C (21.4 %). The 800 MHz point lies at 0.625 V in band 1 at
+tt, where the VCO draws 1.22 mW.
+
+Rows that are not met stand in `signoff/pending` with their reason, and
+`doc/attempts/` records what was tried. The jitter is set by the substrate
+under the VCO, which follows the pad drivers' ground to about 0.7 V through
+the planned guard ring resistance of 675 Ohm; with that resistance at 0 the
+jitter at tt was 14.4 ps.
+
+## Use
+
+The tools on the machine are the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
+ngspice, Tcl with tcltest, and `signoff`, the sign-off command that the
+project needs and does not contain. Only a run whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
+pending list `signoff/pending`.
+
+Build the netlists and run the whole VCO at tt, printing its frequency and
+swing at 0.6 V control in band 1:
+
+    make osc
+
+Run the unit tests and the whole sign-off, as CI does:
+
+    bash .ci/run
+
+`make ties` runs the jitter bench under the three guard ring ties at every
+corner and with each coupling path opened in turn, `make phases` runs it at
+16 aggressor delays, and `make review` runs the benches of the design
+review. CI_TIME
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | leaf schematics (xschem) and the top netlist `bail.spice` |
+| bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl` |
+| layout/ | `substrate.tcl`, which writes the substrate model from the floorplan |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | tcltest tests of the measurement code, their cases, and planted faults |
+| doc/ | design review, design failures and attempts |
