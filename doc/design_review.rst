@@ -45,7 +45,7 @@ First review
      - A loop bench at three control points missed the worst margin where both input pairs conduct.
      - hides a loop_pm miss
      - The loop bench steps vctrl by 0.05 V from 0.3 to 0.9 V in every band.
-     - ``signoff sim signoff/bail.toml loop`` at each corner: LOOP_SUMMARY.
+     - ``signoff sim signoff/bail.toml loop`` at each corner: the least margin over 52 points is 59.97 deg at tt, 64.31 deg at ss_cold and 54.69 deg at ff_hot.
    * - 6
      - A model joined through a fixed 4:1 mirror errs by up to 8 % in frequency.
      - blocks model
@@ -55,7 +55,7 @@ First review
      - A slave wide enough for the headroom put more capacitance on its drain than the stage load, so the rising edge was not starved.
      - blocks kvco, range
      - All slave drains share one rail decoupled by 1 pF, so no drain charge reaches a stage output.
-     - ``signoff sim signoff/bail.toml ring_sweep --corner ss_cold``: f 243.8, 458.2, 693.8, 903.9, 1266.2, 1549.5 and 1727.1 MHz at 30 to 250 uA per slave; no frequency within the record at 20 uA.
+     - ``signoff sim signoff/bail.toml ring_sweep --corner ss_cold``: f 243.8, 458.2, 693.8, 903.9, 1266.2, 1549.5 and 1727.1 MHz at 30 to 250 uA per slave; no frequency below 60 ns at 20 uA (stopped, or under 110 MHz).
    * - 8
      - NMOS bodies behind the ring resistance saw only part of the bounce.
      - jitter proves nothing

@@ -60,11 +60,11 @@ at both temperature ends of every corner and show the worse end.
 | ring_symmetry | at most 5 % | 1.18 | 0.85 | 1.46 | yes | signoff run |
 | startup | at most 50 ns | 24.2 | 51.3 | 13.1 | no | signoff run |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | signoff run |
-| loop_pm | at least 45 deg | LOOP_TT | LOOP_SS | LOOP_FF | LOOP_MET | signoff sim signoff/bail.toml loop, each corner |
+| loop_pm | at least 45 deg | 59.97 | 64.31 | 54.69 | yes | signoff sim signoff/bail.toml loop, each corner |
 | power at 800 MHz | at most 1.6 mW | 1.218 | | | yes | signoff run, tt |
 | f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 785.3 to 817.0 | | | yes | signoff run, tt |
 | model | at most 3 % | | | | not built | |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | TRACK_TT | 0.256 | TRACK_FF | no | signoff sim signoff/bail.toml tracking, each corner |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.257 | 0.256 | 0.218 | no | signoff sim signoff/bail.toml tracking, each corner |
 
 The band that covers 500 MHz to 1 GHz, with its margin, is band 1 at tt and
 -20 C (26.4 %), band 2 at tt and 85 C (16.6 %), band 2 at ss_cold at both
@@ -98,7 +98,7 @@ Run the unit tests and the whole sign-off, as CI does:
 `make ties` runs the jitter bench under the three guard ring ties at every
 corner and with each coupling path opened in turn, `make phases` runs it at
 16 aggressor delays, and `make review` runs the benches of the design
-review. CI_TIME
+review. The last whole run of `.ci/run` on a fresh clone took CI_MINUTES minutes on 8 cores.
 
 ## Files
 
