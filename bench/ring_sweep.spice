@@ -1,4 +1,5 @@
-bail ring_sweep: ring and buffer alone, frequency against slave current from 20 to 250 uA
+bail ring_sweep: ring and buffer alone, frequency against slave current from 20 to 250 uA,
+* and the first 30 ps of a rising ring edge at each current
 .param vdd=1.2 slave=75u
 
 vdd vdd 0 {vdd}
@@ -30,6 +31,10 @@ foreach current 20u 30u 50u 75u 100u 150u 200u 250u
   if t_first > 0 & t_last > t_first
     let f = 5/(t_last - t_first)/1e6
     echo "slave $current f_mhz $&f"
+    meas tran edge_start when v(xring.n3)=0.02 rise=3 td=15n
+    let edge_30ps = edge_start + 30p
+    meas tran edge_rise find v(xring.n3) at=$&edge_30ps
+    echo "slave $current ring node 30 ps after leaving 0.02 V: $&edge_rise V"
   else
     echo "slave $current no frequency below 60 ns (stopped, or under 110 MHz)"
   end

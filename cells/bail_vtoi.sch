@@ -648,3 +648,19 @@ T {bias unit, slew boost} 2670 1890 0 0 0.2 0.2 {}
 T {bias unit, slew boost} 2670 2190 0 0 0.2 0.2 {}
 T {boost switch} 2970 1890 0 0 0.2 0.2 {}
 T {boost switch} 2970 2190 0 0 0.2 0.2 {}
+T {estimated route} 3830 -10 0 0 0.2 0.2 {}
+T {estimated route} 3930 -10 0 0 0.2 0.2 {}
+T {estimated route} 4030 -10 0 0 0.2 0.2 {}
+T {estimated route} 4130 -10 0 0 0.2 0.2 {}
+T {estimated route} 4230 -10 0 0 0.2 0.2 {}
+T {estimated route} 4330 -10 0 0 0.2 0.2 {}
+T {estimated route} 4430 -10 0 0 0.2 0.2 {}
+T {estimated route} 4530 -10 0 0 0.2 0.2 {}
+T {estimated route} 4630 -10 0 0 0.2 0.2 {}
+T {estimated route} 4730 -10 0 0 0.2 0.2 {}
+T {estimated route} 4830 -10 0 0 0.2 0.2 {}
+T {estimated route} 4930 -10 0 0 0.2 0.2 {}
+T {estimated route} 5030 -10 0 0 0.2 0.2 {}
+T {estimated route} 5130 -10 0 0 0.2 0.2 {}
+T {estimated route} 5230 -10 0 0 0.2 0.2 {}
+T {estimated route} 5330 -10 0 0 0.2 0.2 {}

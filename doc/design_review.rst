@@ -55,7 +55,7 @@ First review
      - A slave wide enough for the headroom put more capacitance on its drain than the stage load, so the rising edge was not starved.
      - blocks kvco, range
      - All slave drains share one rail decoupled by 1 pF, so no drain charge reaches a stage output.
-     - ``signoff sim signoff/bail.toml ring_sweep --corner ss_cold``: f 243.8, 458.2, 693.8, 903.9, 1266.2, 1549.5 and 1727.1 MHz at 30 to 250 uA per slave; no frequency below 60 ns at 20 uA (stopped, or under 110 MHz).
+     - ``signoff sim signoff/bail.toml ring_sweep --corner ss_cold``: f 243.8, 458.2, 693.8, 903.9, 1266.2, 1549.5 and 1727.1 MHz at 30, 50, 75, 100, 150, 200 and 250 uA per slave; no frequency below 60 ns at 20 uA (stopped, or under 110 MHz). 30 ps after a ring node leaves 0.02 V it has risen to 0.068 V at 30 uA and 0.474 V at 250 uA, roughly in proportion to the current, so the edge starts starved and shows no step.
    * - 8
      - NMOS bodies behind the ring resistance saw only part of the bounce.
      - jitter proves nothing

@@ -27,24 +27,13 @@ and a bleed resistor from the rail to vss keeps the frequency proportional
 to the control voltage. The buffer is AC coupled to one ring node and
 restores a full-swing clock into a 20 fF divider input.
 
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well |
-| vss | ground | sources of every NMOS |
-| vsub | ground | p+ guard ring and taps, body of every NMOS |
-| en | input | enable, active high; low stops the ring and the bias |
-| band1, band0 | input | band select, binary, 0 is the slowest band |
-| vctrl | input | control voltage, 0.3 to 0.9 V, gates only |
-| clk | output | full-swing clock into the divider (20 fF) |
-
 ## Results
 
 Figures come from schematics with estimated wire loads; no cell is drawn
 yet. Unless the last column says otherwise they are from the whole sign-off
-run ``signoff run signoff/bail.toml`` at each corner (tt: 1.2 V, 27 C;
-ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C). The range rows run
+run ``signoff run signoff/bail.toml`` that `.ci/run` made on a fresh clone,
+at each corner (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff,
+1.32 V, 85 C). The range rows run
 at both temperature ends of every corner and show the worse end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Run |
@@ -60,11 +49,11 @@ at both temperature ends of every corner and show the worse end.
 | ring_symmetry | at most 5 % | 1.18 | 0.85 | 1.46 | yes | signoff run |
 | startup | at most 50 ns | 24.2 | 51.3 | 13.1 | no | signoff run |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | signoff run |
-| loop_pm | at least 45 deg | 59.97 | 64.31 | 54.69 | yes | signoff sim signoff/bail.toml loop, each corner |
+| loop_pm | at least 45 deg | 59.97 | 64.31 | 54.69 | yes | signoff run |
 | power at 800 MHz | at most 1.6 mW | 1.218 | | | yes | signoff run, tt |
 | f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 785.3 to 817.0 | | | yes | signoff run, tt |
 | model | at most 3 % | | | | not built | |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.257 | 0.256 | 0.218 | no | signoff sim signoff/bail.toml tracking, each corner |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.257 | 0.256 | 0.218 | no | signoff run |
 
 The band that covers 500 MHz to 1 GHz, with its margin, is band 1 at tt and
 -20 C (26.4 %), band 2 at tt and 85 C (16.6 %), band 2 at ss_cold at both
@@ -76,7 +65,21 @@ Rows that are not met stand in `signoff/pending` with their reason, and
 `doc/attempts/` records what was tried. The jitter is set by the substrate
 under the VCO, which follows the pad drivers' ground to about 0.7 V through
 the planned guard ring resistance of 675 Ohm; with that resistance at 0 the
-jitter at tt was 14.4 ps.
+jitter at tt was 14.4 ps. The quiet floor (aggressor held still) is 1.4 ps at tt, 3.0 ps at
+ff_hot and 11.7 ps at ss_cold, where the loop is still settling 40 ns after
+enable.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well |
+| vss | ground | sources of every NMOS |
+| vsub | ground | p+ guard ring and taps, body of every NMOS |
+| en | input | enable, active high; low stops the ring and the bias |
+| band1, band0 | input | band select, binary, 0 is the slowest band |
+| vctrl | input | control voltage, 0.3 to 0.9 V, gates only |
+| clk | output | full-swing clock into the divider (20 fF) |
 
 ## Use
 
@@ -98,7 +101,7 @@ Run the unit tests and the whole sign-off, as CI does:
 `make ties` runs the jitter bench under the three guard ring ties at every
 corner and with each coupling path opened in turn, `make phases` runs it at
 16 aggressor delays, and `make review` runs the benches of the design
-review. The last whole run of `.ci/run` on a fresh clone took CI_MINUTES minutes on 8 cores.
+review. The last whole run of `.ci/run` on a fresh clone took 12.5 minutes on 8 cores (96 CPU minutes).
 
 ## Files
 
