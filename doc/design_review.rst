@@ -60,7 +60,7 @@ First review
      - NMOS bodies behind the ring resistance saw only part of the bounce.
      - jitter proves nothing
      - vsub is the substrate node and the ring resistance runs from vsub to the guard ring's tie.
-     - ``signoff run``, jitter: vsub - vss 619 to 743 mV; runs with the ring resistance at 0 are in the jitter attempts.
+     - ``signoff run``, jitter: vsub - vss 619 to 743 mV. ``signoff sim signoff/bail.toml jitter --corner tt`` with one aggressor delay: 175.6 ps (clean tie), 204.6 ps (dirty), 176.7 ps (separate) at 674.8 Ohm; 14.4 ps (clean) and 79.4 ps (separate) at 0 Ohm; 192.1 ps at 1 kOhm. The ties at ss_cold and ff_hot were not run.
    * - 9
      - The package loop rang at 142 MHz with a Q near 2.9.
      - costs jitter margin
@@ -70,7 +70,7 @@ First review
      - vp followed vdd only through gate capacitance, so the jitter budget summed over 15 ps.
      - blocks jitter at the extremes
      - vp is decoupled to vdd by 1.9 pF. The 98 % tracking is not reached above 10 MHz.
-     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: 99.5 to 103.4 % at 10 MHz, 93.4 to 95.2 % at 100 MHz, 92.4 to 95.7 % at 1 GHz. ``signoff run``, jitter: vdd - vp bounce 3.2 to 4.1 mV.
+     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: 99.5 to 103.4 % at 10 MHz, 93.4 to 95.2 % at 100 MHz, 92.4 to 95.7 % at 1 GHz. ``signoff run``, jitter: vdd - vp bounce 3.2 to 4.1 mV. With one path opened at a time at tt (one aggressor delay): no substrate injection 1.36 ps, no well capacitance 173.1 ps, against 187.6 ps with both.
    * - 11
      - One outer guard ring leaves NMOS devices over 20 um from a tap (latch-up rule LU.b).
      - blocks drc

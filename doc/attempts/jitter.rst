@@ -5,7 +5,8 @@ The row asks for 15 ps peak to peak at 800 MHz with the pad drivers
 switching. The runs below used the jitter bench
 (``signoff sim signoff/bail.toml jitter --corner tt``); the first four were
 made with ``BAIL_DELAYS=0`` (one aggressor delay) and a 2 ps time step, the
-last with the four delays and 5 ps of the committed bench.
+next four with one delay and the committed 5 ps step, and the last with the
+four delays of the committed bench.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +31,30 @@ last with the four delays and 5 ps of the committed bench.
      - ``BAIL_TIE=0 BAIL_JITTER_PARAMETERS="ring_ohms 0"``
      - 14.4
      - 0.03
+   * - dirty tie, 674.8 Ohm
+     - ``BAIL_TIE=1``, 5 ps step
+     - 204.6
+     - 754
+   * - clean tie, ring resistance 1 kOhm
+     - ``BAIL_JITTER_PARAMETERS="ring_ohms 1000"``, 5 ps step
+     - 192.1
+     - 714
+   * - clean tie, no well capacitance
+     - ``BAIL_JITTER_PARAMETERS="well_farads 0"``, 5 ps step
+     - 173.1
+     - 680
+   * - clean tie, no substrate injection
+     - ``BAIL_JITTER_PARAMETERS="injection_ohms 1e9"``, 5 ps step
+     - 1.36 (the quiet floor is 1.37)
+     - 10
    * - committed design, clean tie, four delays, all corners
      - ``signoff run signoff/bail.toml``
      - 218.2 (tt), 296.7 (ss_cold), 215.0 (ff_hot)
      - 619 to 743
 
-The substrate under the VCO follows the pad drivers' ground, which bounces by
+With the injection path opened the jitter falls to the quiet floor, so the
+bond wires' bounce on vdd and vss adds nothing that can be measured, and
+the well capacitance adds about 15 ps. The substrate under the VCO follows the pad drivers' ground, which bounces by
 about 1 V on its 6 nH pin, through the 30 Ohm injection path. With the
 ring resistance that the floorplan gives for a 50 Ohm cm substrate, the
 guard ring holds vsub only weakly, and the inverters' NMOS body effect
