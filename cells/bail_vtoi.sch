@@ -395,7 +395,7 @@ C {lab_pin.sym} 1920 1520 0 1 {name=l294 lab=vsub}
 C {sg13g2_pr/rppd.sym} 600 1850 0 0 {name=RDL2 w=0.5u l=60u model=rppd body=vsub spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1820 0 0 {name=l295 lab=endl}
 C {lab_pin.sym} 600 1880 0 0 {name=l296 lab=dl2a}
-C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1920 0 0 {name=l297 lab=dl2a}
 C {lab_pin.sym} 700 1980 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MDL2AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -626,7 +626,7 @@ T {logic} 1570 1610 0 0 0.2 0.2 {}
 T {logic} 1770 1610 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1390 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1510 0 0 0.2 0.2 {}
-T {boost window, about 8 ns more} 630 1840 0 0 0.2 0.2 {}
+T {boost window, about 12 ns more, long enough for the slew at ss cold} 630 1840 0 0 0.2 0.2 {}
 T {with the rppd above} 730 1940 0 0 0.2 0.2 {}
 T {logic, minimum length} 970 1790 0 0 0.2 0.2 {}
 T {logic, minimum length} 970 1910 0 0 0.2 0.2 {}

@@ -39,8 +39,8 @@ First review
    * - 4
      - The mirror's gate charge could not be slewed in time, and start-up and phase margin could not both hold.
      - blocks startup or loop_pm
-     - A start pulse diode-connects the pass device at enable, and a boost window quadruples the amplifier's tails while the Miller capacitor slews.
-     - ``signoff run``, startup: t_osc 24.2 ns (tt), 51.3 ns (ss_cold, band 0, 0.9 V, not met), 13.1 ns (ff_hot); vp settles within 3 mV in 49.5 ns at that worst point. Pending.
+     - A start pulse diode-connects the pass device at enable, and a boost window of about 12 ns quadruples the amplifier's tails while the Miller capacitor slews.
+     - ``signoff run``, startup: worst t_osc 31.5 ns at tt, 43.0 ns at ss_cold (band 0, 0.3 V) and 20.7 ns at ff_hot; vp settles within 3 mV in 39.8 ns or less at ss_cold. ``signoff run``, loop at ss_cold, band 0, 0.9 V is within the loop row's 52 points.
    * - 5
      - A loop bench at three control points missed the worst margin where both input pairs conduct.
      - hides a loop_pm miss

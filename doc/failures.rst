@@ -69,3 +69,14 @@ and the band was dropped from the choice with a false message. The bench
 now simulates the ends of every band first, measures from two rising edges
 after 30 ns in a 60 ns record, and reports a point without a frequency as
 one that stopped or ran below what the record resolves.
+
+Start-up at ss_cold
+-------------------
+
+With a boost window of about 8 ns, the first period within 5% of the
+settled one came 51.3 ns after enable at ss_cold in band 0 at 0.9 V. vp
+undershot by 30 mV after the boost ended and recovered at the unboosted
+slew rate of the 7.8 pF Miller capacitor. A 24 ns window left an offset
+step at its end that was worse at the other points. The window is now
+about 12 ns (CDL2 17 um square), which gives 43.0 ns at ss_cold; the
+attempts are listed in the start-up attempts.

@@ -47,7 +47,7 @@ at both temperature ends of every corner and show the worse end.
 | jitter, 64 periods, aggressor running | at most 15 ps | 218.2 | 296.7 | 215.0 | no | signoff run |
 | jitter_stretch | at most 8 ps | 218.2 | 296.7 | 215.0 | no (stretch) | signoff run |
 | ring_symmetry | at most 5 % | 1.18 | 0.85 | 1.46 | yes | signoff run |
-| startup | at most 50 ns | 24.2 | 51.3 | 13.1 | no | signoff run |
+| startup | at most 50 ns | 31.5 | 43.0 | 20.7 | yes | signoff run |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | signoff run |
 | loop_pm | at least 45 deg | 59.97 | 64.31 | 54.69 | yes | signoff run |
 | power at 800 MHz | at most 1.6 mW | 1.218 | | | yes | signoff run, tt |
