@@ -7,14 +7,14 @@ set control [vco::find_800 fixture.spice $base]
 puts [format "control_v = %.4f" $control]
 
 set deck [vco::deck power fixture.spice [concat $base [list control $control]] \
-    "tran 5p 75n\nwrdata power.txt v(clk) i(vdd)"]
+    "tran 5p 100n\nwrdata power.txt v(clk) i(vdd)"]
 vco::run $deck
 set rows [measure::read_table [file join [vco::setting DIR] power.txt] 3]
 set times [measure::column $rows 0]
 set edges [measure::crossings $times [measure::column $rows 1] [expr {[vco::setting VDD] / 2.0}] rise]
-set edges [lrange [measure::after $edges 30e-9] 0 32]
+set edges [lrange [measure::after $edges 55e-9] 0 32]
 if {[llength $edges] != 33} {
-    error "power: [llength $edges] rising edges after 30 ns, 32 periods need 33"
+    error "power: [llength $edges] rising edges after 55 ns, 32 periods need 33"
 }
 lassign [list [lindex $edges 0] [lindex $edges end]] start stop
 

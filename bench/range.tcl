@@ -11,7 +11,7 @@ namespace eval range {
 # frequency in MHz, or none where the clock stops or runs below what the record resolves
 proc range::point {band control} {
     set parameters [list band_high [expr {$band / 2}] band_low [expr {$band % 2}]]
-    if {[catch {vco::frequency fixture.spice $parameters 30e-9 60e-9 $control} frequency]} {
+    if {[catch {vco::frequency fixture.spice $parameters 55e-9 85e-9 $control} frequency]} {
         if {[string match "measure: a frequency needs*" $frequency]} {
             puts "point $band $control none"
             return none

@@ -16,13 +16,13 @@ foreach high 0 1
     foreach level 1.2 1.08 1.14 1.26 1.32
       alterparam vdd=$level
       reset
-      tran 10p 50n
-      meas tran supply avg v(vdd) from=30n to=50n
+      tran 10p 75n
+      meas tran supply avg v(vdd) from=55n to=75n
       let half = supply/2
       let t_first = -1
       let t_last = -1
-      meas tran t_first when v(clk)=$&half rise=1 td=30n
-      meas tran t_last when v(clk)=$&half rise=6 td=30n
+      meas tran t_first when v(clk)=$&half rise=1 td=55n
+      meas tran t_last when v(clk)=$&half rise=6 td=55n
       if t_first > 0 & t_last > t_first
         let f = 5/(t_last - t_first)/1e6
       else

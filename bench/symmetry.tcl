@@ -13,7 +13,7 @@ foreach node $nodes {
     lappend probes [expr {$node eq "ring" ? "v(xvco.ring)" : "v(xvco.xring.$node)"}]
 }
 set deck [vco::deck symmetry fixture.spice [concat $base [list control $control]] \
-    "tran 2p 50n\nwrdata symmetry.txt [join $probes] v(xvco.xring.rail)"]
+    "tran 2p 80n\nwrdata symmetry.txt [join $probes] v(xvco.xring.rail)"]
 vco::run $deck
 set rows [measure::read_table [file join [vco::setting DIR] symmetry.txt] 7]
 set times [measure::column $rows 0]
@@ -21,7 +21,7 @@ set times [measure::column $rows 0]
 # the ring swings between vss and its rail, so edges are taken at half the rail
 set rail {}
 foreach time $times value [measure::column $rows 6] {
-    if {$time >= 30e-9} {
+    if {$time >= 55e-9} {
         lappend rail $value
     }
 }
@@ -31,8 +31,8 @@ puts [format "threshold_v = %.4f" $level]
 set edges {}
 foreach index {1 2 3 4 5} {
     set wave [measure::column $rows $index]
-    set rises [measure::after [measure::crossings $times $wave $level rise] 30e-9]
-    set falls [measure::after [measure::crossings $times $wave $level fall] 30e-9]
+    set rises [measure::after [measure::crossings $times $wave $level rise] 55e-9]
+    set falls [measure::after [measure::crossings $times $wave $level fall] 55e-9]
     lappend edges [list $rises $falls]
 }
 set delays [measure::stage_delays $edges]

@@ -79,8 +79,8 @@ proc vco::frequency {fixture parameters settle stop control} {
     return $frequency
 }
 
-# control voltage of the 800 MHz point, within 1 MHz
+# control voltage of the 800 MHz point, within 1 MHz, measured after the 50 ns that start-up may take
 proc vco::find_800 {fixture parameters} {
-    set probe [list vco::frequency $fixture $parameters 25e-9 45e-9]
+    set probe [list vco::frequency $fixture $parameters 50e-9 70e-9]
     return [measure::search $probe 800e6 0.3 0.9 8 1e6]
 }
