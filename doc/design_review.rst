@@ -25,12 +25,12 @@ First review
      - The nominal string was the slowest band, so at -20 C no band reached down to 500 MHz.
      - blocks range_low
      - Band 1 is nominal; one band is slower and two faster (2.56, 2.0, 1.56 and 1.22 kOhm).
-     - ``signoff run``, range at both temperature ends: a covering band at every corner and end, f(0.3 V) 338.5 to 428.8 MHz, margin 16.6 to 28.0 %.
+     - ``signoff run``, range at both temperature ends: a covering band at every corner and end, f(0.3 V) 386.3 to 445.4 MHz, margin 12.3 to 28.4 %.
    * - 2
      - The unstarved part of the period narrowed each band below the band step.
      - blocks range_low, range_high
-     - The ring feeds all stages from one rail with a bleed resistor, so f(0.9 V) / f(0.3 V) is 3.0 to 3.5 in the covering band and no unstarved part remains.
-     - ``signoff run``, range: f(0.3 V) and f(0.9 V) of every band printed as point lines; f(0.9 V) 1168.2 to 1362.9 MHz in the covering band.
+     - The ring feeds all stages from one rail with a bleed resistor, so f(0.9 V) / f(0.3 V) is 3.0 to 3.3 in the covering band and no unstarved part remains.
+     - ``signoff run``, range: f(0.3 V) and f(0.9 V) of every band printed as point lines; f(0.9 V) 1261.7 to 1340.0 MHz in the covering band.
    * - 3
      - The amplifier output stopped at vdd - 0.4 V, so at ff, 85 C, band 0, 0.3 V the loop railed.
      - blocks range_low, kvco, loop_pm
@@ -60,7 +60,7 @@ First review
      - NMOS bodies behind the ring resistance saw only part of the bounce.
      - jitter proves nothing
      - vsub is the substrate node and the ring resistance runs from vsub to the guard ring's tie.
-     - ``signoff run``, jitter: vsub - vss 619 to 743 mV. ``signoff sim signoff/bail.toml jitter --corner tt`` with one aggressor delay: 175.6 ps (clean tie), 204.6 ps (dirty), 176.7 ps (separate) at 674.8 Ohm; 14.4 ps (clean) and 79.4 ps (separate) at 0 Ohm; 192.1 ps at 1 kOhm. The ties at ss_cold and ff_hot were not run.
+     - ``signoff run``, jitter: vsub - vss 618 to 740 mV. ``signoff sim signoff/bail.toml jitter --corner tt`` with one aggressor delay: 175.6 ps (clean tie), 204.6 ps (dirty), 176.7 ps (separate) at 674.8 Ohm; 14.4 ps (clean) and 79.4 ps (separate) at 0 Ohm; 192.1 ps at 1 kOhm. The ties at ss_cold and ff_hot were not run.
    * - 9
      - The package loop rang at 142 MHz with a Q near 2.9.
      - costs jitter margin
@@ -70,7 +70,7 @@ First review
      - vp followed vdd only through gate capacitance, so the jitter budget summed over 15 ps.
      - blocks jitter at the extremes
      - vp is decoupled to vdd by 1.9 pF. The 98 % tracking is not reached above 10 MHz.
-     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: 99.5 to 103.4 % at 10 MHz, 93.4 to 95.2 % at 100 MHz, 92.4 to 95.7 % at 1 GHz. ``signoff run``, jitter: vdd - vp bounce 3.2 to 4.1 mV. With one path opened at a time at tt (one aggressor delay): no substrate injection 1.36 ps, no well capacitance 173.1 ps, against 187.6 ps with both.
+     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: 99.5 to 103.4 % at 10 MHz, 93.4 to 95.2 % at 100 MHz, 92.4 to 95.7 % at 1 GHz. ``signoff run``, jitter: vdd - vp bounce 3.2 to 4.2 mV. With one path opened at a time at tt (one aggressor delay): no substrate injection 1.36 ps, no well capacitance 173.1 ps, against 187.6 ps with both (these three before the 55 ns measurement windows; the search point moved by 0.3 mV since).
    * - 11
      - One outer guard ring leaves NMOS devices over 20 um from a tap (latch-up rule LU.b).
      - blocks drc
@@ -98,7 +98,7 @@ Second review
      - The 50 MHz aggressor is exactly 16 ring periods, so one run samples one alignment only.
      - hides a jitter miss
      - Fixed. The jitter bench runs four aggressor delays over one 1.25 ns ring period and prints each, and ``make phases`` runs sixteen.
-     - ``signoff run``, jitter at tt: 187.6, 203.3, 129.1 and 218.2 ps at delays of 0, 0.31, 0.63 and 0.94 ns.
+     - ``signoff run``, jitter at tt: 221.3, 133.2, 205.5 and 27.1 ps at delays of 0, 0.31, 0.63 and 0.94 ns, so the alignment matters as the case says.
    * - 2
      - Slaves wide enough for the headroom carry more drain capacitance than the stage load.
      - blocks kvco, range

@@ -80,3 +80,14 @@ slew rate of the 7.8 pF Miller capacitor. A 24 ns window left an offset
 step at its end that was worse at the other points. The window is now
 about 12 ns (CDL2 17 um square), which gives 43.0 ns at ss_cold; the
 attempts are listed in the start-up attempts.
+
+Frequency read before start-up was over
+---------------------------------------
+
+The range, supply, osc and mismatch benches first measured from 30 ns
+after the start of the run, while start-up may take up to 50 ns at a slow
+corner. Lengthening the V-to-I boost window moved f(0.9 V) at ss_cold and
+85 C from 1168.2 to 1263.1 MHz, which showed that the earlier figure was
+read on a frequency still settling. Every frequency, swing, power and
+symmetry figure is now taken after 55 ns, and the 800 MHz search after
+50 ns.

@@ -49,8 +49,8 @@ four delays of the committed bench.
      - 10
    * - committed design, clean tie, four delays, all corners
      - ``signoff run signoff/bail.toml``
-     - 218.2 (tt), 296.7 (ss_cold), 215.0 (ff_hot)
-     - 619 to 743
+     - 221.3 (tt), 287.6 (ss_cold), 195.9 (ff_hot)
+     - 618 to 740
 
 With the injection path opened the jitter falls to the quiet floor, so the
 bond wires' bounce on vdd and vss adds nothing that can be measured, and

@@ -38,36 +38,36 @@ at both temperature ends of every corner and show the worse end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Run |
 |---|---|---|---|---|---|---|
-| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 769.1 | | | yes | signoff run, tt |
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 770.8 | | | yes | signoff run, tt |
 | swing at clk | at least 90 % | 105.8 | 109.5 | 103.9 | yes | signoff run |
-| range_low, f(0.3 V) in the covering band | at most 500 MHz | 428.8 | 415.8 | 411.9 | yes | signoff run, -20 and 85 C |
-| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1287.4 | 1168.2 | 1262.1 | yes | signoff run, -20 and 85 C |
-| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.36 to 1.59 | 1.21 to 1.94 | 1.34 to 1.61 | yes | signoff run, -20 and 85 C |
-| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.93 | 3.14 | 2.18 | yes | signoff run |
-| jitter, 64 periods, aggressor running | at most 15 ps | 218.2 | 296.7 | 215.0 | no | signoff run |
-| jitter_stretch | at most 8 ps | 218.2 | 296.7 | 215.0 | no (stretch) | signoff run |
-| ring_symmetry | at most 5 % | 1.18 | 0.85 | 1.46 | yes | signoff run |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 425.3 | 445.4 | 410.1 | yes | signoff run, -20 and 85 C |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1286.2 | 1321.7 | 1261.7 | yes | signoff run, -20 and 85 C |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.37 to 1.60 | 1.38 to 1.61 | 1.34 to 1.61 | yes | signoff run, -20 and 85 C |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.40 | 1.04 | 1.65 | yes | signoff run |
+| jitter, 64 periods, aggressor running | at most 15 ps | 221.3 | 287.6 | 195.9 | no | signoff run |
+| jitter_stretch | at most 8 ps | 221.3 | 287.6 | 195.9 | no (stretch) | signoff run |
+| ring_symmetry | at most 5 % | 1.18 | 0.89 | 1.46 | yes | signoff run |
 | startup | at most 50 ns | 31.5 | 43.0 | 20.7 | yes | signoff run |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | signoff run |
 | loop_pm | at least 45 deg | 59.97 | 64.31 | 54.69 | yes | signoff run |
-| power at 800 MHz | at most 1.6 mW | 1.218 | | | yes | signoff run, tt |
-| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 785.3 to 817.0 | | | yes | signoff run, tt |
+| power at 800 MHz | at most 1.6 mW | 1.213 | | | yes | signoff run, tt |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 789.3 to 817.7 | | | yes | signoff run, tt |
 | model | at most 3 % | | | | not built | |
 | vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.257 | 0.256 | 0.218 | no | signoff run |
 
 The band that covers 500 MHz to 1 GHz, with its margin, is band 1 at tt and
--20 C (26.4 %), band 2 at tt and 85 C (16.6 %), band 2 at ss_cold at both
-ends (20.3 % and 16.8 %), band 0 at ff_hot and -20 C (28.0 %) and band 1 at
-ff_hot and 85 C (21.4 %). The 800 MHz point lies at 0.625 V in band 1 at
-tt, where the VCO draws 1.22 mW.
+-20 C (24.8 %), band 2 at tt and 85 C (17.6 %), band 2 at ss_cold and
+-20 C (18.0 %), band 3 at ss_cold and 85 C (12.3 %), band 0 at ff_hot and
+-20 C (28.4 %) and band 1 at ff_hot and 85 C (21.9 %). The 800 MHz point
+lies at 0.622 V in band 1 at tt, where the VCO draws 1.21 mW.
 
 Rows that are not met stand in `signoff/pending` with their reason, and
 `doc/attempts/` records what was tried. The jitter is set by the substrate
-under the VCO, which follows the pad drivers' ground to about 0.7 V through
-the planned guard ring resistance of 675 Ohm; with that resistance at 0 the
-jitter at tt was 14.4 ps. The quiet floor (aggressor held still) is 1.4 ps at tt, 3.0 ps at
-ff_hot and 11.7 ps at ss_cold, where the loop is still settling 40 ns after
-enable.
+under the VCO, which follows the pad drivers' ground to 0.62 to 0.74 V
+through the planned guard ring resistance of 675 Ohm; with that resistance
+at 0 the jitter at tt was 14.4 ps. The quiet floor (aggressor held still)
+is 1.4 ps at tt, 4.5 ps at ff_hot and 10.5 ps at ss_cold, where the loop is
+still settling 40 ns after enable.
 
 ## Pins
 
@@ -101,7 +101,7 @@ Run the unit tests and the whole sign-off, as CI does:
 `make ties` runs the jitter bench under the three guard ring ties at every
 corner and with each coupling path opened in turn, `make phases` runs it at
 16 aggressor delays, and `make review` runs the benches of the design
-review. The last whole run of `.ci/run` on a fresh clone took 12.5 minutes on 8 cores (96 CPU minutes).
+review. The last whole run of `.ci/run` on a fresh clone took 15 minutes on 8 cores (116 CPU minutes).
 
 ## Files
 
