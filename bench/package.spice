@@ -90,7 +90,7 @@ xn out in ground ground sg13_hv_nmos w={wn} l=0.6u ng={ng} m=1
 * substrate: the aggressor's ground reaches the substrate under the VCO through 30 Ohm
 rinjection gndio vsub {injection_ohms}
 rfar vsub 0 150
-xsubstrate vsub guard vdd bail_substrate
+xsubstrate vsub guard vdd vss bail_substrate
 
 * guard ring tie: 0 to vss, 1 to the aggressor's ground, 2 to a pin of its own
 rtie_clean guard vss {tie == 0 ? 1m : 1g}

@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -270 0 1 {name=l10 lab=pbias}
 C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdd}
 T {as mdiode1} 200 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -90 0 0 {name=Rdegen w=0.5e-6 l=37.5e-6 model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -90 0 0 {name=Rdegen w=0.5e-6 l=37.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -120 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 -60 0 0 {name=l14 lab=degen}
 T {about 19 kohm, iu = 10 ua at tt} 200 -100 0 0 0.2 0.2 {}
@@ -46,25 +46,25 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Msink1 l=2u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=pbias}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l22 lab=vsub}
+C {lab_pin.sym} 20 300 0 1 {name=l22 lab=vss}
 T {copies of mndiode, 3:1 into the pbias diode} 200 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Msink2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l23 lab=nbias}
 C {lab_pin.sym} 20 420 0 1 {name=l24 lab=pbias}
 C {lab_pin.sym} 20 480 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 20 450 0 1 {name=l26 lab=vsub}
+C {lab_pin.sym} 20 450 0 1 {name=l26 lab=vss}
 T {as msink1} 200 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msink3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l27 lab=nbias}
 C {lab_pin.sym} 20 570 0 1 {name=l28 lab=pbias}
 C {lab_pin.sym} 20 630 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vsub}
+C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vss}
 T {as msink1} 200 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=Mndiode l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l31 lab=nbias}
 C {lab_pin.sym} 20 720 0 1 {name=l32 lab=nbias}
 C {lab_pin.sym} 20 780 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l34 lab=vsub}
+C {lab_pin.sym} 20 750 0 1 {name=l34 lab=vss}
 T {nbias diode, the 1u/2u amplifier tail at iu} 200 740 0 0 0.2 0.2 {}
 T {enable} 1200 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=Minvp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -77,7 +77,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=Minvn l=0.13u w=0.15u ng=1 m=
 C {lab_pin.sym} 1180 -450 0 0 {name=l39 lab=en}
 C {lab_pin.sym} 1220 -480 0 1 {name=l40 lab=disable}
 C {lab_pin.sym} 1220 -420 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1220 -450 0 1 {name=l42 lab=vsub}
+C {lab_pin.sym} 1220 -450 0 1 {name=l42 lab=vss}
 T {en inverter, minimum size} 1400 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -270 0 0 {name=Mpoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -270 0 0 {name=l43 lab=en}
@@ -89,7 +89,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -90 0 0 {name=Mnoff l=0.13u w=0.3u ng=1 m=1 
 C {lab_pin.sym} 1180 -90 0 0 {name=l47 lab=disable}
 C {lab_pin.sym} 1220 -120 0 1 {name=l48 lab=nbias}
 C {lab_pin.sym} 1220 -60 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1220 -90 0 1 {name=l50 lab=vsub}
+C {lab_pin.sym} 1220 -90 0 1 {name=l50 lab=vss}
 T {nbias to vss while en is low, small to keep nbias light} 1400 -100 0 0 0.2 0.2 {}
 T {start-up} 1200 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 210 0 0 {name=Mpullup l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -102,37 +102,37 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 390 0 0 {name=Msense l=1u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 1180 390 0 0 {name=l55 lab=nbias}
 C {lab_pin.sym} 1220 360 0 1 {name=l56 lab=start}
 C {lab_pin.sym} 1220 420 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1220 390 0 1 {name=l58 lab=vsub}
+C {lab_pin.sym} 1220 390 0 1 {name=l58 lab=vss}
 T {trips at 0.2 to 0.4 v of nbias, settled nbias is 0.55 v or more} 1400 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=Mkickp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 570 0 0 {name=l59 lab=start}
 C {lab_pin.sym} 1220 540 0 1 {name=l60 lab=pbias}
 C {lab_pin.sym} 1220 600 0 1 {name=l61 lab=kickp}
-C {lab_pin.sym} 1220 570 0 1 {name=l62 lab=vsub}
+C {lab_pin.sym} 1220 570 0 1 {name=l62 lab=vss}
 T {pulls pbias past its settled value, so the current settles from above} 1400 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=Mkickpen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 720 0 0 {name=l63 lab=en}
 C {lab_pin.sym} 1220 690 0 1 {name=l64 lab=kickp}
 C {lab_pin.sym} 1220 750 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1220 720 0 1 {name=l66 lab=vsub}
+C {lab_pin.sym} 1220 720 0 1 {name=l66 lab=vss}
 T {en switch, as mkickp} 1400 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=Mkickn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l67 lab=start}
 C {lab_pin.sym} 1220 870 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 1220 930 0 1 {name=l69 lab=kickn}
-C {lab_pin.sym} 1220 900 0 1 {name=l70 lab=vsub}
+C {lab_pin.sym} 1220 900 0 1 {name=l70 lab=vss}
 T {follower, lifts nbias past the trip within a few ns} 1400 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=Mkicknen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1050 0 0 {name=l71 lab=en}
 C {lab_pin.sym} 1220 1020 0 1 {name=l72 lab=kickn}
 C {lab_pin.sym} 1220 1080 0 1 {name=l73 lab=nbias}
-C {lab_pin.sym} 1220 1050 0 1 {name=l74 lab=vsub}
+C {lab_pin.sym} 1220 1050 0 1 {name=l74 lab=vss}
 T {en switch, as mkickn} 1400 1040 0 0 0.2 0.2 {}
 T {wire loads} 2400 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -600 0 0 {name=Cpbias model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2400 -630 0 0 {name=l75 lab=pbias}
-C {lab_pin.sym} 2400 -570 0 0 {name=l76 lab=vss}
-T {about 200 um of route to the amplifier tails} 2600 -610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -570 0 0 {name=l76 lab=vdd}
+T {about 200 um of route to the amplifier tails, over the n-well of the PMOS mirrors} 2600 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -420 0 0 {name=Cnbias model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2400 -450 0 0 {name=l77 lab=nbias}
 C {lab_pin.sym} 2400 -390 0 0 {name=l78 lab=vss}
@@ -151,5 +151,5 @@ C {lab_pin.sym} 2400 150 0 0 {name=l84 lab=vss}
 T {about 10 um} 2600 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 300 0 0 {name=Cen model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l85 lab=en}
-C {lab_pin.sym} 2400 330 0 0 {name=l86 lab=vss}
-T {about 30 um to five gates} 2600 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 330 0 0 {name=l86 lab=vsub}
+T {about 30 um to five gates, from the pin over bare substrate} 2600 290 0 0 0.2 0.2 {}

@@ -54,7 +54,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1 l=0.13u w=10u ng=2 m=1 model
 C {lab_pin.sym} 20 -130 0 1 {name=l25 lab=out}
 C {lab_pin.sym} -20 -100 0 0 {name=l26 lab=n5}
 C {lab_pin.sym} 20 -70 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=l28 lab=vsub}
+C {lab_pin.sym} 20 -100 0 1 {name=l28 lab=vss}
 T {pulls down from the rail swing} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l29 lab=n2}
@@ -66,7 +66,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN2 l=0.13u w=10u ng=2 m=1 mod
 C {lab_pin.sym} 420 -130 0 1 {name=l33 lab=n2}
 C {lab_pin.sym} 380 -100 0 0 {name=l34 lab=out}
 C {lab_pin.sym} 420 -70 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 420 -100 0 1 {name=l36 lab=vsub}
+C {lab_pin.sym} 420 -100 0 1 {name=l36 lab=vss}
 T {as mn1} 460 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP3 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l37 lab=n3}
@@ -78,7 +78,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN3 l=0.13u w=10u ng=2 m=1 mod
 C {lab_pin.sym} 820 -130 0 1 {name=l41 lab=n3}
 C {lab_pin.sym} 780 -100 0 0 {name=l42 lab=n2}
 C {lab_pin.sym} 820 -70 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 820 -100 0 1 {name=l44 lab=vsub}
+C {lab_pin.sym} 820 -100 0 1 {name=l44 lab=vss}
 T {as mn1} 860 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l45 lab=n4}
@@ -90,7 +90,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MN4 l=0.13u w=10u ng=2 m=1 mo
 C {lab_pin.sym} 1220 -130 0 1 {name=l49 lab=n4}
 C {lab_pin.sym} 1180 -100 0 0 {name=l50 lab=n3}
 C {lab_pin.sym} 1220 -70 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1220 -100 0 1 {name=l52 lab=vsub}
+C {lab_pin.sym} 1220 -100 0 1 {name=l52 lab=vss}
 T {as mn1} 1260 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MP5 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l53 lab=n5}
@@ -102,7 +102,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MN5 l=0.13u w=10u ng=2 m=1 mo
 C {lab_pin.sym} 1620 -130 0 1 {name=l57 lab=n5}
 C {lab_pin.sym} 1580 -100 0 0 {name=l58 lab=n4}
 C {lab_pin.sym} 1620 -70 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1620 -100 0 1 {name=l60 lab=vsub}
+C {lab_pin.sym} 1620 -100 0 1 {name=l60 lab=vss}
 T {as mn1} 1660 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=CT1 model=cap_cmim w=2.58u l=2.58u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l61 lab=out}
@@ -112,7 +112,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=ME1 l=0.13u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 20 320 0 1 {name=l63 lab=out}
 C {lab_pin.sym} -20 350 0 0 {name=l64 lab=enb}
 C {lab_pin.sym} 20 380 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 20 350 0 1 {name=l66 lab=vsub}
+C {lab_pin.sym} 20 350 0 1 {name=l66 lab=vss}
 T {holds out low against the rail current when en is low} 60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 150 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 120 0 0 {name=l67 lab=out}
@@ -126,7 +126,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=ME2 l=0.13u w=2u ng=1 m=1 model
 C {lab_pin.sym} 420 320 0 1 {name=l71 lab=n2}
 C {lab_pin.sym} 380 350 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 420 380 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 420 350 0 1 {name=l74 lab=vsub}
+C {lab_pin.sym} 420 350 0 1 {name=l74 lab=vss}
 T {twin of me1, off} 460 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 150 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 120 0 0 {name=l75 lab=n2}
@@ -140,7 +140,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=ME3 l=0.13u w=2u ng=1 m=1 model
 C {lab_pin.sym} 820 320 0 1 {name=l79 lab=n3}
 C {lab_pin.sym} 780 350 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 820 380 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 820 350 0 1 {name=l82 lab=vsub}
+C {lab_pin.sym} 820 350 0 1 {name=l82 lab=vss}
 T {twin of me1, off} 860 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 150 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 120 0 0 {name=l83 lab=n3}
@@ -154,7 +154,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 350 0 0 {name=ME4 l=0.13u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 1220 320 0 1 {name=l87 lab=n4}
 C {lab_pin.sym} 1180 350 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 1220 380 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1220 350 0 1 {name=l90 lab=vsub}
+C {lab_pin.sym} 1220 350 0 1 {name=l90 lab=vss}
 T {twin of me1, off} 1260 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 150 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l91 lab=n4}
@@ -168,7 +168,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 350 0 0 {name=ME5 l=0.13u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 1620 320 0 1 {name=l95 lab=n5}
 C {lab_pin.sym} 1580 350 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1620 380 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 1620 350 0 1 {name=l98 lab=vsub}
+C {lab_pin.sym} 1620 350 0 1 {name=l98 lab=vss}
 T {twin of me1, off} 1660 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 150 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 120 0 0 {name=l99 lab=n5}
@@ -190,7 +190,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CD5 model=cap_cmim w=2.05u l=2.05u
 C {lab_pin.sym} 1600 570 0 0 {name=l107 lab=n5}
 C {lab_pin.sym} 1600 630 0 0 {name=l108 lab=vss}
 T {as cd2} 1630 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -500 0 0 {name=RB w=1u l=38u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -500 0 0 {name=RB w=1u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -530 0 0 {name=l109 lab=rail}
 C {lab_pin.sym} 2200 -470 0 0 {name=l110 lab=vss}
 T {9.8k bleed takes rail/r from the ring current, which keeps f proportional to the slave current as the rail rises} 2230 -540 0 0 0.2 0.2 {}
@@ -200,8 +200,8 @@ C {lab_pin.sym} 2200 -220 0 0 {name=l112 lab=vss}
 T {1p holds the rail against edge ripple and vdd coupling} 2230 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -500 0 0 {name=CWR model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2400 -530 0 0 {name=l113 lab=rail}
-C {lab_pin.sym} 2400 -470 0 0 {name=l114 lab=vss}
-T {about 50u of rail} 2430 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -470 0 0 {name=l114 lab=vdd}
+T {about 50u of rail, over the slaves' n-well} 2430 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 130 0 1 {name=l115 lab=enb}
 C {lab_pin.sym} 2180 100 0 0 {name=l116 lab=en}
@@ -212,7 +212,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 2220 270 0 1 {name=l119 lab=enb}
 C {lab_pin.sym} 2180 300 0 0 {name=l120 lab=en}
 C {lab_pin.sym} 2220 330 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} 2220 300 0 1 {name=l122 lab=vsub}
+C {lab_pin.sym} 2220 300 0 1 {name=l122 lab=vss}
 T {minimum} 2260 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=CWE model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2400 170 0 0 {name=l123 lab=enb}
@@ -220,5 +220,5 @@ C {lab_pin.sym} 2400 230 0 0 {name=l124 lab=vss}
 T {about 10u of wire} 2430 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -50 0 0 {name=CWV model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2400 -80 0 0 {name=l125 lab=vp}
-C {lab_pin.sym} 2400 -20 0 0 {name=l126 lab=vss}
-T {vp across the five slaves} 2430 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -20 0 0 {name=l126 lab=vdd}
+T {vp across the five slaves, over the slaves' n-well} 2430 -90 0 0 0.2 0.2 {}

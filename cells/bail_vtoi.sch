@@ -22,22 +22,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.5u w=16u ng=4 m=1 model=sg1
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tn}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vsub}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=top}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=tn}
-C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vsub}
+C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MENN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l9 lab=tn}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 220 230 0 1 {name=l11 lab=tnx}
-C {lab_pin.sym} 220 200 0 1 {name=l12 lab=vsub}
+C {lab_pin.sym} 220 200 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=MTN1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 320 0 1 {name=l13 lab=tnx}
 C {lab_pin.sym} 180 350 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 220 380 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 220 350 0 1 {name=l16 lab=vsub}
+C {lab_pin.sym} 220 350 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l17 lab=e1}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vctrl}
@@ -62,7 +62,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN3 l=0.5u w=32u ng=8 m=1 model=s
 C {lab_pin.sym} 420 -30 0 1 {name=l33 lab=q1}
 C {lab_pin.sym} 380 0 0 0 {name=l34 lab=vm}
 C {lab_pin.sym} 420 30 0 1 {name=l35 lab=tn}
-C {lab_pin.sym} 420 0 0 1 {name=l36 lab=vsub}
+C {lab_pin.sym} 420 0 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MQ1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -320 0 1 {name=l37 lab=q1}
 C {lab_pin.sym} 380 -350 0 0 {name=l38 lab=q1}
@@ -82,23 +82,23 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 350 0 0 {name=MR1 l=1u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 1020 320 0 1 {name=l49 lab=r1}
 C {lab_pin.sym} 980 350 0 0 {name=l50 lab=r1}
 C {lab_pin.sym} 1020 380 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1020 350 0 1 {name=l52 lab=vsub}
+C {lab_pin.sym} 1020 350 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MR2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 320 0 1 {name=l53 lab=tn}
 C {lab_pin.sym} 380 350 0 0 {name=l54 lab=r1}
 C {lab_pin.sym} 420 380 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 420 350 0 1 {name=l56 lab=vsub}
-C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RM1 w=0.5u l=120u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 350 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RM1 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1300 -70 0 0 {name=l58 lab=vm}
-C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RM2 w=0.5u l=106u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RM2 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=l59 lab=vm}
 C {lab_pin.sym} 1300 130 0 0 {name=l60 lab=vmx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MENM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=l61 lab=vmx}
 C {lab_pin.sym} 1280 250 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 1320 280 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1320 250 0 1 {name=l64 lab=vsub}
+C {lab_pin.sym} 1320 250 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=ML1 l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l65 lab=d1}
 C {lab_pin.sym} -20 -350 0 0 {name=l66 lab=d1}
@@ -113,28 +113,28 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=MF1 l=1u w=2u ng=1 m=1 model=sg
 C {lab_pin.sym} 620 320 0 1 {name=l73 lab=e1}
 C {lab_pin.sym} 580 350 0 0 {name=l74 lab=e1}
 C {lab_pin.sym} 620 380 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 620 350 0 1 {name=l76 lab=vsub}
+C {lab_pin.sym} 620 350 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MF1O l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l77 lab=n1}
 C {lab_pin.sym} -20 350 0 0 {name=l78 lab=e1}
 C {lab_pin.sym} 20 380 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 20 350 0 1 {name=l80 lab=vsub}
+C {lab_pin.sym} 20 350 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=MF2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 320 0 1 {name=l81 lab=e2}
 C {lab_pin.sym} 780 350 0 0 {name=l82 lab=e2}
 C {lab_pin.sym} 820 380 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 820 350 0 1 {name=l84 lab=vsub}
+C {lab_pin.sym} 820 350 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MF2O l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l85 lab=d1}
 C {lab_pin.sym} -20 550 0 0 {name=l86 lab=e2}
 C {lab_pin.sym} 20 580 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l88 lab=vsub}
+C {lab_pin.sym} 20 550 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -350 0 0 {name=M2 l=0.2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -320 0 1 {name=l89 lab=vp}
 C {lab_pin.sym} 1680 -350 0 0 {name=l90 lab=n1}
 C {lab_pin.sym} 1720 -380 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1720 -350 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RZ w=1u l=3u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RZ w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -130 0 0 {name=l93 lab=n1}
 C {lab_pin.sym} 1600 -70 0 0 {name=l94 lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CC model=cap_cmim w=72u l=72u m=1 spiceprefix=X}
@@ -147,8 +147,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS l=0.3u w=12u ng=15 m=1 model=
 C {lab_pin.sym} 2020 -30 0 1 {name=l99 lab=vp}
 C {lab_pin.sym} 1980 0 0 0 {name=l100 lab=g}
 C {lab_pin.sym} 2020 30 0 1 {name=l101 lab=ss}
-C {lab_pin.sym} 2020 0 0 1 {name=l102 lab=vsub}
-C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RS w=2u l=10u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 0 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RS w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l103 lab=ss}
 C {lab_pin.sym} 2000 230 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -350 0 0 {name=MTR1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -170,8 +170,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MR l=0.3u w=1.6u ng=2 m=1 model=
 C {lab_pin.sym} 2320 -30 0 1 {name=l117 lab=g}
 C {lab_pin.sym} 2280 0 0 0 {name=l118 lab=g}
 C {lab_pin.sym} 2320 30 0 1 {name=l119 lab=sr}
-C {lab_pin.sym} 2320 0 0 1 {name=l120 lab=vsub}
-C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RR w=0.5u l=19u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2320 0 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RR w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 170 0 0 {name=l121 lab=sr}
 C {lab_pin.sym} 2300 230 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -550 0 0 {name=MOFF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -188,7 +188,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MOFF3 l=0.13u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 2620 -30 0 1 {name=l131 lab=g}
 C {lab_pin.sym} 2580 0 0 0 {name=l132 lab=enb}
 C {lab_pin.sym} 2620 30 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 2620 0 0 1 {name=l134 lab=vsub}
+C {lab_pin.sym} 2620 0 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -350 0 0 {name=MPASS1 l=0.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -320 0 1 {name=l135 lab=top}
 C {lab_pin.sym} 2980 -350 0 0 {name=l136 lab=gate}
@@ -209,33 +209,33 @@ C {lab_pin.sym} 3620 -320 0 1 {name=l147 lab=top}
 C {lab_pin.sym} 3580 -350 0 0 {name=l148 lab=gate}
 C {lab_pin.sym} 3620 -380 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 3620 -350 0 1 {name=l150 lab=vdd}
-C {sg13g2_pr/rsil.sym} 3000 0 0 0 {name=RS4 w=1u l=176u model=rsil body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3000 0 0 0 {name=RS4 w=1u l=176u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 0 {name=l151 lab=top}
 C {lab_pin.sym} 3000 30 0 0 {name=l152 lab=tap3}
-C {sg13g2_pr/rsil.sym} 3000 200 0 0 {name=RS3 w=1u l=49u model=rsil body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3000 200 0 0 {name=RS3 w=1u l=49u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l153 lab=tap3}
 C {lab_pin.sym} 3000 230 0 0 {name=l154 lab=tap2}
-C {sg13g2_pr/rsil.sym} 3000 400 0 0 {name=RS2 w=1u l=63u model=rsil body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3000 400 0 0 {name=RS2 w=1u l=63u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 370 0 0 {name=l155 lab=tap2}
 C {lab_pin.sym} 3000 430 0 0 {name=l156 lab=tap1}
-C {sg13g2_pr/rsil.sym} 3000 600 0 0 {name=RS1 w=1u l=80u model=rsil body=vsub spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3000 600 0 0 {name=RS1 w=1u l=80u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 570 0 0 {name=l157 lab=tap1}
 C {lab_pin.sym} 3000 630 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 600 0 0 {name=MT1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 570 0 1 {name=l159 lab=tap1}
 C {lab_pin.sym} 3280 600 0 0 {name=l160 lab=t1}
 C {lab_pin.sym} 3320 630 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 3320 600 0 1 {name=l162 lab=vsub}
+C {lab_pin.sym} 3320 600 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 400 0 0 {name=MT2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 370 0 1 {name=l163 lab=tap2}
 C {lab_pin.sym} 3280 400 0 0 {name=l164 lab=t2}
 C {lab_pin.sym} 3320 430 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 3320 400 0 1 {name=l166 lab=vsub}
+C {lab_pin.sym} 3320 400 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MT3 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 170 0 1 {name=l167 lab=tap3}
 C {lab_pin.sym} 3280 200 0 0 {name=l168 lab=t3}
 C {lab_pin.sym} 3320 230 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} 3320 200 0 1 {name=l170 lab=vsub}
+C {lab_pin.sym} 3320 200 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MD1PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l171 lab=d1x}
 C {lab_pin.sym} -20 900 0 0 {name=l172 lab=band1}
@@ -250,12 +250,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MD1NA l=0.13u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 20 1090 0 1 {name=l179 lab=t1b}
 C {lab_pin.sym} -20 1120 0 0 {name=l180 lab=band1}
 C {lab_pin.sym} 20 1150 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 20 1120 0 1 {name=l182 lab=vsub}
+C {lab_pin.sym} 20 1120 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1120 0 0 {name=MD1NB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1090 0 1 {name=l183 lab=t1b}
 C {lab_pin.sym} 180 1120 0 0 {name=l184 lab=band0}
 C {lab_pin.sym} 220 1150 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 220 1120 0 1 {name=l186 lab=vsub}
+C {lab_pin.sym} 220 1120 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MD1IP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=l187 lab=t1}
 C {lab_pin.sym} 380 900 0 0 {name=l188 lab=t1b}
@@ -265,7 +265,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MD1IN l=0.13u w=2u ng=1 m=1 mo
 C {lab_pin.sym} 420 990 0 1 {name=l191 lab=t1}
 C {lab_pin.sym} 380 1020 0 0 {name=l192 lab=t1b}
 C {lab_pin.sym} 420 1050 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 420 1020 0 1 {name=l194 lab=vsub}
+C {lab_pin.sym} 420 1020 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MD2AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 930 0 1 {name=l195 lab=t2b}
 C {lab_pin.sym} 680 900 0 0 {name=l196 lab=band1}
@@ -275,7 +275,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 1020 0 0 {name=MD2AN l=0.13u w=0.5u ng=1 m=1 
 C {lab_pin.sym} 720 990 0 1 {name=l199 lab=t2b}
 C {lab_pin.sym} 680 1020 0 0 {name=l200 lab=band1}
 C {lab_pin.sym} 720 1050 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 720 1020 0 1 {name=l202 lab=vsub}
+C {lab_pin.sym} 720 1020 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MD2BP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 930 0 1 {name=l203 lab=t2}
 C {lab_pin.sym} 980 900 0 0 {name=l204 lab=t2b}
@@ -285,7 +285,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1020 0 0 {name=MD2BN l=0.13u w=2u ng=1 m=1 m
 C {lab_pin.sym} 1020 990 0 1 {name=l207 lab=t2}
 C {lab_pin.sym} 980 1020 0 0 {name=l208 lab=t2b}
 C {lab_pin.sym} 1020 1050 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 1020 1020 0 1 {name=l210 lab=vsub}
+C {lab_pin.sym} 1020 1020 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 900 0 0 {name=MD3PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 930 0 1 {name=l211 lab=t3b}
 C {lab_pin.sym} 1280 900 0 0 {name=l212 lab=band1}
@@ -300,12 +300,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1020 0 0 {name=MD3NA l=0.13u w=2u ng=1 m=1 m
 C {lab_pin.sym} 1320 990 0 1 {name=l219 lab=t3b}
 C {lab_pin.sym} 1280 1020 0 0 {name=l220 lab=band1}
 C {lab_pin.sym} 1320 1050 0 1 {name=l221 lab=d3x}
-C {lab_pin.sym} 1320 1020 0 1 {name=l222 lab=vsub}
+C {lab_pin.sym} 1320 1020 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1120 0 0 {name=MD3NB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1090 0 1 {name=l223 lab=d3x}
 C {lab_pin.sym} 1280 1120 0 0 {name=l224 lab=band0}
 C {lab_pin.sym} 1320 1150 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1320 1120 0 1 {name=l226 lab=vsub}
+C {lab_pin.sym} 1320 1120 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MD3IP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 930 0 1 {name=l227 lab=t3}
 C {lab_pin.sym} 1680 900 0 0 {name=l228 lab=t3b}
@@ -315,7 +315,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1020 0 0 {name=MD3IN l=0.13u w=2u ng=1 m=1 m
 C {lab_pin.sym} 1720 990 0 1 {name=l231 lab=t3}
 C {lab_pin.sym} 1680 1020 0 0 {name=l232 lab=t3b}
 C {lab_pin.sym} 1720 1050 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 1720 1020 0 1 {name=l234 lab=vsub}
+C {lab_pin.sym} 1720 1020 0 1 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MEIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l235 lab=enb}
 C {lab_pin.sym} -20 1400 0 0 {name=l236 lab=en}
@@ -325,7 +325,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=MEIN l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 20 1490 0 1 {name=l239 lab=enb}
 C {lab_pin.sym} -20 1520 0 0 {name=l240 lab=en}
 C {lab_pin.sym} 20 1550 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 20 1520 0 1 {name=l242 lab=vsub}
+C {lab_pin.sym} 20 1520 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MEBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1430 0 1 {name=l243 lab=ena}
 C {lab_pin.sym} 280 1400 0 0 {name=l244 lab=enb}
@@ -335,8 +335,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 1520 0 0 {name=MEBN l=0.13u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 320 1490 0 1 {name=l247 lab=ena}
 C {lab_pin.sym} 280 1520 0 0 {name=l248 lab=enb}
 C {lab_pin.sym} 320 1550 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 320 1520 0 1 {name=l250 lab=vsub}
-C {sg13g2_pr/rppd.sym} 600 1450 0 0 {name=RDL1 w=0.5u l=60u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1520 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1450 0 0 {name=RDL1 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1420 0 0 {name=l251 lab=ena}
 C {lab_pin.sym} 600 1480 0 0 {name=l252 lab=dl1a}
 C {sg13g2_pr/cap_cmim.sym} 700 1550 0 0 {name=CDL1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
@@ -351,7 +351,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 1520 0 0 {name=MDL1AN l=0.13u w=0.5u ng=1 m=1
 C {lab_pin.sym} 920 1490 0 1 {name=l259 lab=dl1b}
 C {lab_pin.sym} 880 1520 0 0 {name=l260 lab=dl1a}
 C {lab_pin.sym} 920 1550 0 1 {name=l261 lab=vss}
-C {lab_pin.sym} 920 1520 0 1 {name=l262 lab=vsub}
+C {lab_pin.sym} 920 1520 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MDL1BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1430 0 1 {name=l263 lab=endl}
 C {lab_pin.sym} 1180 1400 0 0 {name=l264 lab=dl1b}
@@ -361,7 +361,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1520 0 0 {name=MDL1BN l=0.13u w=0.5u ng=1 m=
 C {lab_pin.sym} 1220 1490 0 1 {name=l267 lab=endl}
 C {lab_pin.sym} 1180 1520 0 0 {name=l268 lab=dl1b}
 C {lab_pin.sym} 1220 1550 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 1220 1520 0 1 {name=l270 lab=vsub}
+C {lab_pin.sym} 1220 1520 0 1 {name=l270 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MSTPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1430 0 1 {name=l271 lab=stx}
 C {lab_pin.sym} 1480 1400 0 0 {name=l272 lab=enb}
@@ -376,12 +376,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1620 0 0 {name=MSTNA l=0.13u w=1u ng=1 m=1 m
 C {lab_pin.sym} 1520 1590 0 1 {name=l279 lab=start}
 C {lab_pin.sym} 1480 1620 0 0 {name=l280 lab=enb}
 C {lab_pin.sym} 1520 1650 0 1 {name=l281 lab=vss}
-C {lab_pin.sym} 1520 1620 0 1 {name=l282 lab=vsub}
+C {lab_pin.sym} 1520 1620 0 1 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1620 0 0 {name=MSTNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1590 0 1 {name=l283 lab=start}
 C {lab_pin.sym} 1680 1620 0 0 {name=l284 lab=endl}
 C {lab_pin.sym} 1720 1650 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 1720 1620 0 1 {name=l286 lab=vsub}
+C {lab_pin.sym} 1720 1620 0 1 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1400 0 0 {name=MSTIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1430 0 1 {name=l287 lab=startb}
 C {lab_pin.sym} 1880 1400 0 0 {name=l288 lab=start}
@@ -391,8 +391,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1520 0 0 {name=MSTIN l=0.13u w=1u ng=1 m=1 m
 C {lab_pin.sym} 1920 1490 0 1 {name=l291 lab=startb}
 C {lab_pin.sym} 1880 1520 0 0 {name=l292 lab=start}
 C {lab_pin.sym} 1920 1550 0 1 {name=l293 lab=vss}
-C {lab_pin.sym} 1920 1520 0 1 {name=l294 lab=vsub}
-C {sg13g2_pr/rppd.sym} 600 1850 0 0 {name=RDL2 w=0.5u l=60u model=rppd body=vsub spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 1520 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1850 0 0 {name=RDL2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1820 0 0 {name=l295 lab=endl}
 C {lab_pin.sym} 600 1880 0 0 {name=l296 lab=dl2a}
 C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
@@ -407,7 +407,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 1920 0 0 {name=MDL2AN l=0.13u w=0.5u ng=1 m=1
 C {lab_pin.sym} 920 1890 0 1 {name=l303 lab=dl2b}
 C {lab_pin.sym} 880 1920 0 0 {name=l304 lab=dl2a}
 C {lab_pin.sym} 920 1950 0 1 {name=l305 lab=vss}
-C {lab_pin.sym} 920 1920 0 1 {name=l306 lab=vsub}
+C {lab_pin.sym} 920 1920 0 1 {name=l306 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MDL2BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 1 {name=l307 lab=endl2}
 C {lab_pin.sym} 1180 1800 0 0 {name=l308 lab=dl2b}
@@ -417,7 +417,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1920 0 0 {name=MDL2BN l=0.13u w=0.5u ng=1 m=
 C {lab_pin.sym} 1220 1890 0 1 {name=l311 lab=endl2}
 C {lab_pin.sym} 1180 1920 0 0 {name=l312 lab=dl2b}
 C {lab_pin.sym} 1220 1950 0 1 {name=l313 lab=vss}
-C {lab_pin.sym} 1220 1920 0 1 {name=l314 lab=vsub}
+C {lab_pin.sym} 1220 1920 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=MBSPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1830 0 1 {name=l315 lab=bsx}
 C {lab_pin.sym} 1480 1800 0 0 {name=l316 lab=enb}
@@ -432,12 +432,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2020 0 0 {name=MBSNA l=0.13u w=1u ng=1 m=1 m
 C {lab_pin.sym} 1520 1990 0 1 {name=l323 lab=boost}
 C {lab_pin.sym} 1480 2020 0 0 {name=l324 lab=enb}
 C {lab_pin.sym} 1520 2050 0 1 {name=l325 lab=vss}
-C {lab_pin.sym} 1520 2020 0 1 {name=l326 lab=vsub}
+C {lab_pin.sym} 1520 2020 0 1 {name=l326 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MBSNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1990 0 1 {name=l327 lab=boost}
 C {lab_pin.sym} 1680 2020 0 0 {name=l328 lab=endl2}
 C {lab_pin.sym} 1720 2050 0 1 {name=l329 lab=vss}
-C {lab_pin.sym} 1720 2020 0 1 {name=l330 lab=vsub}
+C {lab_pin.sym} 1720 2020 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1800 0 0 {name=MBSIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1830 0 1 {name=l331 lab=boostb}
 C {lab_pin.sym} 1880 1800 0 0 {name=l332 lab=boost}
@@ -447,12 +447,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1920 0 0 {name=MBSIN l=0.13u w=1u ng=1 m=1 m
 C {lab_pin.sym} 1920 1890 0 1 {name=l335 lab=boostb}
 C {lab_pin.sym} 1880 1920 0 0 {name=l336 lab=boost}
 C {lab_pin.sym} 1920 1950 0 1 {name=l337 lab=vss}
-C {lab_pin.sym} 1920 1920 0 1 {name=l338 lab=vsub}
+C {lab_pin.sym} 1920 1920 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1400 0 0 {name=MSWN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 1 {name=l339 lab=vp}
 C {lab_pin.sym} 2280 1400 0 0 {name=l340 lab=start}
 C {lab_pin.sym} 2320 1430 0 1 {name=l341 lab=top}
-C {lab_pin.sym} 2320 1400 0 1 {name=l342 lab=vsub}
+C {lab_pin.sym} 2320 1400 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1400 0 0 {name=MSWP l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 1430 0 1 {name=l343 lab=vp}
 C {lab_pin.sym} 2480 1400 0 0 {name=l344 lab=startb}
@@ -462,7 +462,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1900 0 0 {name=MTNB1 l=2u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 2320 1870 0 1 {name=l347 lab=tnb}
 C {lab_pin.sym} 2280 1900 0 0 {name=l348 lab=nbias}
 C {lab_pin.sym} 2320 1930 0 1 {name=l349 lab=vss}
-C {lab_pin.sym} 2320 1900 0 1 {name=l350 lab=vsub}
+C {lab_pin.sym} 2320 1900 0 1 {name=l350 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2200 0 0 {name=MTPB1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 2230 0 1 {name=l351 lab=tpb}
 C {lab_pin.sym} 2280 2200 0 0 {name=l352 lab=pbias}
@@ -472,7 +472,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1900 0 0 {name=MTNB2 l=2u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 2470 1870 0 1 {name=l355 lab=tnb}
 C {lab_pin.sym} 2430 1900 0 0 {name=l356 lab=nbias}
 C {lab_pin.sym} 2470 1930 0 1 {name=l357 lab=vss}
-C {lab_pin.sym} 2470 1900 0 1 {name=l358 lab=vsub}
+C {lab_pin.sym} 2470 1900 0 1 {name=l358 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 2200 0 0 {name=MTPB2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 2230 0 1 {name=l359 lab=tpb}
 C {lab_pin.sym} 2430 2200 0 0 {name=l360 lab=pbias}
@@ -482,7 +482,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MTNB3 l=2u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 2620 1870 0 1 {name=l363 lab=tnb}
 C {lab_pin.sym} 2580 1900 0 0 {name=l364 lab=nbias}
 C {lab_pin.sym} 2620 1930 0 1 {name=l365 lab=vss}
-C {lab_pin.sym} 2620 1900 0 1 {name=l366 lab=vsub}
+C {lab_pin.sym} 2620 1900 0 1 {name=l366 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2200 0 0 {name=MTPB3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 2230 0 1 {name=l367 lab=tpb}
 C {lab_pin.sym} 2580 2200 0 0 {name=l368 lab=pbias}
@@ -492,7 +492,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1900 0 0 {name=MBN l=0.13u w=4u ng=1 m=1 mod
 C {lab_pin.sym} 2920 1870 0 1 {name=l371 lab=tn}
 C {lab_pin.sym} 2880 1900 0 0 {name=l372 lab=boost}
 C {lab_pin.sym} 2920 1930 0 1 {name=l373 lab=tnb}
-C {lab_pin.sym} 2920 1900 0 1 {name=l374 lab=vsub}
+C {lab_pin.sym} 2920 1900 0 1 {name=l374 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2200 0 0 {name=MBP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 2230 0 1 {name=l375 lab=tp}
 C {lab_pin.sym} 2880 2200 0 0 {name=l376 lab=boostb}
@@ -506,7 +506,8 @@ C {lab_pin.sym} 3900 -30 0 0 {name=l381 lab=top}
 C {lab_pin.sym} 3900 30 0 0 {name=l382 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l383 lab=vctrl}
-C {lab_pin.sym} 4000 30 0 0 {name=l384 lab=vss}
+C {lab_pin.sym} 4000 30 0 0 {name=l384 lab=vsub}
+T {from the pin over bare substrate} 4030 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4100 0 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 4100 -30 0 0 {name=l385 lab=n1}
 C {lab_pin.sym} 4100 30 0 0 {name=l386 lab=vss}
@@ -524,7 +525,8 @@ C {lab_pin.sym} 4500 -30 0 0 {name=l393 lab=g}
 C {lab_pin.sym} 4500 30 0 0 {name=l394 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 0 {name=l395 lab=pbias}
-C {lab_pin.sym} 4600 30 0 0 {name=l396 lab=vss}
+C {lab_pin.sym} 4600 30 0 0 {name=l396 lab=vdd}
+T {over the n-well of the PMOS tails} 4630 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4700 0 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4700 -30 0 0 {name=l397 lab=nbias}
 C {lab_pin.sym} 4700 30 0 0 {name=l398 lab=vss}
