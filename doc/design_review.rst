@@ -29,8 +29,8 @@ First review
    * - 2
      - The unstarved part of the period narrowed each band below the band step.
      - blocks range_low, range_high
-     - The ring feeds all stages from one rail with a bleed resistor, so f(0.9 V) / f(0.3 V) is 3.0 to 3.3 in the covering band and no unstarved part remains.
-     - ``signoff run``, range: f(0.3 V) and f(0.9 V) of every band printed as point lines; f(0.9 V) 1261.7 to 1340.0 MHz in the covering band.
+     - The ring feeds all stages from one rail with a bleed resistor, so f(0.9 V) / f(0.3 V) is 3.0 to 3.3 in the covering band. The falling edge is not starved by a current source. It is the NMOS pull-down, driven by an input that rises at the starved rate and only to the rail, so its delay follows the current almost as the rising delay does and the unstarved part stays small.
+     - ``signoff run``, range: f(0.3 V) and f(0.9 V) of every band printed as point lines; f(0.9 V) 1261.7 to 1340.0 MHz in the covering band. ``signoff sim signoff/bail.toml edges --corner tt`` (band 1, n2 to n3 at half the rail): falling delay 270.6, 125.4 and 83.2 ps against rising 296.4, 133.7 and 87.6 ps at 0.3, 0.6 and 0.9 V, with the rail at 0.64, 0.74 and 0.81 V; 10 to 90 % transitions 98.3 ps falling and 147.1 ps rising at 0.6 V, 69.4 and 98.5 ps at 0.9 V.
    * - 3
      - The amplifier output stopped at vdd - 0.4 V, so at ff, 85 C, band 0, 0.3 V the loop railed.
      - blocks range_low, kvco, loop_pm
