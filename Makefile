@@ -6,10 +6,14 @@ HOME_DIR := $(if $(HOME),$(HOME),/tmp)
 CELLS := bail_bias bail_vtoi bail_ring bail_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bail.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := bail_ring
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+PLOTS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all netlists test signoff osc ties phases review clean
+.PHONY: all netlists layout plots test signoff osc ties phases review clean
 
-all: netlists build/substrate.spice
+all: netlists layout build/substrate.spice
 
 netlists: $(NETLISTS)
 
@@ -20,8 +24,25 @@ build/xschem/%.spice: cells/%.sch
 		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; exit 1; }
 
+# each drawn cell from its script in batch mode; the script also writes CELL.wells, the n-wells and
+# isolation boxes it drew, for the substrate model. Magic leaves out the rppd's EXTBlock, added after.
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.wells
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
+	@test -s $@ -a -s build/layout/$*.wells || { echo "Magic wrote no $@; see build/layout/$*.log"; tail -20 build/layout/$*.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# pictures of the drawn cells for the documentation
+plots: $(PLOTS)
+
+doc/%.png: build/layout/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd size=900
+
 # the committed substrate values must equal a fresh run of their generator
-build/substrate.spice: layout/substrate.tcl layout/floorplan.tcl
+build/substrate.spice: layout/substrate.tcl layout/floorplan.tcl $(GDS)
 	@mkdir -p build
 	tclsh layout/substrate.tcl > $@
 

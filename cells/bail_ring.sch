@@ -114,10 +114,6 @@ C {lab_pin.sym} -20 350 0 0 {name=l64 lab=enb}
 C {lab_pin.sym} 20 380 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 20 350 0 1 {name=l66 lab=vss}
 T {holds out low against the rail current when en is low} 60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 150 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 120 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 200 180 0 0 {name=l68 lab=vss}
-T {about 20u of wire} 230 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=CT2 model=cap_cmim w=2.58u l=2.58u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 120 0 0 {name=l69 lab=n2}
 C {lab_pin.sym} 400 180 0 0 {name=l70 lab=vss}
@@ -128,10 +124,6 @@ C {lab_pin.sym} 380 350 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 420 380 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 420 350 0 1 {name=l74 lab=vss}
 T {twin of me1, off} 460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 150 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 120 0 0 {name=l75 lab=n2}
-C {lab_pin.sym} 600 180 0 0 {name=l76 lab=vss}
-T {about 20u of wire} 630 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=CT3 model=cap_cmim w=2.58u l=2.58u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 120 0 0 {name=l77 lab=n3}
 C {lab_pin.sym} 800 180 0 0 {name=l78 lab=vss}
@@ -142,10 +134,6 @@ C {lab_pin.sym} 780 350 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 820 380 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 820 350 0 1 {name=l82 lab=vss}
 T {twin of me1, off} 860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 150 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 120 0 0 {name=l83 lab=n3}
-C {lab_pin.sym} 1000 180 0 0 {name=l84 lab=vss}
-T {about 20u of wire} 1030 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 150 0 0 {name=CT4 model=cap_cmim w=2.58u l=2.58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 120 0 0 {name=l85 lab=n4}
 C {lab_pin.sym} 1200 180 0 0 {name=l86 lab=vss}
@@ -156,10 +144,6 @@ C {lab_pin.sym} 1180 350 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 1220 380 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1220 350 0 1 {name=l90 lab=vss}
 T {twin of me1, off} 1260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 150 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 120 0 0 {name=l91 lab=n4}
-C {lab_pin.sym} 1400 180 0 0 {name=l92 lab=vss}
-T {about 20u of wire} 1430 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=CT5 model=cap_cmim w=2.58u l=2.58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 120 0 0 {name=l93 lab=n5}
 C {lab_pin.sym} 1600 180 0 0 {name=l94 lab=vss}
@@ -170,10 +154,6 @@ C {lab_pin.sym} 1580 350 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1620 380 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1620 350 0 1 {name=l98 lab=vss}
 T {twin of me1, off} 1660 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 150 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 120 0 0 {name=l99 lab=n5}
-C {lab_pin.sym} 1800 180 0 0 {name=l100 lab=vss}
-T {about 20u of wire} 1830 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD2 model=cap_cmim w=2.05u l=2.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l101 lab=n2}
 C {lab_pin.sym} 400 630 0 0 {name=l102 lab=vss}
@@ -198,10 +178,6 @@ C {sg13g2_pr/cap_cmim.sym} 2200 -250 0 0 {name=CR model=cap_cmim w=25.82u l=25.8
 C {lab_pin.sym} 2200 -280 0 0 {name=l111 lab=rail}
 C {lab_pin.sym} 2200 -220 0 0 {name=l112 lab=vss}
 T {1p holds the rail against edge ripple and vdd coupling} 2230 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -500 0 0 {name=CWR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 -530 0 0 {name=l113 lab=rail}
-C {lab_pin.sym} 2400 -470 0 0 {name=l114 lab=vdd}
-T {about 50u of rail, over the slaves' n-well} 2430 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 130 0 1 {name=l115 lab=enb}
 C {lab_pin.sym} 2180 100 0 0 {name=l116 lab=en}
@@ -214,11 +190,3 @@ C {lab_pin.sym} 2180 300 0 0 {name=l120 lab=en}
 C {lab_pin.sym} 2220 330 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 2220 300 0 1 {name=l122 lab=vss}
 T {minimum} 2260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=CWE model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 170 0 0 {name=l123 lab=enb}
-C {lab_pin.sym} 2400 230 0 0 {name=l124 lab=vss}
-T {about 10u of wire} 2430 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -50 0 0 {name=CWV model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 -80 0 0 {name=l125 lab=vp}
-C {lab_pin.sym} 2400 -20 0 0 {name=l126 lab=vdd}
-T {vp across the five slaves, over the slaves' n-well} 2430 -90 0 0 0.2 0.2 {}
