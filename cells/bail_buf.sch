@@ -22,10 +22,6 @@ C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RF w=0.5u l=190u model=rppd body=vss s
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=f}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=g}
 T {about 100k, biases g at the trip point, slow against 1 ns} 430 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -300 0 0 {name=CWG model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l5 lab=g}
-C {lab_pin.sym} 600 -270 0 0 {name=l6 lab=vss}
-T {about 10u of wire} 630 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=o1}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vdd}
@@ -38,10 +34,6 @@ C {lab_pin.sym} 20 280 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -20 250 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 20 250 0 1 {name=l14 lab=vss}
 T {as the p} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 470 0 0 {name=l15 lab=o1}
-C {lab_pin.sym} 200 530 0 0 {name=l16 lab=vss}
-T {about 10u of wire} 230 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=o2}
 C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=vdd}
@@ -54,10 +46,6 @@ C {lab_pin.sym} 420 280 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 380 250 0 0 {name=l23 lab=o1}
 C {lab_pin.sym} 420 250 0 1 {name=l24 lab=vss}
 T {restores the edge} 460 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=l25 lab=o2}
-C {lab_pin.sym} 600 530 0 0 {name=l26 lab=vss}
-T {about 10u of wire} 630 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=o3}
 C {lab_pin.sym} 820 -30 0 1 {name=l28 lab=vdd}
@@ -82,10 +70,6 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l41 lab=run}
 C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
 T {holds o3 high, so clk low, while run is low} 1060 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 0 {name=l43 lab=o3}
-C {lab_pin.sym} 1000 730 0 0 {name=l44 lab=vss}
-T {about 10u of wire} 1030 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=clk}
 C {lab_pin.sym} 1220 -30 0 1 {name=l46 lab=vdd}
@@ -98,10 +82,6 @@ C {lab_pin.sym} 1220 280 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1180 250 0 0 {name=l51 lab=o3}
 C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=vss}
 T {taper x3 into 20f} 1260 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l53 lab=clk}
-C {lab_pin.sym} 1400 530 0 0 {name=l54 lab=vss}
-T {about 10u of wire} 1430 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=x}
 C {lab_pin.sym} 1820 -30 0 1 {name=l56 lab=en}
@@ -150,18 +130,6 @@ C {lab_pin.sym} 3020 280 0 1 {name=l84 lab=run}
 C {lab_pin.sym} 2980 250 0 0 {name=l85 lab=o2}
 C {lab_pin.sym} 3020 250 0 1 {name=l86 lab=vss}
 T {keeper} 3060 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CWX model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 670 0 0 {name=l87 lab=x}
-C {lab_pin.sym} 1800 730 0 0 {name=l88 lab=vss}
-T {about 10u of wire} 1830 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWRB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 0 {name=l89 lab=runb}
-C {lab_pin.sym} 2200 730 0 0 {name=l90 lab=vss}
-T {about 10u of wire} 2230 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CWR model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 670 0 0 {name=l91 lab=run}
-C {lab_pin.sym} 2600 730 0 0 {name=l92 lab=vss}
-T {about 30u of wire to the ring} 2630 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l93 lab=o1}
 C {lab_pin.sym} 3420 -30 0 1 {name=l94 lab=f}

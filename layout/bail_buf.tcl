@@ -1,0 +1,198 @@
+# bail_buf: the layout of cells/bail_buf.sch (the buffer with its enable, from branch output), drawn with
+# the kit's device generators and explicit wires.
+# make layout runs: magic -dnull -noconsole -rcfile <kit magicrc> layout/bail_buf.tcl
+# Coordinates in um. y = 0 is the top edge of the NMOS diffusions, y = 9.9 the bottom edge of the PMOS ones.
+#
+#   top      n-well on vdd: ten PMOS in slots 2.4 um apart, their sources up to an n+ tap strap on vdd
+#   middle   nine Metal3 tracks 1 um apart, one for each net that joins slots (g f o1 en x o2 o3 run runb)
+#   bottom   isolation box on vss: eleven NMOS in the same slots, sources down to a p+ tap strap,
+#            and the 190 um feedback rppd as ten 19 um pieces in series, lying along x
+#   over it  the coupling MIM CC (bottom plate g, top plate in)
+#   around   the p+ guard ring on vsub
+# Each device terminal that is not on a supply climbs to its net's track on a Metal2 strip: the left
+# contact at x - c, the right at x + c (c = l/2 + 0.19), the gate at x - 0.9 (x + 0.9 for a PMOS whose
+# gate differs from the NMOS's below it). Where the NMOS and PMOS of a slot share a net, one strip joins them.
+
+source [file join [file dirname [info script]] draw.tcl]
+cellname rename (UNNAMED) bail_buf
+load bail_buf
+
+set pitch 2.4
+set yNt 0.0
+set yPb 9.9
+set Yb 1.9
+set yVss -4.2
+set yVdd 17.0
+
+# slot: NMOS {name w l left gate right}, PMOS {name w l left gate right}; ordered so that the
+# high-impedance input g and the first stage's output o1 stay short
+set slots {
+    {{mgd 0.5 0.13 g runb vss}   {}}
+    {{mn1 0.5 0.2 o1 g vss}      {mp1 1 0.2 o1 g vdd}}
+    {{mfn 0.5 0.13 o1 run f}     {mfp 0.5 0.13 o1 runb f}}
+    {{mln 0.5 0.13 x o1 en}      {mlp 0.5 0.13 x o2 en}}
+    {{mkn 0.3 0.13 x o2 run}     {mkp 0.3 0.13 x o1 run}}
+    {{mn2 0.7 0.13 o2 o1 vss}    {mp2 1 0.13 o2 o1 vdd}}
+    {{mn3 2 0.13 o3 o2 n3}       {mp3 2 0.13 o3 o2 vdd}}
+    {{mn3e 2 0.13 n3 run vss}    {mp3e 2 0.13 o3 run vdd}}
+    {{mn4 3 0.13 clk o3 vss}     {mp4 6 0.13 clk o3 vdd}}
+    {{mxn 0.5 0.13 runb x vss}   {mxp 1 0.13 runb x vdd}}
+    {{mrn 1 0.13 run runb vss}   {mrp 2 0.13 run runb vdd}}
+}
+
+# the tracks, bottom to top, 1 um apart (0.7 um between tracks)
+set nets {g f o1 en x o2 o3 run runb}
+foreach net $nets { set track($net) [expr {0.9 + 1.0 * [lsearch $nets $net]}] ; set span($net) {} }
+
+# a Metal2 strip 0.21 um wide at x from y1 to y2; a via2 where it meets the net's track (clk, which
+# joins only its own slot, has none)
+proc strip {x y1 y2} {
+    rect m2 [expr {$x - 0.105}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.105}] [expr {max($y1, $y2) + 0.15}]
+}
+proc drop {net x y} {
+    global track span
+    if {![info exists track($net)]} { return }
+    strip $x $y $track($net)
+    rect via2 [expr {$x - 0.1}] [expr {$track($net) - 0.1}] [expr {$x + 0.1}] [expr {$track($net) + 0.1}]
+    lappend span($net) $x
+}
+# via1 on a contact column, led 0.45 um out of the diffusion on the side away from the gate contacts
+proc tap_out {x yedge dir} {
+    set y [expr {$yedge + 0.25 * $dir}]
+    set y1 [expr {$yedge - 0.1 * $dir}]
+    set y2 [expr {$yedge + 0.45 * $dir}]
+    rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    return $y
+}
+# the gate pad led sideways to x + side * 0.9, with its via1
+proc gate_out {x ypad side} {
+    set xv [expr {$x + 0.9 * $side}]
+    rect m1 [expr {min($x - 0.215 * $side, $xv + 0.2 * $side)}] [expr {$ypad - 0.105}] [expr {max($x - 0.215 * $side, $xv + 0.2 * $side)}] [expr {$ypad + 0.105}]
+    rect via1 [expr {$xv - 0.1}] [expr {$ypad - 0.1}] [expr {$xv + 0.1}] [expr {$ypad + 0.1}]
+    return $xv
+}
+
+# ---- isolation box, n-well, guard ring, supply straps
+isobox buf_box -2.8 -18.0 26.8 $Yb
+rect nwell -2.8 [expr {$Yb - 1.065}] 27.6 17.8
+record well buf_nwell -2.8 [expr {$Yb - 0.425}] 27.6 17.8
+tapring psd -5.5 -20.5 29.5 20.2
+ptap -1.3 25.3 $yVss
+ntap -1.6 26.9 $yVdd
+rect m2 26.62 0.0 27.04 [expr {$yVdd + 0.2}]
+via 1 26.83 $yVdd
+rect m1 26.63 -0.2 27.03 0.2
+via 1 26.83 0.0
+
+# ---- devices and their strips
+for {set i 0} {$i < [llength $slots]} {incr i} {
+    set x [expr {$pitch * $i}]
+    lassign [lindex $slots $i] n p
+    lassign $n nn nw nl nleft ngate nright
+    set c [expr {$nl / 2.0 + 0.19}]
+    set ybot [expr {$yNt - $nw}]
+    device $nn sg13_lv_nmos $x [expr {$yNt - $nw / 2.0}] w $nw l $nl nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    set ends($i,nleft) {} ; set ends($i,nright) {} ; set ends($i,ngate) {}
+    foreach {side net} [list -1 $nleft 1 $nright] {
+        set xs [expr {$x + $side * $c}]
+        if {$net eq "vss"} {
+            rect m1 [expr {$xs - 0.13}] $yVss [expr {$xs + 0.13}] [expr {$ybot + 0.1}]
+        } elseif {$net ne "n3"} {
+            set ends($i,[expr {$side < 0 ? "nleft" : "nright"}]) [list $xs [tap_out $xs $ybot -1]]
+        }
+    }
+    set ends($i,ngate) [list [gate_out $x [expr {$yNt + 0.22}] -1] [expr {$yNt + 0.22}]]
+    if {$p eq ""} {
+        foreach {key net} [list nleft $nleft nright $nright ngate $ngate] {
+            if {$ends($i,$key) ne ""} { drop $net {*}$ends($i,$key) }
+        }
+        continue
+    }
+    lassign $p pn pw pl pleft pgate pright
+    set c [expr {$pl / 2.0 + 0.19}]
+    set ytop [expr {$yPb + $pw}]
+    device $pn sg13_lv_pmos $x [expr {$yPb + $pw / 2.0}] w $pw l $pl nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+    foreach {side net nnet key} [list -1 $pleft $nleft nleft 1 $pright $nright nright] {
+        set xs [expr {$x + $side * $c}]
+        if {$net eq "vdd"} {
+            rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.1}] [expr {$xs + 0.13}] $yVdd
+            if {$ends($i,$key) ne ""} { drop $nnet {*}$ends($i,$key) }
+            continue
+        }
+        set y [tap_out $xs $ytop 1]
+        if {$net eq $nnet} {
+            strip $xs [lindex $ends($i,$key) 1] $y
+            drop $net $xs $y
+        } else {
+            drop $net $xs $y
+            if {$ends($i,$key) ne ""} { drop $nnet {*}$ends($i,$key) }
+        }
+    }
+    set ypad [expr {$yPb - 0.22}]
+    if {$pgate eq $ngate} {
+        set xv [gate_out $x $ypad -1]
+        strip $xv [lindex $ends($i,ngate) 1] $ypad
+        drop $pgate $xv $ypad
+    } else {
+        drop $ngate {*}$ends($i,ngate)
+        drop $pgate [gate_out $x $ypad 1] $ypad
+    }
+}
+
+# n3: the series pair's middle, joined under the two diffusions
+set xa [expr {6 * $pitch + 0.255}]
+set xb [expr {7 * $pitch - 0.255}]
+rect m1 [expr {$xa - 0.13}] -2.6 [expr {$xa + 0.13}] -1.9
+rect m1 [expr {$xb - 0.13}] -2.6 [expr {$xb + 0.13}] -1.9
+rect m1 [expr {$xa - 0.13}] -2.6 [expr {$xb + 0.13}] -2.3
+
+# ---- feedback resistor: ten rppd pieces, 0.5 x 19 um, 1.2 um apart, joined end to end from f to g
+set xr 12.0
+set head 9.78
+for {set k 0} {$k < 10} {incr k} {
+    set y [expr {-5.2 - 1.2 * $k}]
+    device rf$k rppd $xr $y -rotate 90 w 0.5 l 19 bar 0 guard 0 vias 0
+    if {$k > 0} {
+        set xh [expr {$xr + ($k % 2 ? $head : -$head)}]
+        rect m1 [expr {$xh - 0.2}] [expr {$y}] [expr {$xh + 0.2}] [expr {$y + 1.2}]
+    }
+}
+# g at the top piece's left head, next to the coupling MIM; f at the bottom piece's, further away
+set gx -1.9
+set fx -2.5
+set xl [expr {$xr - $head}]
+drop g $gx -5.8
+rect m2 [expr {$gx - 0.2}] -5.45 [expr {$xl + 0.2}] -5.05
+rect m1 [expr {$xl - 0.2}] -5.35 [expr {$xl + 0.2}] -5.05
+rect via1 [expr {$xl - 0.1}] -5.3 [expr {$xl + 0.1}] -5.1
+set yf [expr {-5.2 - 1.2 * 9}]
+drop f $fx $yf
+rect m2 [expr {$fx - 0.105}] [expr {$yf - 0.15}] [expr {$xl + 0.2}] [expr {$yf + 0.15}]
+rect m1 [expr {$xl - 0.2}] [expr {$yf - 0.15}] [expr {$xl + 0.2}] [expr {$yf + 0.15}]
+rect via1 [expr {$xl - 0.1}] [expr {$yf - 0.1}] [expr {$xl + 0.1}] [expr {$yf + 0.1}]
+
+# ---- coupling MIM: Metal5 plate on g (fed through a tab), TopMetal1 on in
+device cc cap_cmim 2.0 -8.0 w 4.47 l 4.47
+rect m5 [expr {$gx - 0.2}] -5.9 0.0 -5.3
+stack 2 5 $gx -5.6
+rect m6 -0.235 -10.235 4.235 -5.765
+
+# ---- the tracks, each from its first drop to its last
+foreach net $nets {
+    set y $track($net)
+    set lo [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
+    set hi [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
+    rect m3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+}
+
+# ---- labels
+pin vdd m1 10.0 $yVdd
+pin vss m1 10.0 $yVss
+pin vsub m1 10.0 20.2
+pin en m3 [expr {3 * $pitch + 0.255}] $track(en)
+pin run m3 [expr {4 * $pitch + 0.255}] $track(run)
+pin clk m2 [expr {8 * $pitch - 0.255}] 4.0
+pin in m6 2.0 -8.0
+
+finish bail_buf
