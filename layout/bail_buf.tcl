@@ -1,17 +1,5 @@
-# bail_buf: the layout of cells/bail_buf.sch (the buffer with its enable, from branch output), drawn with
-# the kit's device generators and explicit wires.
-# make layout runs: magic -dnull -noconsole -rcfile <kit magicrc> layout/bail_buf.tcl
-# Coordinates in um. y = 0 is the top edge of the NMOS diffusions, y = 9.9 the bottom edge of the PMOS ones.
-#
-#   top      n-well on vdd: ten PMOS in slots 2.4 um apart, their sources up to an n+ tap strap on vdd
-#   middle   nine Metal3 tracks 1 um apart, one for each net that joins slots (g f o1 en x o2 o3 run runb)
-#   bottom   isolation box on vss: eleven NMOS in the same slots, sources down to a p+ tap strap,
-#            and the 190 um feedback rppd as ten 19 um pieces in series, lying along x
-#   over it  the coupling MIM CC (bottom plate g, top plate in)
-#   around   the p+ guard ring on vsub
-# Each device terminal that is not on a supply climbs to its net's track on a Metal2 strip: the left
-# contact at x - c, the right at x + c (c = l/2 + 0.19), the gate at x - 0.9 (x + 0.9 for a PMOS whose
-# gate differs from the NMOS's below it). Where the NMOS and PMOS of a slot share a net, one strip joins them.
+# usage: magic -dnull -noconsole -rcfile <kit magicrc> layout/bail_buf.tcl (make layout)
+# y = 0 is the top edge of the NMOS diffusions, y = 9.9 the bottom edge of the PMOS ones
 
 source [file join [file dirname [info script]] draw.tcl]
 cellname rename (UNNAMED) bail_buf
@@ -73,7 +61,7 @@ proc gate_out {x ypad side} {
     return $xv
 }
 
-# ---- isolation box, n-well, guard ring, supply straps
+# isolation box, n-well, guard ring, supply straps
 isobox buf_box -2.8 -18.0 26.8 $Yb
 rect nwell -2.8 [expr {$Yb - 1.065}] 27.6 17.8
 record well buf_nwell -2.8 [expr {$Yb - 0.425}] 27.6 17.8
@@ -85,7 +73,7 @@ via 1 26.83 $yVdd
 rect m1 26.63 -0.2 27.03 0.2
 via 1 26.83 0.0
 
-# ---- devices and their strips
+# devices and their strips
 for {set i 0} {$i < [llength $slots]} {incr i} {
     set x [expr {$pitch * $i}]
     lassign [lindex $slots $i] n p
@@ -147,7 +135,7 @@ rect m1 [expr {$xa - 0.13}] -2.6 [expr {$xa + 0.13}] -1.9
 rect m1 [expr {$xb - 0.13}] -2.6 [expr {$xb + 0.13}] -1.9
 rect m1 [expr {$xa - 0.13}] -2.6 [expr {$xb + 0.13}] -2.3
 
-# ---- feedback resistor: ten rppd pieces, 0.5 x 19 um, 1.2 um apart, joined end to end from f to g
+# feedback resistor: ten rppd pieces, 0.5 x 19 um, 1.2 um apart, joined end to end from f to g
 set xr 12.0
 set head 9.78
 for {set k 0} {$k < 10} {incr k} {
@@ -172,13 +160,13 @@ rect m2 [expr {$fx - 0.105}] [expr {$yf - 0.15}] [expr {$xl + 0.2}] [expr {$yf +
 rect m1 [expr {$xl - 0.2}] [expr {$yf - 0.15}] [expr {$xl + 0.2}] [expr {$yf + 0.15}]
 rect via1 [expr {$xl - 0.1}] [expr {$yf - 0.1}] [expr {$xl + 0.1}] [expr {$yf + 0.1}]
 
-# ---- coupling MIM: Metal5 plate on g (fed through a tab), TopMetal1 on in
+# coupling MIM: Metal5 plate on g (fed through a tab), TopMetal1 on in
 device cc cap_cmim 2.0 -8.0 w 4.47 l 4.47
 rect m5 [expr {$gx - 0.2}] -5.9 0.0 -5.3
 stack 2 5 $gx -5.6
 rect m6 -0.235 -10.235 4.235 -5.765
 
-# ---- the tracks, each from its first drop to its last
+# the tracks, each from its first drop to its last
 foreach net $nets {
     set y $track($net)
     set lo [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
@@ -186,7 +174,7 @@ foreach net $nets {
     rect m3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
 }
 
-# ---- labels
+# labels
 pin vdd m1 10.0 $yVdd
 pin vss m1 10.0 $yVss
 pin vsub m1 10.0 20.2

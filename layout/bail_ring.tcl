@@ -1,26 +1,15 @@
-# bail_ring: the layout of cells/bail_ring.sch, drawn with the kit's device generators and explicit wires.
-# make layout runs: magic -dnull -noconsole -rcfile <kit magicrc> layout/bail_ring.tcl
-# Coordinates in um. y = 0 is the centre of the ring NMOS diffusions; the ring tiles sit at x = 0, 5, .. 20.
-#
-#   top      n-well on vdd: n+ tap row, vp gate strap, one PMOS array of the five slaves (14 fingers
-#            each, 10 x 0.5 um) with two dummy fingers at each end, the rail strap, the five ring PMOS
-#   middle   the ring wires: seven Metal3 tracks, the five stage wires between two vss tracks
-#   bottom   isolation box on vss: the five ring NMOS, the five enable-twin NMOS, two p+ tap straps,
-#            the enable inverter's NMOS, the bleed rppd with its p+ guard ring
-#   over it  the stage MIMs (CT, CD) and the rail MIM CR on one vss Metal5 plate; TopMetal1 per node
-#   around   the p+ guard ring on vsub
+# usage: magic -dnull -noconsole -rcfile <kit magicrc> layout/bail_ring.tcl (make layout)
+# y = 0 is the centre of the ring NMOS diffusions; the stage tiles sit at x = 0, 5, .. 20
 
 source [file join [file dirname [info script]] draw.tcl]
 cellname rename (UNNAMED) bail_ring
 load bail_ring
 
-# tile positions from the left: the folded order 3 4 2 5 1, so that each stage feeds a tile at most two
-# places away and every stage wire can be drawn 11.5 um long
+# folded stage order, so that each stage feeds a tile at most two places away
 set pitch 5.0
 set order {3 4 2 5 1}
 foreach s {1 2 3 4 5} { set xc($s) [expr {$pitch * [lsearch $order $s]}] }
 set node {0 out n2 n3 n4 n5}
-set fingers {-0.51 0 0.51}
 
 # vertical plan
 set yN 0.0          ;# ring NMOS (w 5 x 2)
@@ -35,13 +24,13 @@ set yR 15.8         ;# rail strap
 set yS 21.3         ;# slave array (w 10 x 74, l 0.5)
 set yT 27.55        ;# n+ tap row over the slaves
 
-# ---- isolation box, n-well and guard ring
+# isolation box, n-well and guard ring
 isobox ring_box -12.2 -11.2 32.2 $Yb
 rect nwell -23.6 [expr {$Yb - 1.065}] 43.6 28.5
 record well ring_nwell -23.6 [expr {$Yb - 0.425}] 43.6 28.5
 tapring psd -26.5 -43.8 46.5 31.2
 
-# ---- ring NMOS, enable twins and their straps
+# ring NMOS, enable twins and their straps
 foreach s {1 2 3 4 5} {
     set x $xc($s)
     device mn$s sg13_lv_nmos $x $yN w 5 l 0.13 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0
@@ -59,7 +48,7 @@ ptap -3.2 25.6 $yTop
 ptap -3.2 [expr {$xc(1) - 1.0}] $yLow
 rect m1 [expr {$xc(1) - 0.6}] [expr {$yLow - 0.2}] 24.45 [expr {$yLow + 0.2}]
 
-# ---- ring PMOS
+# ring PMOS
 foreach s {1 2 3 4 5} {
     set x $xc($s)
     device mp$s sg13_lv_pmos $x $yP w 10 l 0.13 nf 2 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0
@@ -69,7 +58,7 @@ foreach s {1 2 3 4 5} {
 }
 rect m1 -22.75 [expr {$yR - 0.2}] 42.75 [expr {$yR + 0.2}]
 
-# ---- each stage's node: a Metal2 strip 0.4 um wide at the tile centre from the twin's drain to the PMOS drain,
+# each stage's node: a Metal2 strip 0.4 um wide at the tile centre from the twin's drain to the PMOS drain,
 # down to the island that climbs to the MIMs' TopMetal1; the gate strip 1.2 um to its left
 foreach s {1 2 3 4 5} {
     set x $xc($s)
@@ -86,7 +75,7 @@ foreach s {1 2 3 4 5} {
     pin [lindex $node $s] m2 $x -5.9
 }
 
-# ---- the stage wires: Metal3 tracks 0.3 um wide at 1.5 um pitch, the five node tracks between two
+# the stage wires: Metal3 tracks 0.3 um wide at 1.5 um pitch, the five node tracks between two
 # vss tracks, so that each sees a neighbour 1.2 um away on both sides; each node's track is 11.5 um
 # long whether its tiles are one or two places apart
 set L 11.5
@@ -112,7 +101,7 @@ rect m2 -2.7 $yLow -2.3 8.2
 via 1 -2.5 $yTop
 via 1 -2.5 $yLow
 
-# ---- the stage MIMs on one vss Metal5 plate, with the rail MIM CR below them
+# the stage MIMs on one vss Metal5 plate, with the rail MIM CR below them
 foreach s {1 2 3 4 5} {
     device ct$s cap_cmim $xc($s) -10.1 w 2.58 l 2.58
     if {$s > 1} { device cd$s cap_cmim $xc($s) -13.015 w 2.05 l 2.05 }
@@ -125,7 +114,7 @@ foreach x {2.5 7.5 12.5 17.5} {
     via 1 $x $yLow
 }
 
-# ---- slave array: fingers 0, 1, 72 and 73 are dummies with gate, source and drain on vdd
+# slave array: fingers 0, 1, 72 and 73 are dummies with gate, source and drain on vdd
 set x0 [expr {10.0 - 37 * 0.88}]
 device ms sg13_lv_pmos 10.0 $yS w 10 l 0.5 nf 74 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0
 for {set k 0} {$k <= 74} {incr k} {
@@ -149,11 +138,11 @@ ntap -22.9 42.9 $yT
 rect m2 -22.9 21.6 42.9 $yT
 foreach x {-20 -10 0 10 20 30 40} { via 1 $x $yT }
 
-# ---- vdd from the slaves' plate down the box ring's left side
+# vdd from the slaves' plate down the box ring's left side
 rect m2 -12.37 -11.0 -11.97 21.8
 foreach y {-8 0 3.5} { rect m1 -12.4 [expr {$y - 0.2}] -11.94 [expr {$y + 0.2}] ; via 1 -12.17 $y }
 
-# ---- enable inverter at the right end: en in, enb to the twin of stage 1
+# enable inverter at the right end: en in, enb to the twin of stage 1
 device men sg13_lv_nmos 24.5 $yN w 0.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 device mep sg13_lv_pmos 24.5 $yP w 1 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 rect m1 24.625 $yTop 24.885 -0.18
@@ -168,7 +157,7 @@ cvia 24.245 $yP
 rect m2 24.095 [expr {$yLow - 0.2}] 24.395 $yP
 via 1 24.245 $yLow
 
-# ---- bleed resistor along x under the lower strap: rail at its left end, vss at its right
+# bleed resistor along x under the lower strap: rail at its left end, vss at its right
 device rb rppd 10.0 $yRB -rotate 90 w 1 l 38 bar 0
 set lb [expr {10.0 - 19.28}]
 set rb [expr {10.0 + 19.28}]
@@ -180,13 +169,13 @@ rect m1 29.8 [expr {$yRB - 0.25}] 30.2 [expr {$yRB + 0.25}]
 via 1 30.0 $yRB
 foreach x {-2.5 2.5 7.5 12.5 17.5} { rect m1 [expr {$x - 0.2}] -7.0 [expr {$x + 0.2}] $yLow }
 
-# ---- rail up to CR's TopMetal1
+# rail up to CR's TopMetal1
 stack 2 5 $lb -20.0
 topvia $lb -20.0
 rect m6 [expr {$lb - 0.82}] -20.82 -2.0 -19.18
 rect m6 -2.91 -41.5 22.91 -15.68
 
-# ---- labels
+# labels
 pin vdd m2 0 25.0
 pin vss m1 0 $yTop
 pin vsub m1 0 31.2

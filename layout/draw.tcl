@@ -1,7 +1,4 @@
-# drawing primitives shared by the cell scripts: a rectangle, a via stack, a kit device placed by the
-# centre of its diffusion, a label, and the record of the wells and isolation boxes that a cell draws.
-# Sourced by layout/bail_*.tcl inside Magic (magic -dnull -noconsole -rcfile <kit magicrc> ...).
-# Every coordinate is in um on the 5 nm grid.
+# primitives shared by layout/bail_*.tcl; coordinates in um on the 5 nm grid
 
 units microns
 snap internal
