@@ -91,3 +91,20 @@ corner. Lengthening the V-to-I boost window moved f(0.9 V) at ss_cold and
 read on a frequency still settling. Every frequency, swing, power and
 symmetry figure is now taken after 55 ns, and the 800 MHz search after
 50 ns.
+
+Wire load of the first drawn ring and buffer
+--------------------------------------------
+
+The first drawn ring had a vss shield 0.3 um from each side of every stage
+wire. Extraction gave about 8.3 fF from each stage node to vss, of which
+about 3.4 fF came from the shields, against the 2 fF that the schematic had
+estimated. The shields were replaced by two vss tracks at the ends of a set
+of tracks 1.5 um apart, which brought the node to vss down to 4.6 to 5.3 fF.
+
+The first drawn buffer placed the enable latch between the second stage and
+the output stage, so the input node g and the first stage's output o1 ran on
+tracks of about 22 um, 0.35 um from their neighbours. The extracted buffer
+then brought clk only to 49% of the supply at ss_cold, with o1 swinging
+between 0.28 and 0.83 V, while the schematic reached 109%. The slots were
+reordered to keep g and o1 short, and the tracks were set 1 um apart, which
+gives 106% at ss_cold.
