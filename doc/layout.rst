@@ -1,0 +1,177 @@
+Layout
+======
+
+The ring (``bail_ring``) and the buffer (``bail_buf``) are drawn. Each is a
+Magic Tcl script that places the kit's device generators (the ``sg13g2::``
+procedures) and paints every wire at explicit coordinates.
+``layout/draw.tcl`` holds the few primitives the two scripts share. The bias
+and V-to-I cells are not drawn yet and are still simulated from their
+schematics.
+
+``make layout`` runs each script in batch mode with the kit's magicrc and
+writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
+file lists the n-wells and isolation boxes that the script drew, and
+``layout/substrate.tcl`` takes the ring's and the buffer's wells and boxes
+from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
+0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png`` and
+``doc/bail_buf.png`` with KLayout.
+
+Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
+and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
+box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
+inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
+0.62 um). The PMOS n-well overlaps the box's ring on its top side. A p+ guard
+ring on vsub closes each cell. Every port is labelled on metal in the top
+cell, and the ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so
+that benches can probe them.
+
+Ring
+----
+
+The ring is 73.4 x 75.4 um (5534 um2).
+
+============  ==============================================================
+Region        Contents
+============  ==============================================================
+top           n+ tap row on vdd, vp gate strap, slave array, rail strap
+              (Metal1), five ring PMOS and the enable inverter's PMOS
+middle        the five stage wires on Metal3, between two vss tracks
+box           five ring NMOS, five enable twins, enable inverter's NMOS,
+              two p+ straps on vss, bleed rppd (38 x 1 um) lying along x
+over the box  CT and CD of each stage, and CR below them, on one Metal5 plate
+              on vss
+============  ==============================================================
+
+The five stages are tiles 5 um apart in the folded order 3, 4, 2, 5, 1 from
+the left. Each tile holds the stage PMOS (2 fingers of 10 um), NMOS (2 x
+5 um) and enable twin (2 um), all at the same x, with the stage output on a
+0.4 um Metal2 strip at the tile's centre and the gates on a Metal2 strip
+1.2 um to its left. The output strip climbs through a via stack to a
+TopMetal1 plate over the tile's CT and CD, so the loads are drawn the same
+in every tile. The out tile has no CD, as in the schematic, and keeps the
+same TopMetal1 plate. The twin of stage 1 takes enb on its gate, the other
+four take vss.
+
+In the folded order each stage feeds a tile one or two places away. Every
+stage wire is a Metal3 track 11.5 um long and 0.3 um wide, the length that
+the farthest pair needs, and the tracks are 1.5 um apart with a vss track
+beyond each end, so every stage wire has the same length and a neighbour at
+the same distance on both sides. A first version had a vss shield 0.3 um
+from each side of every track. It added about 3.4 fF to every node and was
+dropped.
+
+The five slaves are one PMOS array of 74 fingers (10 x 0.5 um): 70 fingers
+in the middle for the five slaves and two dummy fingers at each end, whose
+gate, source and drain are on vdd. LVS drops the dummies as shorted devices
+and merges the 70 fingers into the five 140 um slaves of the schematic. The
+slave drains run down to the rail strap, which also takes the ring PMOS
+sources. The rail reaches the bleed rppd and the TopMetal1 plate of CR on a
+Metal2 line at the left of the box.
+
+The upper p+ strap in the box runs under every tile and the enable
+inverter, and the lower one under four tiles, so every N+ active lies within
+4 um of a tap (LU.b asks 20 um). The rppd's own guard ring is joined
+to the lower strap. The n+ taps are the box's ring and the row above the
+slaves, within 12 um of every P+ active (LU.a).
+
+The extracted stage nodes carry 13.4 to 14.1 fF of wiring each: 4.6 to
+5.3 fF to vss, 3.6 fF to the rail (the PMOS drain column lies between two
+source columns on the rail), 1.1 to 1.4 fF to vdd and the rest to the other
+nodes.
+
+Buffer
+------
+
+The buffer is 35.4 x 41.1 um (1455 um2), drawn from the schematic with the
+enable and latched run of branch output.
+
+Its eleven NMOS and ten PMOS sit in slots 2.4 um apart, NMOS below and PMOS
+above, with nine Metal3 tracks 1 um apart between the rows (g, f, o1, en, x,
+o2, o3, run, runb). Every terminal that is not on a supply climbs on a
+Metal2 strip to its net's track. Where the NMOS and PMOS of a slot share a
+net, one strip joins them. NMOS sources run down to a p+ strap on vss, and
+PMOS sources run up to an n+ strap on vdd.
+
+============  ==================  ==================
+Slot          NMOS                PMOS
+============  ==================  ==================
+0             MGD                 none
+1             MN1                 MP1
+2             MFN                 MFP
+3             MLN                 MLP
+4             MKN                 MKP
+5             MN2                 MP2
+6             MN3                 MP3
+7             MN3E                MP3E
+8             MN4                 MP4
+9             MXN                 MXP
+10            MRN                 MRP
+============  ==================  ==================
+
+The slots are ordered so that the input node g and the first stage's output
+o1 stay short, because g is fed only through CC and o1 is the first stage's
+high-gain output. The first order, with the latch at the far end, gave g and
+o1 tracks of about 22 um, 0.35 um from their neighbours, and clk reached only
+49% of the supply at ss_cold.
+
+The 190 um feedback rppd is ten pieces of 19 x 0.5 um lying along x in the
+box, joined end to end on Metal1. LVS merges them in series and compares the
+result with the schematic's single resistor. CC's Metal5 plate is g, fed from
+the g track through a via stack, and its TopMetal1 plate carries the in
+label.
+
+Results
+-------
+
+DRC is the kit's KLayout deck, LVS is Magic's extraction matched by netgen,
+and the rows run on the extracted netlists. Both cells were checked with
+``signoff run signoff/bail_ring.toml`` and ``signoff run
+signoff/bail_buf.toml`` (signoff 1.6c) on commit 18d9852, which both ended
+in SIGNOFF PASS.
+
+=========  ============  ======================  =============  ============
+Cell       DRC           LVS                     Wiring         Area
+=========  ============  ======================  =============  ============
+bail_ring  no violation  33 devices, 6 ports     234.4 fF       5534 um2
+bail_buf   no violation  23 devices, 7 ports     81.3 fF        1455 um2
+=========  ============  ======================  =============  ============
+
+Each cell's configuration holds one row on the block alone. The ring runs
+with its slaves mirrored from a fixed 70 uA master and out loaded by a
+2.05 um MIM, and its frequency must lie between 550 and 1000 MHz. The buffer
+is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
+90% of the supply into 20 fF.
+
+===========================  ===========  ===========  ===========
+Row                          tt           ss_cold      ff_hot
+===========================  ===========  ===========  ===========
+ring_alone_f                 750.2 MHz    645.5 MHz    872.3 MHz
+ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
+ring_alone_f, wire loads     753.1 MHz    652.1 MHz    869.5 MHz
+buf_alone_swing              103.6 %      106.3 %      102.5 %
+===========================  ===========  ===========  ===========
+
+The schematic line is the ring's schematic as it now stands, without wiring,
+and the line below it is the schematic with the estimated wire loads that
+extraction replaced.
+
+With both cells extracted, the whole VCO gives the figures below. The
+schematic column simulates the same ring and buffer from their schematics,
+which no longer carry wire loads. With the old buffer and the estimated wire
+loads, osc_tt read 770.8 MHz.
+
+=============  ========  =======================  ==========
+Row            Corner    Extracted ring, buffer   Schematics
+=============  ========  =======================  ==========
+osc_tt         tt        765.0 MHz                787.8 MHz
+swing          tt        103.5 %                  105.3 %
+ring_symmetry  tt        2.34 %                   1.13 %
+ring_symmetry  ss_cold   2.01 %
+ring_symmetry  ff_hot    2.49 %
+=============  ========  =======================  ==========
+
+The planted layout fault (``tests/faults/ring_n3_detour.patch``) draws stage
+3's output wire the long way round the cell on Metal4. It adds about 15 fF
+to n3, and ring_symmetry on the extracted ring reads 7.83% at tt against
+2.34% without it.
