@@ -10,14 +10,16 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vsub}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=in}
-C {opin.sym} -400 160 0 0 {name=p5 lab=clk}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=en}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=in}
+C {opin.sym} -400 200 0 0 {name=p6 lab=clk}
+C {opin.sym} -400 240 0 0 {name=p7 lab=run}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CC model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=g}
 T {blocks the rail-level dc of the ring node, so duty stays near 50% at every corner} 30 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RF w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=o1}
+C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=f}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=g}
 T {about 100k, biases g at the trip point, slow against 1 ns} 430 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -300 0 0 {name=CWG model=cparasitic C=1f spiceprefix=X}
@@ -26,14 +28,14 @@ C {lab_pin.sym} 600 -270 0 0 {name=l6 lab=vss}
 T {about 10u of wire} 630 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=o1}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=g}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l9 lab=g}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vdd}
 T {l 0.2u holds the class-a current near 20u and still slews at 1.5 ghz ss cold} 60 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l11 lab=o1}
-C {lab_pin.sym} -20 250 0 0 {name=l12 lab=g}
-C {lab_pin.sym} 20 280 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 20 280 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} -20 250 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 20 250 0 1 {name=l14 lab=vss}
 T {as the p} 60 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
@@ -42,14 +44,14 @@ C {lab_pin.sym} 200 530 0 0 {name=l16 lab=vss}
 T {about 10u of wire} 230 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=o2}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=o1}
-C {lab_pin.sym} 420 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l19 lab=o1}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vdd}
-T {p-heavy, so clk rests high when the ring stops} 460 -40 0 0 0.2 0.2 {}
+T {p-heavy for equal edges at o2} 460 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MN2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l21 lab=o2}
-C {lab_pin.sym} 380 250 0 0 {name=l22 lab=o1}
-C {lab_pin.sym} 420 280 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 420 280 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 380 250 0 0 {name=l23 lab=o1}
 C {lab_pin.sym} 420 250 0 1 {name=l24 lab=vss}
 T {restores the edge} 460 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
@@ -58,33 +60,123 @@ C {lab_pin.sym} 600 530 0 0 {name=l26 lab=vss}
 T {about 10u of wire} 630 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=o3}
-C {lab_pin.sym} 780 0 0 0 {name=l28 lab=o2}
-C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 820 -30 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l29 lab=o2}
 C {lab_pin.sym} 820 0 0 1 {name=l30 lab=vdd}
 T {taper x2} 860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l31 lab=o3}
-C {lab_pin.sym} 780 250 0 0 {name=l32 lab=o2}
-C {lab_pin.sym} 820 280 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 820 280 0 1 {name=l32 lab=n3}
+C {lab_pin.sym} 780 250 0 0 {name=l33 lab=o2}
 C {lab_pin.sym} 820 250 0 1 {name=l34 lab=vss}
-T {taper x2} 860 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l35 lab=o3}
-C {lab_pin.sym} 1000 530 0 0 {name=l36 lab=vss}
-T {about 10u of wire} 1030 460 0 0 0.2 0.2 {}
+T {taper x2, doubled for the series pair} 860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MN3E l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 420 0 1 {name=l35 lab=n3}
+C {lab_pin.sym} 820 480 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 780 450 0 0 {name=l37 lab=run}
+C {lab_pin.sym} 820 450 0 1 {name=l38 lab=vss}
+T {as mn3} 860 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP3E l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 1 {name=l39 lab=o3}
+C {lab_pin.sym} 1020 -30 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l41 lab=run}
+C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
+T {holds o3 high, so clk low, while run is low} 1060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l43 lab=o3}
+C {lab_pin.sym} 1000 730 0 0 {name=l44 lab=vss}
+T {about 10u of wire} 1030 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l37 lab=clk}
-C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=o3}
-C {lab_pin.sym} 1220 -30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=clk}
+C {lab_pin.sym} 1220 -30 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l47 lab=o3}
+C {lab_pin.sym} 1220 0 0 1 {name=l48 lab=vdd}
 T {taper x3 into 20f} 1260 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MN4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l41 lab=clk}
-C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=o3}
-C {lab_pin.sym} 1220 280 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1220 250 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=clk}
+C {lab_pin.sym} 1220 280 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1180 250 0 0 {name=l51 lab=o3}
+C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=vss}
 T {taper x3 into 20f} 1260 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l45 lab=clk}
-C {lab_pin.sym} 1400 530 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1400 470 0 0 {name=l53 lab=clk}
+C {lab_pin.sym} 1400 530 0 0 {name=l54 lab=vss}
 T {about 10u of wire} 1430 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=x}
+C {lab_pin.sym} 1820 -30 0 1 {name=l56 lab=en}
+C {lab_pin.sym} 1780 0 0 0 {name=l57 lab=o2}
+C {lab_pin.sym} 1820 0 0 1 {name=l58 lab=vdd}
+T {minimum, passes en only in the low phase} 1860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l59 lab=x}
+C {lab_pin.sym} 1820 280 0 1 {name=l60 lab=en}
+C {lab_pin.sym} 1780 250 0 0 {name=l61 lab=o1}
+C {lab_pin.sym} 1820 250 0 1 {name=l62 lab=vss}
+T {minimum, as mlp} 1860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 30 0 1 {name=l63 lab=runb}
+C {lab_pin.sym} 2220 -30 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l65 lab=x}
+C {lab_pin.sym} 2220 0 0 1 {name=l66 lab=vdd}
+T {minimum, balanced} 2260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l67 lab=runb}
+C {lab_pin.sym} 2220 280 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2180 250 0 0 {name=l69 lab=x}
+C {lab_pin.sym} 2220 250 0 1 {name=l70 lab=vss}
+T {minimum} 2260 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 30 0 1 {name=l71 lab=run}
+C {lab_pin.sym} 2620 -30 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 2580 0 0 0 {name=l73 lab=runb}
+C {lab_pin.sym} 2620 0 0 1 {name=l74 lab=vdd}
+T {drives the ring enable and the gate, about 8f} 2660 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 250 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l75 lab=run}
+C {lab_pin.sym} 2620 280 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2580 250 0 0 {name=l77 lab=runb}
+C {lab_pin.sym} 2620 250 0 1 {name=l78 lab=vss}
+T {as mrp} 2660 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 1 {name=l79 lab=x}
+C {lab_pin.sym} 3020 -30 0 1 {name=l80 lab=run}
+C {lab_pin.sym} 2980 0 0 0 {name=l81 lab=o1}
+C {lab_pin.sym} 3020 0 0 1 {name=l82 lab=vdd}
+T {keeper, on while o2 is high} 3060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=MKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 1 {name=l83 lab=x}
+C {lab_pin.sym} 3020 280 0 1 {name=l84 lab=run}
+C {lab_pin.sym} 2980 250 0 0 {name=l85 lab=o2}
+C {lab_pin.sym} 3020 250 0 1 {name=l86 lab=vss}
+T {keeper} 3060 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CWX model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 0 {name=l87 lab=x}
+C {lab_pin.sym} 1800 730 0 0 {name=l88 lab=vss}
+T {about 10u of wire} 1830 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWRB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l89 lab=runb}
+C {lab_pin.sym} 2200 730 0 0 {name=l90 lab=vss}
+T {about 10u of wire} 2230 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CWR model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 0 {name=l91 lab=run}
+C {lab_pin.sym} 2600 730 0 0 {name=l92 lab=vss}
+T {about 30u of wire to the ring} 2630 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 30 0 1 {name=l93 lab=o1}
+C {lab_pin.sym} 3420 -30 0 1 {name=l94 lab=f}
+C {lab_pin.sym} 3380 0 0 0 {name=l95 lab=runb}
+C {lab_pin.sym} 3420 0 0 1 {name=l96 lab=vdd}
+T {minimum, cuts the self-bias path while stopped} 3460 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 250 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 220 0 1 {name=l97 lab=o1}
+C {lab_pin.sym} 3420 280 0 1 {name=l98 lab=f}
+C {lab_pin.sym} 3380 250 0 0 {name=l99 lab=run}
+C {lab_pin.sym} 3420 250 0 1 {name=l100 lab=vss}
+T {minimum, as mfp} 3460 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 250 0 0 {name=MGD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 220 0 1 {name=l101 lab=g}
+C {lab_pin.sym} 3820 280 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 3780 250 0 0 {name=l103 lab=runb}
+C {lab_pin.sym} 3820 250 0 1 {name=l104 lab=vss}
+T {minimum, holds g at vss while stopped, so the first stage draws nothing} 3860 210 0 0 0.2 0.2 {}
