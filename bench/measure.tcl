@@ -312,4 +312,127 @@ proc measure::last_excursion {times values final tolerance} {
     return $last
 }
 
+# running integral of a piecewise-linear signal at each sample
+proc measure::integral {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: an integral needs two equal lists of two or more points"
+    }
+    set sums [list 0.0]
+    set total 0.0
+    foreach time0 [lrange $times 0 end-1] time1 [lrange $times 1 end] \
+            value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
+        if {$time1 < $time0} {
+            error "measure: time runs backwards at $time1"
+        }
+        set total [expr {$total + 0.5 * ($value0 + $value1) * ($time1 - $time0)}]
+        lappend sums $total
+    }
+    return $sums
+}
+
+# the running integral at any time inside the record
+proc measure::integral_at {times values sums time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: time $time lies outside the record"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set time0 [lindex $times $low]
+    set time1 [lindex $times $high]
+    set value0 [lindex $values $low]
+    set step [expr {$time - $time0}]
+    set slope [expr {$time1 > $time0 ? ([lindex $values $high] - $value0) / ($time1 - $time0) : 0.0}]
+    return [expr {[lindex $sums $low] + $value0 * $step + 0.5 * $slope * $step * $step}]
+}
+
+# mean of a signal between two times, with the signal linear between samples
+proc measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: an average needs a stop after its start"
+    }
+    set sums [integral $times $values]
+    set charge [expr {[integral_at $times $values $sums $stop] - [integral_at $times $values $sums $start]}]
+    return [expr {$charge / ($stop - $start)}]
+}
+
+# mean of a signal over each period between consecutive edges
+proc measure::period_averages {times values edges} {
+    if {[llength $edges] < 2} {
+        error "measure: period averages need two edges, got [llength $edges]"
+    }
+    set sums [integral $times $values]
+    set averages {}
+    set previous [integral_at $times $values $sums [lindex $edges 0]]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        if {$stop <= $start} {
+            error "measure: edges do not advance at $stop"
+        }
+        set next [integral_at $times $values $sums $stop]
+        lappend averages [expr {($next - $previous) / ($stop - $start)}]
+        set previous $next
+    }
+    return $averages
+}
+
+# mean of the last count periods less the mean of the first count, as a magnitude
+proc measure::drift {periods count} {
+    if {$count < 1 || [llength $periods] < 2 * $count} {
+        error "measure: drift over $count periods needs [expr {2 * $count}] periods, got [llength $periods]"
+    }
+    set first [mean [lrange $periods 0 [expr {$count - 1}]]]
+    set last [mean [lrange $periods end-[expr {$count - 1}] end]]
+    return [expr {abs($last - $first)}]
+}
+
+# widths of the pulses, high and low, between crossings of level that end after start
+proc measure::pulses_after {times values level start} {
+    set crossings {}
+    foreach edge {rise fall} {
+        foreach time [crossings $times $values $level $edge] {
+            lappend crossings $time
+        }
+    }
+    set crossings [lsort -real $crossings]
+    set widths {}
+    foreach earlier [lrange $crossings 0 end-1] later [lrange $crossings 1 end] {
+        if {$later > $start} {
+            lappend widths [expr {$later - $earlier}]
+        }
+    }
+    return $widths
+}
+
+# 1 when the signal's last crossing of level falls and, once below low, it never rises above low again
+proc measure::ends_low {times values level low} {
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    if {[llength $falls] == 0} {
+        return 0
+    }
+    set last_fall [lindex $falls end]
+    if {[llength $rises] && [lindex $rises end] > $last_fall} {
+        return 0
+    }
+    set settled 0
+    foreach time $times value $values {
+        if {$time < $last_fall} {
+            continue
+        }
+        if {$value < $low} {
+            set settled 1
+        } elseif {$settled} {
+            return 0
+        }
+    }
+    return $settled
+}
+
 package provide measure 1.0

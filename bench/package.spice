@@ -1,6 +1,6 @@
 * the VCO on a die in its package, beside switching pad drivers
 .include substrate.spice
-.param tie=0 aggressor_on=0 aggressor_delay=0 control=0.6 band_high=0 band_low=1
+.param tie=2 aggressor_on=0 aggressor_start=10n aggressor_delay=0 control=0.6 band_high=0 band_low=1
 .param pin_henries=6n injection_ohms=30
 
 * board supply and its decoupling
@@ -73,7 +73,7 @@ lvddio_pin vddio_board vddio_wire 6n
 rvddio_pin vddio_wire vddio 0.1
 lgndio_pin gndio gndio_wire 6n
 rgndio_pin gndio_wire 0 0.1
-vdrive drive_source 0 pulse(0 {vddio*aggressor_on} {10n + aggressor_delay} 2n 2n 8n 20n)
+vdrive drive_source 0 pulse(0 {vddio*aggressor_on} {aggressor_start + aggressor_delay} 2n 2n 8n 20n)
 rdrive drive_source drive 50
 * the last stage has the output devices of the kit's 30 mA pad (66 um and 200 um at 0.6 um), tapered by 4
 xdriver1 drive pad1 vddio gndio pad_inverter wn=1.1u wp=3.3u ng=1

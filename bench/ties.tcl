@@ -7,13 +7,24 @@ if {$config eq ""} {
     exit 2
 }
 
+# the bench's own records share these cores with whatever else runs
+if {![info exists ::env(BAIL_JOBS)]} {
+    set ::env(BAIL_JOBS) 3
+}
+set adopted 2
+set names {0 clean 1 dirty 2 separate}
+set figures {jitter_pp_ps jitter_floor_ps drift_ps line_vdd_vp_mv line_vdd_vss_mv line_vctrl_vss_mv
+    bounce_vsub_vss_mv control_v pdn_resonance_mhz pdn_q}
+
 # the worst value of each figure that one signoff sim run printed
-proc jitter_run {config corner tie parameters} {
+proc jitter_run {config corner tie parameters control} {
+    global figures
     set ::env(BAIL_TIE) $tie
     set ::env(BAIL_JITTER_PARAMETERS) $parameters
+    set ::env(BAIL_CONTROL) $control
+    set command "BAIL_TIE=$tie BAIL_JITTER_PARAMETERS=\"$parameters\" BAIL_CONTROL=$control signoff sim $config jitter --corner $corner"
     set status [catch {exec signoff sim $config jitter --corner $corner 2>@1} output]
-    set folder build/signoff/bail.sim.jitter/spec/jitter/$corner
-    set log [file join $folder command.log]
+    set log [file join build/signoff/bail.sim.jitter/spec/jitter $corner command.log]
     set worst [dict create]
     if {[file readable $log]} {
         set handle [open $log r]
@@ -27,23 +38,30 @@ proc jitter_run {config corner tie parameters} {
         close $handle
     }
     if {![dict exists $worst jitter_pp_ps]} {
-        return "failed: [lindex [split $output \n] end]"
+        return [list "" "$command: failed: [lindex [split $output \n] end]"]
     }
     set words {}
-    foreach name {jitter_pp_ps jitter_floor_ps bounce_vdd_vss_mv bounce_vdd_vp_mv bounce_vsub_vss_mv pdn_resonance_mhz pdn_q} {
+    foreach name $figures {
         if {[dict exists $worst $name]} {
             lappend words "$name=[dict get $worst $name]"
         }
     }
-    return [join $words " "]
+    set found [expr {[dict exists $worst control_v] ? [dict get $worst control_v] : ""}]
+    return [list $found "$command: [join $words { }]"]
 }
 
-set names {0 clean 1 dirty 2 separate}
+# the 800 MHz search runs once for each corner, and its control voltage serves the other runs there
 foreach corner {tt ss_cold ff_hot} {
-    foreach tie {0 1 2} {
-        puts "$corner tie=[dict get $names $tie]: [jitter_run $config $corner $tie {}]"
+    set control ""
+    foreach tie [list $adopted 0 1] {
+        lassign [jitter_run $config $corner $tie {} $control] found line
+        if {$control eq ""} {
+            set control $found
+        }
+        puts "$corner tie=[dict get $names $tie]: $line"
         flush stdout
     }
+    dict set controls $corner $control
 }
 
 # one coupling path opened at a time, adopted tie, typical corner
@@ -54,6 +72,7 @@ foreach {label parameters} {
     "no substrate injection" {injection_ohms 1e9}
     "no bond wire inductance on vdd and vss" {pin_henries 1p}
 } {
-    puts "tt tie=clean, $label: [jitter_run $config tt 0 $parameters]"
+    lassign [jitter_run $config tt $adopted $parameters [dict get $controls tt]] - line
+    puts "tt tie=[dict get $names $adopted], $label: $line"
     flush stdout
 }
