@@ -91,3 +91,22 @@ corner. Lengthening the V-to-I boost window moved f(0.9 V) at ss_cold and
 read on a frequency still settling. Every frequency, swing, power and
 symmetry figure is now taken after 55 ns, and the 800 MHz search after
 50 ns.
+
+Buffer biased and free-running while disabled
+---------------------------------------------
+
+The first buffer had no enable. When en fell, the ring's own pull-down
+forced its output node low at once, and the buffer's AC-coupled input then
+drifted back to the trip point through the 100 kOhm self-bias resistor. On
+the disable bench (``signoff sim signoff/bail.toml disable --corner tt``)
+that design gave a clk pulse of 35.5 % of a period when en fell in the high
+phase, clk did not end low at any of the eight phases, and the VCO drew
+23.4 uA 90 ns after en fell. en is asynchronous to the ring, so any stop
+that acts on en directly can cut a pulse short. The buffer now passes en
+through a latch that is open only while clk is low, and its third stage
+is a NAND gate with the latched enable (run), so clk can only be held low
+when it already is. The ring stops on run instead of en, and while run is
+low a transmission gate opens the self-bias path and the input is held at
+vss, so the first stage draws no current. The same bench now reads a
+narrowest pulse of 47.5 to 49.2 % and clk ending low at every phase at the
+three corners.
