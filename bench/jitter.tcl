@@ -22,8 +22,9 @@ set extra [option BAIL_JITTER_PARAMETERS {}]
 # records simulated at once, each ngspice on one thread
 set jobs [option BAIL_JOBS 6]
 
-# the VCO runs on its own until settle, then the aggressor runs 40 ns before the window
-set settle [option BAIL_SETTLE 100e-9]
+# the VCO runs on its own until settle, then the aggressor runs 40 ns before the window;
+# vctrl recovers from a kick at enable through the pin's 10 kOhm and 10 pF, so 160 ns keeps the quiet drift near 0.15 ps
+set settle [option BAIL_SETTLE 160e-9]
 set lead 40e-9
 set periods 64
 set window [expr {$settle + $lead + [tcl::mathfunc::max {*}$delays]}]

@@ -110,3 +110,16 @@ low a transmission gate opens the self-bias path and the input is held at
 vss, so the first stage draws no current. The same bench now reads a
 narrowest pulse of 47.5 to 49.2 % and clk ending low at every phase at the
 three corners.
+
+Quiet drift read while the control pin settled
+-----------------------------------------------
+
+The jitter bench first took its 64 periods 42 ns after enable, while the
+period was still settling at the slow corner. With the VCO settling for
+100 ns before the aggressor starts, the quiet drift (last eight periods
+less the first eight) still read 0.301 ps at ff_hot against 0.3 ps
+(``tclsh bench/ties.tcl signoff/bail.toml``, tie 2). The period follows
+vctrl, which recovers from a charge put on it at enable through the
+control pin's 10 kOhm and 10 pF, with a time constant near 90 ns. The
+bench now settles for 160 ns, which gives a drift of 0.142 ps at ff_hot
+(``signoff sim signoff/bail.toml jitter --corner ff_hot``).
