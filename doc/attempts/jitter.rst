@@ -1,12 +1,279 @@
 Jitter attempts
 ===============
 
-The row asks for 15 ps peak to peak at 800 MHz with the pad drivers
-switching. The runs below used the jitter bench
-(``signoff sim signoff/bail.toml jitter --corner tt``); the first four were
-made with ``BAIL_DELAYS=0`` (one aggressor delay) and a 2 ps time step, the
-next four with one delay and the committed 5 ps step, and the last with the
-four delays of the committed bench.
+The row asks for 15 ps peak to peak over 64 periods at 800 MHz with the
+pad drivers switching. The jitter bench finds the 800 MHz control, lets the
+VCO run on its own until ``BAIL_SETTLE`` (160 ns, 100 ns in the tie runs
+below), starts the aggressor there and takes the 64 periods from 40 ns plus
+the largest aggressor delay later. The quiet record (aggressor held
+still) gives the floor and the drift, and every record gives the spread of
+one-period averages of vdd - vp, vdd - vss and vctrl - vss, the lines of
+the jitter budget.
+
+Isolated wells
+--------------
+
+Every NMOS and poly resistor body sits on vss in an isolated p-well, and
+the buffer stops clk in its low phase. The ties and corners below were made
+by ``BAIL_JOBS=2 tclsh bench/ties.tcl signoff/bail.toml`` (``make ties``
+with two records at a time), which runs
+``BAIL_TIE=N signoff sim signoff/bail.toml jitter --corner C`` for each
+row. The 800 MHz search runs once at each corner, and the other runs there
+take its control voltage through ``BAIL_CONTROL``. Each figure is the worst
+of the four aggressor delays; each line is the worst of the quiet record
+and the four aggressor records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tie
+     - jitter_pp_ps
+     - jitter_floor_ps
+     - drift_ps
+     - vdd - vp (mV)
+     - vdd - vss (mV)
+     - vctrl - vss (mV)
+     - vsub - vss peak to peak (mV)
+   * - tt
+     - separate (2)
+     - 0.675
+     - 0.193
+     - 0.170
+     - 0.036
+     - 0.648
+     - 0.172
+     - 704
+   * - tt
+     - clean (0)
+     - 0.941
+     - 0.191
+     - 0.170
+     - 0.059
+     - 1.013
+     - 0.168
+     - 695
+   * - tt
+     - dirty (1)
+     - 0.684
+     - 0.191
+     - 0.170
+     - 0.038
+     - 0.690
+     - 0.178
+     - 749
+   * - ss_cold
+     - separate (2)
+     - 1.798
+     - 0.195
+     - 0.152
+     - 0.038
+     - 0.715
+     - 0.159
+     - 625
+   * - ss_cold
+     - clean (0)
+     - 2.265
+     - 0.202
+     - 0.154
+     - 0.048
+     - 0.917
+     - 0.156
+     - 616
+   * - ss_cold
+     - dirty (1)
+     - 1.928
+     - 0.201
+     - 0.154
+     - 0.039
+     - 0.754
+     - 0.163
+     - 666
+   * - ff_hot
+     - separate (2)
+     - 0.934
+     - 0.352
+     - 0.301
+     - 0.048
+     - 0.772
+     - 0.220
+     - 742
+   * - ff_hot
+     - clean (0)
+     - 1.307
+     - 0.357
+     - 0.304
+     - 0.070
+     - 1.013
+     - 0.213
+     - 736
+   * - ff_hot
+     - dirty (1)
+     - 0.974
+     - 0.357
+     - 0.304
+     - 0.050
+     - 0.816
+     - 0.224
+     - 790
+
+The guard ring on a pin of its own (tie 2) gives the lowest jitter at
+every corner, and every tie meets the row by a wide margin. The clean tie
+returns the aggressor's substrate current through the vss bond wire, which
+shows as the largest vdd - vss line, and it is the worst tie at every
+corner. Tie 2 is adopted and is the bench's default. Every budget line
+stays inside its share (0.2 mV for vdd - vp, 3 mV for vdd - vss, 0.5 mV for
+vctrl).
+
+The same command then opened one coupling path at a time at tt on tie 2,
+through ``BAIL_JITTER_PARAMETERS``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path opened (tt, tie 2)
+     - Parameters
+     - jitter_pp_ps
+     - vdd - vp (mV)
+     - vdd - vss (mV)
+     - vctrl - vss (mV)
+     - vsub - vss peak to peak (mV)
+   * - none
+     - (defaults)
+     - 0.675
+     - 0.036
+     - 0.648
+     - 0.172
+     - 704
+   * - ring resistance 0
+     - ``ring_ohms 0``
+     - 0.535
+     - 0.021
+     - 0.284
+     - 0.106
+     - 373
+   * - ring resistance 1 kOhm
+     - ``ring_ohms 1000``
+     - 0.667
+     - 0.037
+     - 0.665
+     - 0.174
+     - 716
+   * - no well capacitance
+     - ``well_farads 0``
+     - 0.587
+     - 0.023
+     - 0.355
+     - 0.167
+     - 674
+   * - no substrate injection
+     - ``injection_ohms 1e9``
+     - 0.243
+     - 0.009
+     - 0.005
+     - 0.090
+     - 0.9
+   * - no bond wire inductance on vdd and vss
+     - ``pin_henries 1p``
+     - 1.769
+     - 0.032
+     - 0.509
+     - 0.163
+     - 665
+
+With the injection path opened the jitter falls to 0.24 ps, near the
+quiet floor of 0.19 ps, so what is left comes through the substrate. The
+n-well capacitance carries about half of the vdd - vss line, and the rest
+reaches vdd through the isolation boxes. Taking the bond wire inductance
+out moves the die's supply resonance from 87.9 MHz to 1.34 GHz and raises
+the jitter to 1.77 ps, although the one-period lines fall. Bounce within a
+period, which the one-period averages do not show, is the likely cause; it
+was not studied further, since the package always has its bond wires.
+
+Drift of the quiet record
+-------------------------
+
+With 100 ns of settling the quiet drift at ff_hot read 0.301 to 0.304 ps
+against 0.3 ps. A quiet record of 420 ns at ff_hot (tie 1, the deck that
+the bench writes, run by hand) shows that the period follows vctrl, which
+falls from 559.51 mV at 60 ns towards the 558.9 mV source with a time
+constant near 90 ns, the 10 kOhm and 10 pF of the control pin. The charge
+that sets it is put on vctrl at enable. Taken over windows that start
+later in the same record, the drift reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window from (ns)
+     - drift_ps
+     - jitter_floor_ps
+     - vctrl - vss (mV)
+   * - 141
+     - 0.304
+     - 0.357
+     - 0.147
+   * - 161
+     - 0.235
+     - 0.286
+     - 0.115
+   * - 201
+     - 0.145
+     - 0.180
+     - 0.071
+   * - 241
+     - 0.093
+     - 0.120
+     - 0.044
+
+The bench now settles for 160 ns, so the window opens near 201 ns. On
+tie 2 the committed bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - jitter_pp_ps
+     - jitter_floor_ps
+     - drift_ps
+     - vdd - vp (mV)
+     - vdd - vss (mV)
+     - vctrl - vss (mV)
+   * - tt
+     - 0.806
+     - 0.113
+     - 0.097
+     - 0.031
+     - 0.592
+     - 0.142
+   * - ss_cold
+     - 1.791
+     - 0.125
+     - 0.100
+     - 0.033
+     - 0.700
+     - 0.133
+   * - ff_hot
+     - 0.762
+     - 0.172
+     - 0.142
+     - 0.039
+     - 0.743
+     - 0.166
+
+The ss_cold row is from ``signoff sim signoff/bail.toml jitter --corner
+ss_cold``. The tt and ff_hot rows are from the same command with
+``BAIL_SETTLE=160e-9`` set before the default was changed to it, each with
+its own ``--out`` folder.
+
+First circuit, NMOS bodies on the substrate
+-------------------------------------------
+
+These runs used the earlier bench, which took the 64 periods 42 ns after
+enable with the aggressor running from 10 ns, on the first circuit with
+the NMOS bodies on vsub (``signoff sim signoff/bail.toml jitter --corner
+tt``). The first four were made with ``BAIL_DELAYS=0`` (one aggressor
+delay) and a 2 ps time step, the next four with one delay and a 5 ps step,
+and the last with four delays.
 
 .. list-table::
    :header-rows: 1
@@ -47,18 +314,12 @@ four delays of the committed bench.
      - ``BAIL_JITTER_PARAMETERS="injection_ohms 1e9"``, 5 ps step
      - 1.36 (the quiet floor is 1.37)
      - 10
-   * - committed design, clean tie, four delays, all corners
+   * - clean tie, four delays, all corners
      - ``signoff run signoff/bail.toml``
      - 221.3 (tt), 287.6 (ss_cold), 195.9 (ff_hot)
      - 618 to 740
 
-With the injection path opened the jitter falls to the quiet floor, so the
-bond wires' bounce on vdd and vss adds nothing that can be measured, and
-the well capacitance adds about 15 ps. The substrate under the VCO follows the pad drivers' ground, which bounces by
-about 1 V on its 6 nH pin, through the 30 Ohm injection path. With the
-ring resistance that the floorplan gives for a 50 Ohm cm substrate, the
-guard ring holds vsub only weakly, and the inverters' NMOS body effect
-(about 0.2 ps per mV) dominates. The clean tie is adopted because it is
-never worse than the others. The row is not claimed out of reach: NMOS
-bodies in an isolated p-well, or a tap layout that brings the ring
-resistance near 1 Ohm, are the next designs to try.
+The substrate under the VCO follows the pad drivers' ground through the
+30 Ohm injection path, and with the NMOS bodies on it the inverters' body
+effect (about 0.2 ps per mV) set the jitter. This led to the isolated
+p-wells above.
