@@ -108,3 +108,35 @@ then brought clk only to 49% of the supply at ss_cold, with o1 swinging
 between 0.28 and 0.83 V, while the schematic reached 109%. The slots were
 reordered to keep g and o1 short, and the tracks were set 1 um apart, which
 gives 106% at ss_cold.
+
+Buffer biased and free-running while disabled
+---------------------------------------------
+
+The first buffer had no enable. When en fell, the ring's own pull-down
+forced its output node low at once, and the buffer's AC-coupled input then
+drifted back to the trip point through the 100 kOhm self-bias resistor. On
+the disable bench (``signoff sim signoff/bail.toml disable --corner tt``)
+that design gave a clk pulse of 35.5 % of a period when en fell in the high
+phase, clk did not end low at any of the eight phases, and the VCO drew
+23.4 uA 90 ns after en fell. en is asynchronous to the ring, so any stop
+that acts on en directly can cut a pulse short. The buffer now passes en
+through a latch that is open only while clk is low, and its third stage
+is a NAND gate with the latched enable (run), so clk can only be held low
+when it already is. The ring stops on run instead of en, and while run is
+low a transmission gate opens the self-bias path and the input is held at
+vss, so the first stage draws no current. The same bench now reads a
+narrowest pulse of 47.5 to 49.2 % and clk ending low at every phase at the
+three corners.
+
+Quiet drift read while the control pin settled
+-----------------------------------------------
+
+The jitter bench first took its 64 periods 42 ns after enable, while the
+period was still settling at the slow corner. With the VCO settling for
+100 ns before the aggressor starts, the quiet drift (last eight periods
+less the first eight) still read 0.301 ps at ff_hot against 0.3 ps
+(``tclsh bench/ties.tcl signoff/bail.toml``, tie 2). The period follows
+vctrl, which recovers from a charge put on it at enable through the
+control pin's 10 kOhm and 10 pF, with a time constant near 90 ns. The
+bench now settles for 160 ns, which gives a drift of 0.142 ps at ff_hot
+(``signoff sim signoff/bail.toml jitter --corner ff_hot``).
