@@ -70,13 +70,6 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l41 lab=run}
 C {lab_pin.sym} 1020 0 0 1 {name=l42 lab=vdd}
 T {holds o3 high, so clk low, while run is low} 1060 -40 0 0 0.2 0.2 {}
-<<<<<<< HEAD
-=======
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 0 {name=l43 lab=o3}
-C {lab_pin.sym} 1000 730 0 0 {name=l44 lab=vss}
-T {about 10u of wire} 1030 660 0 0 0.2 0.2 {}
->>>>>>> output
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=clk}
 C {lab_pin.sym} 1220 -30 0 1 {name=l46 lab=vdd}
@@ -89,13 +82,6 @@ C {lab_pin.sym} 1220 280 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1180 250 0 0 {name=l51 lab=o3}
 C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=vss}
 T {taper x3 into 20f} 1260 210 0 0 0.2 0.2 {}
-<<<<<<< HEAD
-=======
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l53 lab=clk}
-C {lab_pin.sym} 1400 530 0 0 {name=l54 lab=vss}
-T {about 10u of wire} 1430 460 0 0 0.2 0.2 {}
->>>>>>> output
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=x}
 C {lab_pin.sym} 1820 -30 0 1 {name=l56 lab=en}
@@ -144,21 +130,6 @@ C {lab_pin.sym} 3020 280 0 1 {name=l84 lab=run}
 C {lab_pin.sym} 2980 250 0 0 {name=l85 lab=o2}
 C {lab_pin.sym} 3020 250 0 1 {name=l86 lab=vss}
 T {keeper} 3060 210 0 0 0.2 0.2 {}
-<<<<<<< HEAD
-=======
-C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CWX model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 670 0 0 {name=l87 lab=x}
-C {lab_pin.sym} 1800 730 0 0 {name=l88 lab=vss}
-T {about 10u of wire} 1830 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CWRB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 0 {name=l89 lab=runb}
-C {lab_pin.sym} 2200 730 0 0 {name=l90 lab=vss}
-T {about 10u of wire} 2230 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CWR model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 670 0 0 {name=l91 lab=run}
-C {lab_pin.sym} 2600 730 0 0 {name=l92 lab=vss}
-T {about 30u of wire to the ring} 2630 660 0 0 0.2 0.2 {}
->>>>>>> output
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l93 lab=o1}
 C {lab_pin.sym} 3420 -30 0 1 {name=l94 lab=f}
