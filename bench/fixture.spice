@@ -3,8 +3,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vsub vsub 0 0
 
-* enable from a kit inverter, asserted at 2 ns
-ven en_bar 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* enable from a kit inverter, asserted at 2 ns, dropped at off_at and asserted again at on_at
+.param off_at=1 on_at=2
+ven en_bar 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {off_at} 0 {off_at+0.1n} {vdd} {on_at} {vdd} {on_at+0.1n} 0)
 xen en en_bar vdd vss sg13g2_inv_1
 
 * control through the loop filter's 10 kOhm with 10 pF

@@ -312,4 +312,34 @@ proc measure::last_excursion {times values final tolerance} {
     return $last
 }
 
+# crossing number which (0 the first), or an error when there are fewer
+proc measure::pick {crossings which} {
+    if {![string is integer -strict $which] || $which < 0} {
+        error "measure: crossing number must be a whole number from 0, not $which"
+    }
+    if {$which >= [llength $crossings]} {
+        error "measure: crossing [expr {$which + 1}] asked for, [llength $crossings] found"
+    }
+    return [lindex $crossings $which]
+}
+
+# the samples of a signal from start on, as a list of times and a list of values
+proc measure::from {times values start} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: from needs two equal lists"
+    }
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $start} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "measure: fewer than two samples from $start on"
+    }
+    return [list $kept_times $kept_values]
+}
+
 package provide measure 1.0

@@ -128,6 +128,12 @@ C {lab_pin.sym} 1220 1020 0 1 {name=l72 lab=kickn}
 C {lab_pin.sym} 1220 1080 0 1 {name=l73 lab=nbias}
 C {lab_pin.sym} 1220 1050 0 1 {name=l74 lab=vss}
 T {en switch, as mkickn} 1400 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=Mstartset l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 0 {name=l87 lab=en}
+C {lab_pin.sym} 1220 1230 0 1 {name=l88 lab=start}
+C {lab_pin.sym} 1220 1170 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 1 {name=l90 lab=vdd}
+T {start to vdd while en is low, so every enable kicks the reference as the first does} 1400 1190 0 0 0.2 0.2 {}
 T {wire loads} 2400 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -600 0 0 {name=Cpbias model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2400 -630 0 0 {name=l75 lab=pbias}

@@ -88,13 +88,13 @@ C {lab_pin.sym} 420 320 0 1 {name=l53 lab=tn}
 C {lab_pin.sym} 380 350 0 0 {name=l54 lab=r1}
 C {lab_pin.sym} 420 380 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 420 350 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RM1 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RM1 w=2u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1300 -70 0 0 {name=l58 lab=vm}
-C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RM2 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RM2 w=2u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=l59 lab=vm}
 C {lab_pin.sym} 1300 130 0 0 {name=l60 lab=vmx}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MENM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MENM l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=l61 lab=vmx}
 C {lab_pin.sym} 1280 250 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 1320 280 0 1 {name=l63 lab=vss}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1420 -520 0 1 {name=l123 lab=n1}
 C {lab_pin.sym} 1380 -550 0 0 {name=l124 lab=en}
 C {lab_pin.sym} 1420 -580 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1420 -550 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=MOFF2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=MOFF2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -520 0 1 {name=l127 lab=vp}
 C {lab_pin.sym} 1680 -550 0 0 {name=l128 lab=en}
 C {lab_pin.sym} 1720 -580 0 1 {name=l129 lab=vdd}
@@ -398,6 +398,16 @@ C {lab_pin.sym} 600 1880 0 0 {name=l296 lab=dl2a}
 C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1920 0 0 {name=l297 lab=dl2a}
 C {lab_pin.sym} 700 1980 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=MDL1R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1620 0 1 {name=l411 lab=dl1a}
+C {lab_pin.sym} 380 1650 0 0 {name=l412 lab=enb}
+C {lab_pin.sym} 420 1680 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 420 1650 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2050 0 0 {name=MDL2R l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2020 0 1 {name=l415 lab=dl2a}
+C {lab_pin.sym} 380 2050 0 0 {name=l416 lab=enb}
+C {lab_pin.sym} 420 2080 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 420 2050 0 1 {name=l418 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MDL2AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1830 0 1 {name=l299 lab=dl2b}
 C {lab_pin.sym} 880 1800 0 0 {name=l300 lab=dl2a}
@@ -562,9 +572,9 @@ T {as MQ1} 670 -360 0 0 0.2 0.2 {}
 T {twice a pair device} 1070 -10 0 0 0.2 0.2 {}
 T {1:1 mirror, up to 20 uA} 1070 340 0 0 0.2 0.2 {}
 T {as MR1} 470 340 0 0 0.2 0.2 {}
-T {steering point at 0.47 vdd, 10 uA} 1330 -110 0 0 0.2 0.2 {}
+T {steering point at 0.47 vdd, 37 uA, so vm settles within 30 ns of enable} 1330 -110 0 0 0.2 0.2 {}
 T {with RM1} 1330 90 0 0 0.2 0.2 {}
-T {divider switch} 1370 240 0 0 0.2 0.2 {}
+T {divider switch, 15 mV drop} 1370 240 0 0 0.2 0.2 {}
 T {M2 density at 10 uA, so n1 sits at d1} 70 -360 0 0 0.2 0.2 {}
 T {as ML1} 270 -360 0 0 0.2 0.2 {}
 T {folds the p pair} 670 340 0 0 0.2 0.2 {}
@@ -583,7 +593,7 @@ T {replica switch} 2370 -210 0 0 0.2 0.2 {}
 T {replica of MS, its gate follows the body bounce} 2370 -10 0 0 0.2 0.2 {}
 T {7.5 times RS} 2330 190 0 0 0.2 0.2 {}
 T {holds M2 off when disabled} 1470 -560 0 0 0.2 0.2 {}
-T {pulls vp to vdd when disabled} 1770 -560 0 0 0.2 0.2 {}
+T {pulls vp to vdd when disabled, within 5 mV in 5 ns at ss cold, so a short disable ends as a long one} 1770 -560 0 0 0.2 0.2 {}
 T {holds MS off when disabled} 2670 -10 0 0 0.2 0.2 {}
 T {the ring's slave unit, so the mirror is 4 to 1} 3070 -360 0 0 0.2 0.2 {}
 T {as MPASS1} 3270 -360 0 0 0.2 0.2 {}
@@ -630,6 +640,8 @@ T {logic, minimum length} 1970 1390 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1510 0 0 0.2 0.2 {}
 T {boost window, about 12 ns more, long enough for the slew at ss cold} 630 1840 0 0 0.2 0.2 {}
 T {with the rppd above} 730 1940 0 0 0.2 0.2 {}
+T {empties CDL1 while disabled, under 0.5 ns at ss cold} 470 1640 0 0 0.2 0.2 {}
+T {empties CDL2 while disabled, under 1 ns at ss cold} 470 2040 0 0 0.2 0.2 {}
 T {logic, minimum length} 970 1790 0 0 0.2 0.2 {}
 T {logic, minimum length} 970 1910 0 0 0.2 0.2 {}
 T {logic, minimum length} 1270 1790 0 0 0.2 0.2 {}
