@@ -7,7 +7,7 @@ CELLS := bail_bias bail_vtoi bail_ring bail_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bail.toml
 
-.PHONY: all netlists test signoff osc ties phases review clean
+.PHONY: all netlists test signoff osc ties phases review crossings clean
 
 all: netlists build/substrate.spice
 
@@ -48,6 +48,10 @@ review: all
 	signoff sim $(CONFIG) headroom --corner ss_cold
 	signoff sim $(CONFIG) tracking --corner ss_cold
 	signoff sim $(CONFIG) finger --corner tt
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI
+crossings: all
+	tclsh bench/crossings.tcl
 
 clean:
 	rm -rf build
