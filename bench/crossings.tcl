@@ -1,5 +1,5 @@
 # runs each block's shortest bench once at the crossings of bench/crossings.toml and
-# writes what each printed to doc/crossings.rst; two simulations at a time, outside CI
+# writes what each printed to doc/crossings.rst, outside CI
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -14,10 +14,12 @@ set plan [list \
     headroom bail_vtoi $full \
     ring_sweep {bail_ring, bail_buf} [concat $full sf fs] \
     osc bail $full]
-set corners [concat $full sf fs]
 
-# two lanes, each running its benches one after the other
+# two lanes, each running its benches one after the other; BAIL_LANES=1 runs one
 set lanes {{refstart loop} {headroom ring_sweep osc}}
+if {[info exists ::env(BAIL_LANES)] && $::env(BAIL_LANES) == 1} {
+    set lanes [list [join $lanes]]
+}
 
 proc start_next {lane} {
     global queue running
