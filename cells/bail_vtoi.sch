@@ -179,7 +179,7 @@ C {lab_pin.sym} 1420 -520 0 1 {name=l123 lab=n1}
 C {lab_pin.sym} 1380 -550 0 0 {name=l124 lab=en}
 C {lab_pin.sym} 1420 -580 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1420 -550 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=MOFF2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=MOFF2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -520 0 1 {name=l127 lab=vp}
 C {lab_pin.sym} 1680 -550 0 0 {name=l128 lab=en}
 C {lab_pin.sym} 1720 -580 0 1 {name=l129 lab=vdd}
@@ -593,7 +593,7 @@ T {replica switch} 2370 -210 0 0 0.2 0.2 {}
 T {replica of MS, its gate follows the body bounce} 2370 -10 0 0 0.2 0.2 {}
 T {7.5 times RS} 2330 190 0 0 0.2 0.2 {}
 T {holds M2 off when disabled} 1470 -560 0 0 0.2 0.2 {}
-T {pulls vp to vdd when disabled, within 5 mV in 5 ns at ss cold, so a short disable ends as a long one} 1770 -560 0 0 0.2 0.2 {}
+T {pulls vp to vdd when disabled, within 5 mV in 5 ns at ss cold, so a short disable ends as a long one; 2 um fingers, since 10 um ones stalled the operating point} 1770 -560 0 0 0.2 0.2 {}
 T {holds MS off when disabled} 2670 -10 0 0 0.2 0.2 {}
 T {the ring's slave unit, so the mirror is 4 to 1} 3070 -360 0 0 0.2 0.2 {}
 T {as MPASS1} 3270 -360 0 0 0.2 0.2 {}
