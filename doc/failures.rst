@@ -91,3 +91,57 @@ corner. Lengthening the V-to-I boost window moved f(0.9 V) at ss_cold and
 read on a frequency still settling. Every frequency, swing, power and
 symmetry figure is now taken after 55 ns, and the 800 MHz search after
 50 ns.
+
+Re-enable after a short disable
+-------------------------------
+
+The start pulse and the boost window are RC timers (RDL1 with CDL1, RDL2
+with CDL2) whose capacitors emptied only back through their 31 kOhm rppd
+when en fell. The reference's start node was recharged only by its weak
+pull-up of about 0.1 uA, so after a short disable the reference got no
+start-up kick, and vp returned to vdd through a 2 um PMOS with a time
+constant of about 11 ns. At ss_cold a re-enable after 5 ns low took 65.3
+to 73.5 ns to a settled clock and one after 20 ns low up to 92.1 ns,
+against 43.0 ns for the first enable (``signoff sim signoff/bail.toml
+startup --corner ss_cold`` with the re-enables added, before the fix).
+Discharging the timers alone still left 76.0 ns. The fix has three parts,
+all active only while en is low: NMOS devices across CDL1 (1 um) and CDL2
+(2 um) gated by the inverted enable, a PMOS that sets the reference's
+start node, and a 20 um PMOS in 2 um fingers in place of the 2 um one on
+vp. The same run then gave 25.5 to 45.2 ns for the re-enables and 15.6 to
+43.5 ns for the first enables.
+
+Period drift after enable at ss_cold
+------------------------------------
+
+At ss_cold in band 1 at 0.67 V (about 793 MHz) the period fell by 9.2 ps
+over the 64 periods from 40 ns after the start of the run, with en
+asserted at 2 ns, and by 0.36 ps over the 64 periods from 80 ns. These
+figures, and the ones below without a command, come from a deck run by
+hand at ss_cold that places the VCO in the osc bench's surroundings and
+records it to 210 ns. The input pairs' gate charge does reach vctrl at
+enable (about 1 mV, which the loop filter's 10 kOhm and 10 pF return over
+100 ns), but with vctrl held stiff the drift from 40 ns was still 9.7 ps.
+Most of it came from the string top, which trailed vctrl by 4.8 mV at
+45 ns and crept to its final 0.3 mV offset over the next 80 ns. The slow
+part followed the steering point vm of the complementary input stage,
+which rose to vdd while disabled and settled through the 29 kOhm divider
+onto about 0.45 pF of steering gates, a 13 ns time constant. The divider
+now draws 37 uA (rppd 2 um wide), and vm settles within 30 ns. The
+tracking bench prints the drift of 64 periods from 40, 80 and 120 ns at
+the 800 MHz control in band 1. ``signoff sim signoff/bail.toml tracking
+--corner ss_cold`` gives -8.40, -0.19 and +0.11 ps. At tt the same
+command gives +1.32, +0.42 and +0.26 ps and at ff_hot +3.41, +0.80 and
++0.41 ps. There the kick on vctrl dominates, since with vctrl held stiff
+the hand-run deck at tt read +0.04 ps from 80 ns against +0.42 ps.
+
+Operating point stalled by a wide pull-up
+-----------------------------------------
+
+With the vp pull-up drawn as 20 um in two 10 um fingers, the operating
+point of the tracking bench at ss_cold in band 3 at 0.9 V, and of the
+loop bench at ss, 1.32 V and -20 C in band 3 at 0.8 V, failed in every
+stepping method and fell back to a transient operating point that ran for
+many minutes. The same width in ten 2 um fingers, or a 2 um device,
+converged in a few seconds in both, so the pull-up is now drawn in 2 um
+fingers.

@@ -20,9 +20,12 @@ worst case is ss_cold, band 0, 0.9 V.
    * - medium boost
      - boost window of about 17 ns (CDL2 20 um square)
      - 47.71, 30.96, 43.29, 16.17
-   * - committed design
+   * - boost window kept
      - boost window of about 12 ns (CDL2 17 um square)
      - 42.99, 41.78, 39.55, 16.17
+   * - committed design
+     - the same window, with the timers, the reference's start node and vp reset while en is low, and a faster steering divider
+     - 43.52, 41.31, 39.66, 15.59
 
 Every row comes from ``signoff sim signoff/bail.toml startup --corner ss_cold``.
 A long boost helps band 0 at 0.9 V but leaves a step in the amplifier's
@@ -32,3 +35,34 @@ other points; a short one ends before the Miller capacitor has slewed. The
 ss_cold; at tt the worst point is 31.5 ns and at ff_hot 20.7 ns (same
 command at those corners). A faster reference, whose pbias node now
 carries every amplifier tail inside its own loop, would widen the margin.
+
+Re-enable
+---------
+
+The bench also drops en 60 ns after the first enable and asserts it
+again after 5 ns and after 20 ns low, and the row judges both. Without a
+reset the timers' capacitors, the reference's start node and vp kept part
+of their running state through a short disable, so the start pulse and
+the boost window were cut short or missing, and the reference started
+without its kick. The figures below are t_osc_ns at
+ss_cold, from the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - after 5 ns low (band 0 0.3 V, band 0 0.9 V, band 3 0.3 V, band 3 0.9 V)
+     - after 20 ns low (same points)
+   * - no reset
+     - 65.31, 73.47, 66.00, 70.97
+     - 32.29, 92.10, 29.15, 82.20
+   * - timers discharged
+     - 56.39, 66.66, 49.16, 63.17
+     - 39.22, 76.04, 24.49, 67.40
+   * - committed design
+     - 45.14, 42.02, 40.76, 31.89
+     - 45.20, 44.77, 41.41, 25.53
+
+The re-enables now take within 3.5 ns of the first enable, except in
+band 3 at 0.9 V, where the first enable settles at 15.6 ns and the
+re-enables at 31.9 and 25.5 ns.
