@@ -49,6 +49,24 @@ proc collect {channel lane bench corner} {
     if {[catch {close $channel} message]} {
         append ::printed($bench,$corner) "signoff sim failed: $message\n"
     }
+
+    # the ring's sweep echoes its frequencies to the log only, and the next run empties the folder
+    if {$bench eq "ring_sweep"} {
+        set log [file join $::root build signoff bail-crossings.sim.ring_sweep spec ring_sweep $corner run.log]
+        set sweep {}
+        if {[file readable $log]} {
+            set handle [open $log r]
+            foreach line [split [read $handle] \n] {
+                if {[regexp {^slave (\S+) f_mhz (\S+)} $line - current frequency]} {
+                    lappend sweep [format "%s %.0f" $current $frequency]
+                } elseif {[regexp {^slave (\S+) no frequency} $line - current]} {
+                    lappend sweep "$current none"
+                }
+            }
+            close $handle
+        }
+        set ::sweeps($corner) [join $sweep {, }]
+    }
     start_next $lane
 }
 
@@ -72,7 +90,7 @@ while {$running > 0} {
 
 # the bench's summary line and row verdicts, with the ring's frequency at each slave current
 proc summary {bench corner} {
-    global printed root
+    global printed
     set text $printed($bench,$corner)
     set kept {}
     foreach line [split $text \n] {
@@ -85,18 +103,7 @@ proc summary {bench corner} {
         }
     }
     if {$bench eq "ring_sweep"} {
-        set log [file join $root build signoff bail-crossings.sim.ring_sweep spec ring_sweep $corner run.log]
-        set sweep {}
-        if {[file readable $log]} {
-            set handle [open $log r]
-            foreach line [split [read $handle] \n] {
-                if {[regexp {^slave (\S+) f_mhz (\S+)} $line - current frequency]} {
-                    lappend sweep [format "%s %.0f" $current $frequency]
-                }
-            }
-            close $handle
-        }
-        lappend kept "MHz at slave current: [join $sweep {, }]"
+        lappend kept "MHz at slave current: $::sweeps($corner)"
     }
     if {[llength $kept] == 0} {
         return "nothing printed"

@@ -130,10 +130,11 @@ onto about 0.45 pF of steering gates, a 13 ns time constant. The divider
 now draws 37 uA (rppd 2 um wide), and vm settles within 30 ns. The
 tracking bench prints the drift of 64 periods from 40, 80 and 120 ns at
 the 800 MHz control in band 1. ``signoff sim signoff/bail.toml tracking
---corner ss_cold`` gives -8.40, -0.19 and +0.11 ps. At tt the same
-command gives +1.32, +0.42 and +0.26 ps and at ff_hot +3.41, +0.80 and
-+0.41 ps. There the kick on vctrl dominates, since with vctrl held stiff
-the hand-run deck at tt read +0.04 ps from 80 ns against +0.42 ps.
+--corner ss_cold`` gives -7.66, -0.12 and +0.13 ps. At tt the same
+command gives +1.41, +0.42 and +0.26 ps and at ff_hot +3.33, +0.78 and
++0.43 ps. There the kick on vctrl dominates, since with vctrl held stiff
+the hand-run deck at tt read +0.04 ps from 80 ns against +0.42 ps, and
+it is not fixed yet.
 
 Operating point stalled by a wide pull-up
 -----------------------------------------
