@@ -146,3 +146,8 @@ stepping method and fell back to a transient operating point that ran for
 many minutes. The same width in ten 2 um fingers, or a 2 um device,
 converged in a few seconds in both, so the pull-up is now drawn in 2 um
 fingers.
+
+At ss with bcs passives, 1.08 V and -20 C the loop bench's operating point
+still failed in band 1 at 0.8 V. A nodeset of the pass device's gate at
+vdd - 0.5 V lets it converge to the point that a 2 um pull-up gives
+(string top 0.8003 V), and the bench now carries that nodeset.
