@@ -101,7 +101,10 @@ Run the unit tests and the whole sign-off, as CI does:
 `make ties` runs the jitter bench under the three guard ring ties at every
 corner and with each coupling path opened in turn, `make phases` runs it at
 16 aggressor delays, and `make review` runs the benches of the design
-review. The last whole run of `.ci/run` on a fresh clone took 15 minutes on 8 cores (116 CPU minutes).
+review. `make crossings` runs each block's shortest bench once at the
+crossings of process, supply, temperature and passives listed in
+`bench/crossings.toml` and writes what each printed to `doc/crossings.rst`.
+The last whole run of `.ci/run` on a fresh clone took 15 minutes on 8 cores (116 CPU minutes).
 
 ## Files
 
