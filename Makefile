@@ -11,7 +11,7 @@ LAYOUTS := bail_ring bail_buf
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all netlists layout plots test signoff osc ties phases review clean
+.PHONY: all netlists layout plots test signoff osc ties phases review crossings clean
 
 all: netlists layout build/substrate.spice
 
@@ -69,6 +69,10 @@ review: all
 	signoff sim $(CONFIG) headroom --corner ss_cold
 	signoff sim $(CONFIG) tracking --corner ss_cold
 	signoff sim $(CONFIG) finger --corner tt
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI
+crossings: all
+	tclsh bench/crossings.tcl
 
 clean:
 	rm -rf build
