@@ -5,7 +5,7 @@ bail ring_sweep: ring and buffer alone, frequency against slave current from 20 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsub vsub 0 0
-ven en 0 {vdd}
+ven en 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * the master of the mirror is four slave units fed by the bench's current
 imaster vp 0 {4*slave}
@@ -14,8 +14,8 @@ xmaster2 vp vp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 m=1
 xmaster3 vp vp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 m=1
 xmaster4 vp vp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 m=1
 
-xring vdd vss vsub en vp ring bail_ring
-xbuf vdd vss vsub ring clk bail_buf
+xring vdd vss vsub run vp ring bail_ring
+xbuf vdd vss vsub en ring clk run bail_buf
 xcload clk vss cap_cmim w=3.65u l=3.65u m=1
 
 .control

@@ -22,13 +22,14 @@ vband0 band0 0 {band_low*vdd}
 xbias vdd vss vsub en pbias nbias bail_bias
 xvtoi vdd vss vsub en band1 band0 vctrl pbias nbias vp vp bail_vtoi
 xring vdd vss vsub ring_en vp_ring ring bail_ring
-xbuf vdd vss vsub ring clk bail_buf
+xbuf vdd vss vsub ring_en ring clk run bail_buf
 xcload clk vss cap_cmim w=3.65u l=3.65u m=1
 
 * test source between the V-to-I's vp and the ring's, stepped by 1 mV at 210 ns in the transient
 vstep vp_ring vp pwl(0 0 210n 0 210.1n {vp_step})
 
-* the ring is held still in the AC runs, so the operating point converges
+* the ring and the buffer are held still in the AC runs, so the operating point converges; the ring
+* takes this enable directly and the buffer's latched copy (run) is left unused
 vring_en ring_en 0 pwl(0 0 2n 0 2.1n {enable_step*vdd})
 
 .save v(vdd) v(vp) v(clk)
