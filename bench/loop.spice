@@ -25,11 +25,10 @@ xcurrent vdd vss vsub en band1 band0 vctrl half_loop voltage=0 current=1
 
 * a tiny shunt on every node lets source stepping find the operating point at every band and control
 .option rshunt=1e12
-* seed the pass device's gate and the amplifier's output, on both sides of the injection, near their
-* running value; without it the operating point failed at ss with bcs passives, 1.08 V and -20 C in
-* band 1 at 0.8 V, and with the gate side alone at ss, 1.32 V and -20 C in band 1 at 0.4 V
-.nodeset v(xvoltage.gate)={vdd-0.5} v(xcurrent.gate)={vdd-0.5}
-+ v(xvoltage.amplifier)={vdd-0.5} v(xcurrent.amplifier)={vdd-0.5}
+* seed the amplifier's output near its running value; without it the operating point failed at ss with
+* bcs passives, 1.08 V and -20 C in band 1 at 0.8 V, and seeding the pass device's gate as well failed
+* at ss, 1.32 V and -20 C in band 2 at 0.65 V
+.nodeset v(xvoltage.amplifier)={vdd-0.5} v(xcurrent.amplifier)={vdd-0.5}
 
 .control
 set num_threads=1
