@@ -107,5 +107,60 @@ Second review
    * - 3
      - Substrate bounce reaches vp through the amplifier's NMOS body.
      - costs jitter margin
-     - Partly fixed. The NMOS on vp is degenerated, and a replica on the same body drives its gate, so the injection falls; vp is decoupled to vdd. The remaining coupling is kept as the project's own row vp_injection, which is still open.
-     - ``signoff sim signoff/bail.toml tracking --corner ss_cold``: vdd - vp 0.18 to 0.256 mV at 50 MHz and 0.03 to 0.09 mV at 150 MHz for 15 mV of vsub. Pending.
+     - Fixed. Every NMOS body, the amplifier's included, now sits on vss in an isolated p-well, so the substrate reaches vp only through the n-well and isolation junctions onto vdd. The tracking bench drives vsub through the substrate model, and the project's own row vp_injection (at most 0.2 mV) is met.
+     - Before the isolation, ``signoff sim signoff/bail.toml tracking --corner ss_cold`` read 0.18 to 0.256 mV at 50 MHz. @VPINJ@
+
+Third review: isolated wells
+----------------------------
+
+The first circuit kept its NMOS bodies on the substrate and read 196 to
+288 ps. Every NMOS and poly resistor body now sits on vss in an isolated
+p-well, the guard ring has a pin of its own, the start-up timers are
+discharged while disabled and the buffer has an enable. Cases 13 to 17 were
+found by reading the revised plan. Cases 18 and 19 were found on the first
+circuit's enable and disable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and what it printed
+   * - 13
+     - The 64 periods began 40 ns after enable, while the period at ss_cold still fell from 1261.5 ps at 42 ns to 1247.6 ps at 124 ns.
+     - blocks jitter at ss_cold
+     - Two causes were found. At ss_cold the amplifier's steering divider settled through 29 kOhm onto its gates after enable, and now draws 37 uA so it settles within 30 ns. At tt and ff_hot the input pairs take their channel charge from vctrl when their tails switch on, about 1 mV on the loop filter's 10 pF, which returns through its 10 kOhm in about 100 ns. That charge is not removed, because the pairs cannot switch on without it. The jitter bench therefore lets the VCO settle for 160 ns before the aggressor starts, and prints the drift of the quiet record as a row.
+     - ``signoff sim signoff/bail.toml tracking`` prints the drift of 64 periods after enable: -7.66, -0.12 and +0.13 ps from 40, 80 and 120 ns at ss_cold, +3.33, +0.78 and +0.43 ps at ff_hot. @DRIFT@
+   * - 14
+     - The budget's lines did not share one set of sensitivities, so 10 mV of vdd - vss at the supply resonance was worth up to 11.9 ps.
+     - hides a jitter miss
+     - The budget is redone at the worst corner from one set: 0.2 mV held on vdd - vp from every path, 0.5 mV on vctrl and a 1.5 ps floor, 6.1 ps in all.
+     - @LINES@
+   * - 15
+     - The bench could not measure the budget, because vctrl was not saved, the quiet run's bounce was discarded and raw peak-to-peak bounce overstates an offset held for a period.
+     - the budget can neither pass nor fail
+     - The jitter bench saves vctrl and prints, for the quiet record and each aggressor record, the spread of one-period averages of vdd - vp, vdd - vss and vctrl - vss. The tracking bench steps vp by 1 mV while the ring runs.
+     - ``signoff sim signoff/bail.toml tracking`` at each corner: 22.0 ps per mV at tt (22.1 with the buffer's enable), 23.2 at ss_cold and 20.1 at ff_hot, against the 18 ps per mV of the plan.
+   * - 16
+     - en is asynchronous to the ring, so forcing the buffer's input to a rail on disable can leave a runt or a full extra edge on clk.
+     - a runt reaches the divider
+     - The buffer passes en through a latch that is open only while clk is low, and its third stage is a NAND with the latched copy (run), so clk can only be held low while it already is. The ring stops on run.
+     - @DISABLE@
+   * - 17
+     - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
+     - a time-out fails CI
+     - The jitter bench runs its quiet record, its four aggressor records and its supply impedance as separate one-thread simulations at once, and ``.ci/run`` prints its time at every landing.
+     - @CITIME@
+   * - 18
+     - The start pulse and the boost window are RC timers that nothing discharged while en was low. At ss_cold, band 0, 0.3 V, en low for 10 ns gave a second start of 71.1 ns with no boost.
+     - blocks startup after a short disable
+     - The timer capacitors are emptied by NMOS switches while en is low, the reference's start node is set and vp is pulled to vdd, so a re-enable starts as the first enable does. The startup bench re-enables after en was low for 5 and 20 ns at every point.
+     - @STARTUP@
+   * - 19
+     - The buffer kept its self-bias when en was low, so clk rose 7.4 ns after en fell and the VCO drew 22.7 uA disabled at tt.
+     - a false edge and a disabled current
+     - While run is low the buffer's self-bias path is opened by a transmission gate and its input is held at vss. The disable bench drops en at eight phases of one period.
+     - @DISABLE_CURRENT@
