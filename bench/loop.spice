@@ -25,9 +25,7 @@ xcurrent vdd vss vsub en band1 band0 vctrl half_loop voltage=0 current=1
 
 * a tiny shunt on every node lets source stepping find the operating point at every band and control
 .option rshunt=1e12
-* seed the amplifier's output near its running value; without it the operating point failed at ss with
-* bcs passives, 1.08 V and -20 C in band 1 at 0.8 V, and seeding the pass device's gate as well failed
-* at ss, 1.32 V and -20 C in band 2 at 0.65 V
+* seed the amplifier's output near its running value for the first point of each band
 .nodeset v(xvoltage.amplifier)={vdd-0.5} v(xcurrent.amplifier)={vdd-0.5}
 
 .control
@@ -36,9 +34,11 @@ foreach high 0 1
   foreach low 0 1
     alterparam band_high=$high
     alterparam band_low=$low
+    alterparam control=0.30
+    reset
+    * each control point starts from the last one's operating point, so the sweep is a continuation
     foreach point 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
-      alterparam control=$point
-      reset
+      alter vcontrol dc = $point
       ac dec 40 10k 10g
       let ratio_voltage = -v(xvoltage.amplifier)/v(xvoltage.gate)
       let ratio_current = i(v.xcurrent.vinject)

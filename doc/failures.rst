@@ -200,3 +200,18 @@ At ss with bcs passives, 1.08 V and -20 C the loop bench's operating point
 still failed in band 1 at 0.8 V. A nodeset of the pass device's gate at
 vdd - 0.5 V lets it converge to the point that a 2 um pull-up gives
 (string top 0.8003 V), and the bench now carries that nodeset.
+
+Loop bench operating point at the slow corners
+----------------------------------------------
+
+The loop bench found a fresh operating point at each of its 52 control
+points, and at ss with -20 C that search failed at single points
+(ngspice's transient operating point ended with 'timestep too small'). A
+seed of the pass device's gate mended band 1 at 0.8 V at ss with bcs
+passives and 1.08 V, then band 1 at 0.4 V failed at ss and 1.32 V; seeds
+of the gate and the amplifier's output at vdd - 0.45 V, or of the output
+alone, failed at ss_cold in band 3 at 0.65 V with the drawn ring as load.
+The bench now resets the circuit once for each band, at 0.3 V, and steps
+the control source with ``alter``, so every point starts from the last
+one's operating point. That converged at every point at ss_cold
+(``signoff sim signoff/bail.toml loop --corner ss_cold``).
