@@ -213,5 +213,7 @@ of the gate and the amplifier's output at vdd - 0.45 V, or of the output
 alone, failed at ss_cold in band 3 at 0.65 V with the drawn ring as load.
 The bench now resets the circuit once for each band, at 0.3 V, and steps
 the control source with ``alter``, so every point starts from the last
-one's operating point. That converged at every point at ss_cold
-(``signoff sim signoff/bail.toml loop --corner ss_cold``).
+one's operating point. Band 3 at 0.65 V at ss_cold still found no
+operating point from any start within a reltol of 1e-4. It converged at
+1e-3, with crossover frequencies equal to five digits at the points that
+converged both ways, so the loop bench sets reltol to 1e-3.
