@@ -61,17 +61,28 @@ proc gate_out {x ypad side} {
     return $xv
 }
 
-# isolation box, n-well, guard ring, supply straps
-isobox buf_box -2.8 -18.0 26.8 $Yb
-rect nwell -2.8 [expr {$Yb - 1.065}] 27.6 17.8
-record well buf_nwell -2.8 [expr {$Yb - 0.425}] 27.6 17.8
-tapring psd -5.5 -20.5 29.5 20.2
+# Every signal wire must lie 8 um (the extraction's side halo) inside the wells, because Magic
+# extracts fringe capacitance to any bare substrate within that distance. The box takes everything
+# below the PMOS n-well, whose edges meet the box's n-ring, and only the p+ guard ring is left out.
+set halo 8.0
+set wL [expr {-2.6 - $halo}]
+set wR [expr {25.5 + $halo}]
+set wB [expr {-16.4 - $halo}]
+set wT [expr {16.4 + $halo}]
+isobox buf_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
+rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
+record well buf_nwell $wL [expr {$Yb - 0.425}] $wR $wT
+tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
 ptap -1.3 25.3 $yVss
 ntap -1.6 26.9 $yVdd
-rect m2 26.62 0.0 27.04 [expr {$yVdd + 0.2}]
-via 1 26.83 $yVdd
-rect m1 26.63 -0.2 27.03 0.2
-via 1 26.83 0.0
+
+# vdd from the strap to the box ring's right side
+set xv [expr {$wR - 0.395}]
+rect m1 26.8 [expr {$yVdd - 0.2}] [expr {$xv + 0.23}] [expr {$yVdd + 0.2}]
+rect m2 [expr {$xv - 0.21}] 0.0 [expr {$xv + 0.21}] [expr {$yVdd + 0.2}]
+via 1 $xv $yVdd
+rect m1 [expr {$xv - 0.2}] -0.2 [expr {$xv + 0.2}] 0.2
+via 1 $xv 0.0
 
 # devices and their strips
 for {set i 0} {$i < [llength $slots]} {incr i} {
@@ -161,7 +172,7 @@ rect m1 [expr {$xl - 0.2}] [expr {$yf - 0.15}] [expr {$xl + 0.2}] [expr {$yf + 0
 rect via1 [expr {$xl - 0.1}] [expr {$yf - 0.1}] [expr {$xl + 0.1}] [expr {$yf + 0.1}]
 
 # coupling MIM: Metal5 plate on g (fed through a tab), TopMetal1 on in
-device cc cap_cmim 2.0 -8.0 w 4.47 l 4.47
+keep {m5 m6} {*}[device cc cap_cmim 2.0 -8.0 w 4.47 l 4.47]
 rect m5 [expr {$gx - 0.2}] -5.9 0.0 -5.3
 stack 2 5 $gx -5.6
 rect m6 -0.235 -10.235 4.235 -5.765
@@ -174,10 +185,26 @@ foreach net $nets {
     rect m3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
 }
 
+# supply fill on Metal1 to TopMetal1 over the wells, tied to the vss strap at its right end and
+# through the layers at the four corners
+set ties [list [expr {$wL + 3}] [expr {$wB + 3}] [expr {$wR - 3}] [expr {$wB + 3}] \
+    [expr {$wL + 3}] [expr {$wT - 3}] [expr {$wR - 3}] [expr {$wT - 3}]]
+foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
+fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
+restore
+joined {
+    stack 1 5 24.5 $yVss
+    topvia 24.5 $yVss
+}
+foreach {x y} $ties {
+    stack 1 5 $x $y
+    topvia $x $y
+}
+
 # labels
 pin vdd m1 10.0 $yVdd
 pin vss m1 10.0 $yVss
-pin vsub m1 10.0 20.2
+pin vsub m1 10.0 [expr {$wT + 1.15}]
 pin en m3 [expr {3 * $pitch + 0.255}] $track(en)
 pin run m3 [expr {4 * $pitch + 0.255}] $track(run)
 pin clk m2 [expr {8 * $pitch - 0.255}] 4.0

@@ -24,11 +24,18 @@ set yR 15.8         ;# rail strap
 set yS 21.3         ;# slave array (w 10 x 74, l 0.5)
 set yT 27.55        ;# n+ tap row over the slaves
 
-# isolation box, n-well and guard ring
-isobox ring_box -12.2 -11.2 32.2 $Yb
-rect nwell -23.6 [expr {$Yb - 1.065}] 43.6 28.5
-record well ring_nwell -23.6 [expr {$Yb - 0.425}] 43.6 28.5
-tapring psd -26.5 -43.8 46.5 31.2
+# Every signal wire must lie 8 um (the extraction's side halo) inside the wells, because Magic
+# extracts fringe capacitance to any bare substrate within that distance. The box takes everything
+# below the PMOS n-well, whose edges meet the box's n-ring, and only the p+ guard ring is left out.
+set halo 8.0
+set wL [expr {-22.75 - $halo}]
+set wR [expr {42.75 + $halo}]
+set wB [expr {-44.86 - $halo}]
+set wT [expr {26.9 + $halo}]
+isobox ring_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
+rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
+record well ring_nwell $wL [expr {$Yb - 0.425}] $wR $wT
+tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
 
 # ring NMOS, enable twins and their straps
 foreach s {1 2 3 4 5} {
@@ -72,7 +79,6 @@ foreach s {1 2 3 4 5} {
     rect m2 [expr {$x - 1.4}] -1.2 [expr {$x - 1.0}] 8.2
     via 1 [expr {$x - 1.2}] 2.72
     via 1 [expr {$x - 1.2}] 5.08
-    pin [lindex $node $s] m2 $x -5.9
 }
 
 # the stage wires: Metal3 tracks 0.3 um wide at 1.5 um pitch, the five node tracks between two
@@ -103,15 +109,17 @@ via 1 -2.5 $yLow
 
 # the stage MIMs on one vss Metal5 plate, with the rail MIM CR below them
 foreach s {1 2 3 4 5} {
-    device ct$s cap_cmim $xc($s) -10.1 w 2.58 l 2.58
-    if {$s > 1} { device cd$s cap_cmim $xc($s) -13.015 w 2.05 l 2.05 }
+    keep m6 {*}[device ct$s cap_cmim $xc($s) -10.1 w 2.58 l 2.58]
+    if {$s > 1} { keep m6 {*}[device cd$s cap_cmim $xc($s) -13.015 w 2.05 l 2.05] }
 }
-device cr cap_cmim 10.0 -28.59 w 25.82 l 25.82
-rect m5 -3.51 -42.1 23.51 -8.21
-foreach x {2.5 7.5 12.5 17.5} {
-    stack 2 5 $x -8.6
-    rect m2 [expr {$x - 0.15}] -8.6 [expr {$x + 0.15}] $yLow
-    via 1 $x $yLow
+keep m6 {*}[device cr cap_cmim 10.0 -31.95 w 25.82 l 25.82]
+joined {
+    rect m5 -3.51 -45.46 23.51 -8.21
+    foreach x {2.5 7.5 12.5 17.5} {
+        stack 2 5 $x -8.6
+        rect m2 [expr {$x - 0.15}] -8.6 [expr {$x + 0.15}] $yLow
+        via 1 $x $yLow
+    }
 }
 
 # slave array: fingers 0, 1, 72 and 73 are dummies with gate, source and drain on vdd
@@ -139,8 +147,10 @@ rect m2 -22.9 21.6 42.9 $yT
 foreach x {-20 -10 0 10 20 30 40} { via 1 $x $yT }
 
 # vdd from the slaves' plate down the box ring's left side
-rect m2 -12.37 -11.0 -11.97 21.8
-foreach y {-8 0 3.5} { rect m1 -12.4 [expr {$y - 0.2}] -11.94 [expr {$y + 0.2}] ; via 1 -12.17 $y }
+set xv [expr {$wL + 0.395}]
+rect m2 [expr {$xv - 0.2}] [expr {$wB + 1.0}] [expr {$xv + 0.2}] $yT
+rect m2 [expr {$xv - 0.2}] 21.6 -22.9 $yT
+foreach y [list [expr {$wB + 1.2}] -20 -8 0 3.5] { rect m1 [expr {$xv - 0.23}] [expr {$y - 0.2}] [expr {$xv + 0.23}] [expr {$y + 0.2}] ; via 1 $xv $y }
 
 # enable inverter at the right end: en in, enb to the twin of stage 1
 device men sg13_lv_nmos 24.5 $yN w 0.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
@@ -161,7 +171,7 @@ via 1 24.245 $yLow
 device rb rppd 10.0 $yRB -rotate 90 w 1 l 38 bar 0
 set lb [expr {10.0 - 19.28}]
 set rb [expr {10.0 + 19.28}]
-rect m2 [expr {$lb - 0.15}] -20.0 [expr {$lb + 0.15}] $yR
+rect m2 [expr {$lb - 0.15}] -22.0 [expr {$lb + 0.15}] $yR
 via 1 $lb $yR
 rect m2 [expr {$lb - 0.3}] [expr {$yRB - 0.3}] [expr {$lb + 0.3}] [expr {$yRB + 0.3}]
 rect m2 [expr {$rb - 0.3}] [expr {$yRB - 0.3}] 30.2 [expr {$yRB + 0.3}]
@@ -170,15 +180,31 @@ via 1 30.0 $yRB
 foreach x {-2.5 2.5 7.5 12.5 17.5} { rect m1 [expr {$x - 0.2}] -7.0 [expr {$x + 0.2}] $yLow }
 
 # rail up to CR's TopMetal1
-stack 2 5 $lb -20.0
-topvia $lb -20.0
-rect m6 [expr {$lb - 0.82}] -20.82 -2.0 -19.18
-rect m6 -2.91 -41.5 22.91 -15.68
+stack 2 5 $lb -22.0
+topvia $lb -22.0
+rect m6 [expr {$lb - 0.82}] -22.82 -2.0 -21.18
+rect m6 -2.91 -44.86 22.91 -19.04
+
+# a vss TopMetal1 strip between CR and the stage plates, so that CR's top edge faces no gap
+joined { rect m6 -8.0 -17.34 28.0 -15.7 }
+
+# supply fill on Metal1 to TopMetal1 over the wells, joined to the vss plate on Metal5 and tied
+# through the layers at the four corners
+set ties [list [expr {$wL + 3}] [expr {$wB + 3}] [expr {$wR - 3}] [expr {$wB + 3}] \
+    [expr {$wL + 3}] [expr {$wT - 3}] [expr {$wR - 3}] [expr {$wT - 3}]]
+foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
+fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
+restore
+foreach {x y} $ties {
+    stack 1 5 $x $y
+    topvia $x $y
+}
 
 # labels
+foreach s {1 2 3 4 5} { pin [lindex $node $s] m2 $xc($s) -5.9 }
 pin vdd m2 0 25.0
 pin vss m1 0 $yTop
-pin vsub m1 0 31.2
+pin vsub m1 0 [expr {$wT + 1.15}]
 pin en m2 25.6 6.0
 pin vp m1 10.0 26.7
 pin rail m1 0 $yR

@@ -9,9 +9,154 @@ set wells {}
 # one 5 nm grid step
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 
+# every shape is kept in "painted", so that a fill can keep away from it and paint it again
+set painted {}
+set merge 0
 proc rect {layer x1 y1 x2 y2} {
+    global painted merge
     box [g $x1] [g $y1] [g $x2] [g $y2]
     paint $layer
+    lappend painted [list $layer $x1 $y1 $x2 $y2 $merge]
+}
+
+# supply shapes drawn in body, which a fill may join
+proc joined {body} {
+    global merge
+    set merge 1
+    uplevel 1 $body
+    set merge 0
+}
+
+# a device's extent on layers that a fill must keep away from (its own geometry is in a subcell)
+proc keep {layers x1 y1 x2 y2} {
+    global kept
+    foreach layer $layers { lappend kept($layer) [list $x1 $y1 $x2 $y2] }
+}
+
+proc outward {v step dir} {
+    if {$dir < 0} { return [expr {floor($v / $step + 1e-6) * $step}] }
+    return [expr {ceil($v / $step - 1e-6) * $step}]
+}
+
+# Supply metal on one layer over x1 y1 x2 y2, kept gap away from every other shape on that layer and its
+# vias, so that every signal wire faces a conductor within the extraction's side halo (8 um). Magic puts
+# the fringe that finds no conductor in the halo on the substrate, even over a well. Everything lies on a
+# grid of step, so no piece is narrower than step; square openings every 14 um keep the metal under the
+# 30 um that needs slits (Slt.c). Only the pieces that hold one of the tie points (x y ...) are kept,
+# so that none floats.
+proc fill {layer x1 y1 x2 y2 gap step ties} {
+    global painted kept
+    set near [dict create m1 {m1 via1 psc nsc} m2 {m2 via1 via2} m3 {m3 via2 via3} m4 {m4 via3 via4} \
+        m5 {m5 via4 via5} m6 {m6 via5}]
+    set layers [dict get $near $layer]
+    set i0 [expr {int(round([outward $x1 $step 1] / $step))}]
+    set j0 [expr {int(round([outward $y1 $step 1] / $step))}]
+    set i1 [expr {int(round([outward $x2 $step -1] / $step))}]
+    set j1 [expr {int(round([outward $y2 $step -1] / $step))}]
+
+    # holes, in grid cells
+    set holes {}
+    foreach p $painted {
+        if {[lindex $p 0] in $layers && ![lindex $p 5]} {
+            lassign [lrange $p 1 4] a b c d
+            lappend holes [list [expr {$a - $gap}] [expr {$b - $gap}] [expr {$c + $gap}] [expr {$d + $gap}]]
+        }
+    }
+    if {[info exists kept($layer)]} {
+        foreach r $kept($layer) {
+            lassign $r a b c d
+            lappend holes [list [expr {$a - $gap}] [expr {$b - $gap}] [expr {$c + $gap}] [expr {$d + $gap}]]
+        }
+    }
+    set open [expr {max(1.0, $step)}]
+    for {set x [expr {ceil($x1 / 14.0) * 14.0}]} {$x < $x2} {set x [expr {$x + 14.0}]} {
+        for {set y [expr {ceil($y1 / 14.0) * 14.0}]} {$y < $y2} {set y [expr {$y + 14.0}]} {
+            lappend holes [list $x $y [expr {$x + $open}] [expr {$y + $open}]]
+        }
+    }
+    array set cut {}
+    foreach r $holes {
+        lassign $r a b c d
+        set ia [expr {max($i0, int(round([outward $a $step -1] / $step)))}]
+        set ja [expr {max($j0, int(round([outward $b $step -1] / $step)))}]
+        set ic [expr {min($i1, int(round([outward $c $step 1] / $step)))}]
+        set jc [expr {min($j1, int(round([outward $d $step 1] / $step)))}]
+        for {set i $ia} {$i < $ic} {incr i} {
+            for {set j $ja} {$j < $jc} {incr j} { set cut($i,$j) 1 }
+        }
+    }
+
+    # two cells that meet only at a corner are a width and space error: one of them goes
+    set again 1
+    while {$again} {
+        set again 0
+        for {set i $i0} {$i < $i1 - 1} {incr i} {
+            for {set j $j0} {$j < $j1 - 1} {incr j} {
+                set a [info exists cut($i,$j)]
+                set b [info exists cut([expr {$i + 1}],$j)]
+                set c [info exists cut($i,[expr {$j + 1}])]
+                set d [info exists cut([expr {$i + 1}],[expr {$j + 1}])]
+                if {!$a && !$d && $b && $c} { set cut($i,$j) 1 ; set again 1 }
+                if {$a && $d && !$b && !$c} { set cut([expr {$i + 1}],$j) 1 ; set again 1 }
+            }
+        }
+    }
+
+    # the connected pieces, and those that hold a tie
+    array set piece {}
+    set count 0
+    for {set i $i0} {$i < $i1} {incr i} {
+        for {set j $j0} {$j < $j1} {incr j} {
+            if {[info exists cut($i,$j)] || [info exists piece($i,$j)]} { continue }
+            incr count
+            set piece($i,$j) $count
+            set todo [list [list $i $j]]
+            set size 0
+            while {[llength $todo]} {
+                set todo [lassign $todo cell]
+                lassign $cell ci cj
+                incr size
+                foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                    set ni [expr {$ci + $di}]
+                    set nj [expr {$cj + $dj}]
+                    if {$ni < $i0 || $ni >= $i1 || $nj < $j0 || $nj >= $j1} { continue }
+                    if {[info exists cut($ni,$nj)] || [info exists piece($ni,$nj)]} { continue }
+                    set piece($ni,$nj) $count
+                    lappend todo [list $ni $nj]
+                }
+            }
+        }
+    }
+
+    set keep {}
+    foreach {x y} $ties {
+        set cell [expr {int(floor($x / $step))}],[expr {int(floor($y / $step))}]
+        if {[info exists piece($cell)]} { lappend keep $piece($cell) }
+    }
+
+    # painted a column at a time, in runs
+    for {set i $i0} {$i < $i1} {incr i} {
+        set start {}
+        for {set j $j0} {$j <= $j1} {incr j} {
+            set on [expr {$j < $j1 && [info exists piece($i,$j)] && $piece($i,$j) in $keep}]
+            if {$on && $start eq {}} { set start $j }
+            if {!$on && $start ne {}} {
+                box [g [expr {$i * $step}]] [g [expr {$start * $step}]] [g [expr {($i + 1) * $step}]] [g [expr {$j * $step}]]
+                paint $layer
+                set start {}
+            }
+        }
+    }
+}
+
+# paints every shape again, where a fill's holes cut into vias
+proc restore {} {
+    global painted
+    foreach p $painted {
+        lassign $p layer x1 y1 x2 y2
+        box [g $x1] [g $y1] [g $x2] [g $y2]
+        paint $layer
+    }
 }
 
 # a via of type via1 .. via4 (0.2 um square) centred on x y, with a 0.4 um pad of the metal below and
@@ -109,6 +254,9 @@ proc device {name gen x y args} {
     set dy [expr {$y + $shift - ($y1 + $y2) / 2.0}]
     move to [g [expr {$x1 + $dx}]] [g [expr {$y1 + $dy}]]
     select clear
+    set extent [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    if {$gen ne "cap_cmim"} { keep m1 {*}$extent }
+    return $extent
 }
 
 # a label for net on the given metal, at x y
@@ -134,6 +282,19 @@ proc isobox {name x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 [expr {$y1 + 1.065}]
     rect nwell $x1 [expr {$y2 - 1.065}] $x2 $y2
     record box $name $x1 $y1 $x2 $y2
+    # the ring's taps as the kit's procedure draws them, kept so that a fill paints them again
+    set a [expr {$x1 - 0.03}]
+    set b [expr {$y1 - 0.03}]
+    set c [expr {$x2 + 0.03}]
+    set d [expr {$y2 + 0.03}]
+    foreach x [list $a $c] {
+        rect m1 [expr {$x - 0.085}] [expr {$b - 0.085}] [expr {$x + 0.085}] [expr {$d + 0.085}]
+        rect nsc [expr {$x - 0.085}] [expr {$b + 0.215}] [expr {$x + 0.085}] [expr {$d - 0.215}]
+    }
+    foreach y [list $b $d] {
+        rect m1 [expr {$a - 0.085}] [expr {$y - 0.085}] [expr {$c + 0.085}] [expr {$y + 0.085}]
+        rect nsc [expr {$a + 0.215}] [expr {$y - 0.085}] [expr {$c - 0.215}] [expr {$y + 0.085}]
+    }
 }
 
 # writes build/layout/CELL.gds and build/layout/CELL.wells, then stops Magic
