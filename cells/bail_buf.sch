@@ -22,25 +22,25 @@ C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RF w=0.5u l=190u model=rppd body=vss s
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=f}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=g}
 T {about 100k, biases g at the trip point, slow against 1 ns} 430 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=o1}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=g}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vdd}
-T {l 0.2u holds the class-a current near 20u and still slews at 1.5 ghz ss cold} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the drawn o1 (13f of wire) at 1.8 ghz ss cold, about 120u class-a at tt} 60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l11 lab=o1}
 C {lab_pin.sym} 20 280 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -20 250 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 20 250 0 1 {name=l14 lab=vss}
 T {as the p} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=o2}
 C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=o1}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vdd}
-T {p-heavy for equal edges at o2} 460 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MN2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {p-heavy for equal edges at o2, wide enough for the drawn o2 and latch at 1.8 ghz} 460 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l21 lab=o2}
 C {lab_pin.sym} 420 280 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 380 250 0 0 {name=l23 lab=o1}

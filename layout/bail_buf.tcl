@@ -16,11 +16,11 @@ set yVdd 17.0
 # high-impedance input g and the first stage's output o1 stay short
 set slots {
     {{mgd 0.5 0.13 g runb vss}   {}}
-    {{mn1 0.5 0.2 o1 g vss}      {mp1 1 0.2 o1 g vdd}}
+    {{mn1 3 0.13 o1 g vss}       {mp1 6 0.13 o1 g vdd}}
     {{mfn 0.5 0.13 o1 run f}     {mfp 0.5 0.13 o1 runb f}}
     {{mln 0.5 0.13 x o1 en}      {mlp 0.5 0.13 x o2 en}}
     {{mkn 0.3 0.13 x o2 run}     {mkp 0.3 0.13 x o1 run}}
-    {{mn2 0.7 0.13 o2 o1 vss}    {mp2 1 0.13 o2 o1 vdd}}
+    {{mn2 2 0.13 o2 o1 vss}      {mp2 3 0.13 o2 o1 vdd}}
     {{mn3 2 0.13 o3 o2 n3}       {mp3 2 0.13 o3 o2 vdd}}
     {{mn3e 2 0.13 n3 run vss}    {mp3e 2 0.13 o3 run vdd}}
     {{mn4 3 0.13 clk o3 vss}     {mp4 6 0.13 clk o3 vdd}}
