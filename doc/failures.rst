@@ -200,3 +200,38 @@ At ss with bcs passives, 1.08 V and -20 C the loop bench's operating point
 still failed in band 1 at 0.8 V. A nodeset of the pass device's gate at
 vdd - 0.5 V lets it converge to the point that a 2 um pull-up gives
 (string top 0.8003 V), and the bench now carries that nodeset.
+
+Signal wiring coupled to the substrate
+--------------------------------------
+
+With the first drawn ring and buffer, the jitter row read 6.2 to 16.8 ps at
+tt and 19.9 ps at ff_hot, against 0.7 to 1.8 ps on the schematics, while
+the one-period budget lines stayed small. Extraction had put signal wiring
+on vsub: 5.08 fF on the rail (CR lay over bare substrate), 0.57 fF on vp,
+0.82 fF on f and 0.58 fF on g, the buffer's AC-coupled input. The boxes
+covered only the NMOS and the resistors, and the MIMs and the wires that
+left a box lay over bare substrate. Extending the boxes under the whole
+cell cut these figures only by a third to a half. Magic also counts a
+wire's fringe as capacitance to the substrate wherever it finds no
+conductor within its 8 um side halo, even over a well. The boxes now take
+the whole cell below the PMOS n-well, the wells reach 8 um beyond every
+signal shape, and a supply fill on Metal1 to TopMetal1 faces the edges of
+every signal wire (Layout, section on the common plan). CR was moved down to
+fit a vss TopMetal1 strip between it and the stage plates.
+
+Buffer too slow for the fastest ring
+------------------------------------
+
+At ss_cold in band 3 at 0.9 V the ring runs above 1.3 GHz. The schematic
+buffer followed it, but the extracted one, with 81 fF of wiring on a first
+stage of MP1 1 um and MN1 0.5 um at 0.2 um and a second of MP2 1 um and MN2
+0.7 um, did not, and clk stayed low from about 15 ns on (``signoff sim
+signoff/bail.toml startup --corner ss_cold``). The fill then added about
+4 fF on g and 2 fF on o1, and the buffer alone no longer swung at 800 MHz
+at ss_cold (36 % in ``signoff run signoff/bail_buf.toml``). The first stage
+is now MP1 6 um and MN1 3 um and the second MP2 3 um and MN2 2 um, all at
+0.13 um. The buf_alone deck, run by hand on the extracted netlist with its
+0 to 0.7 V input at 1.8 GHz, gives a clk swing of 107.7 % at ss_cold, and
+with 0 to 0.75 V at 2.5 GHz 104.4 % at ff_hot. With the input held at
+0.35 V the same deck draws 121 uA at tt, against 23 uA before, nearly all
+of it the first stage's class-A current.

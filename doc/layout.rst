@@ -21,15 +21,34 @@ Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
 inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
-0.62 um). The PMOS n-well overlaps the box's ring on its top side. A p+ guard
-ring on vsub closes each cell. Every port is labelled on metal in the top
-cell, and the ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so
-that benches can probe them.
+0.62 um). The box takes the whole cell below the PMOS n-well, MIM
+capacitors included, and the n-well overlaps the box's ring on its top side,
+so the two wells leave no bare substrate between them. A p+ guard ring on
+vsub, 0.85 um outside the wells, closes each cell and is the only shape on
+the substrate. Every port is labelled on metal in the top cell, and the
+ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so that benches
+can probe them.
+
+Magic counts a wire's fringe as capacitance to the substrate wherever it
+finds no conductor within its side halo of 8 um, even over a well. Two
+measures keep every signal away from vsub. First, the wells reach 8 um
+beyond the outermost signal shape on every side. Second, every metal from
+Metal1 to TopMetal1 carries a supply fill over the wells, kept 1.5 um from
+every other shape on its layer and its vias (1.7 um on TopMetal1), so that
+the edges of a signal wire face a conductor. The fill is built by the
+``fill`` procedure in ``layout/draw.tcl``. It lies on a 0.5 um grid (2 um on
+TopMetal1), drops cells that touch only at a corner, leaves a square opening
+every 14 um so that no metal is wider than the 30 um that needs slits
+(Slt.c), and keeps only the pieces that reach one of four tie stacks at the
+corners, so no piece floats. The ring's fill joins its vss Metal5 plate, and
+the buffer's fill joins a via stack on its vss strap. Device bodies are
+left out of the Metal1 fill, and the MIMs are left out of the TopMetal1
+fill (and, in the buffer, of the Metal5 fill, where CC's bottom plate is g).
 
 Ring
 ----
 
-The ring is 73.4 x 75.4 um (5534 um2).
+The ring is 84.2 x 90.5 um (7617 um2).
 
 ============  ==============================================================
 Region        Contents
@@ -40,7 +59,8 @@ middle        the five stage wires on Metal3, between two vss tracks
 box           five ring NMOS, five enable twins, enable inverter's NMOS,
               two p+ straps on vss, bleed rppd (38 x 1 um) lying along x
 over the box  CT and CD of each stage, and CR below them, on one Metal5 plate
-              on vss
+              on vss, with a vss TopMetal1 strip between CR and the stage
+              plates
 ============  ==============================================================
 
 The five stages are tiles 5 um apart in the folded order 3, 4, 2, 5, 1 from
@@ -67,7 +87,11 @@ gate, source and drain are on vdd. LVS drops the dummies as shorted devices
 and merges the 70 fingers into the five 140 um slaves of the schematic. The
 slave drains run down to the rail strap, which also takes the ring PMOS
 sources. The rail reaches the bleed rppd and the TopMetal1 plate of CR on a
-Metal2 line at the left of the box.
+Metal2 line at the left of the box. CR lies 3.36 um lower than the stage
+plates need, so that a vss TopMetal1 strip (1.64 um, 1.7 um from CR and
+from the stage plates) fits between them. Without it the top edge of CR
+faced the gaps between the stage plates, and the rail kept about 0.3 fF to
+vsub.
 
 The upper p+ strap in the box runs under every tile and the enable
 inverter, and the lower one under four tiles, so every N+ active lies within
@@ -75,16 +99,15 @@ inverter, and the lower one under four tiles, so every N+ active lies within
 to the lower strap. The n+ taps are the box's ring and the row above the
 slaves, within 12 um of every P+ active (LU.a).
 
-The extracted stage nodes carry 13.4 to 14.1 fF of wiring each: 4.6 to
-5.3 fF to vss, 3.6 fF to the rail (the PMOS drain column lies between two
-source columns on the rail), 1.1 to 1.4 fF to vdd and the rest to the other
-nodes.
+The extracted stage nodes carry 16.3 to 17.0 fF of wiring each, against
+13.4 to 14.1 fF before the fill, which adds about 3 fF from each node to
+vss.
 
 Buffer
 ------
 
-The buffer is 35.4 x 41.1 um (1455 um2), drawn from the schematic with the
-enable and latched run of branch output.
+The buffer is 46.8 x 51.5 um (2410 um2), drawn from its schematic with the
+enable and the latched run signal.
 
 Its eleven NMOS and ten PMOS sit in slots 2.4 um apart, NMOS below and PMOS
 above, with nine Metal3 tracks 1 um apart between the rows (g, f, o1, en, x,
@@ -114,6 +137,12 @@ o1 stay short, because g is fed only through CC and o1 is the first stage's
 high-gain output. The first order, with the latch at the far end, gave g and
 o1 tracks of about 22 um, 0.35 um from their neighbours, and clk reached only
 49% of the supply at ss_cold.
+
+The first two stages are drawn at MP1 6 um, MN1 3 um, MP2 3 um and MN2 2 um,
+all at 0.13 um. With MP1 1 um and MN1 0.5 um at 0.2 um, and MP2 1 um and MN2
+0.7 um, the extracted buffer did not follow the ring above about 1.3 GHz at
+ss_cold (Design failures, section "Buffer too slow for the fastest ring").
+The first stage's class-A current is now about 120 uA at tt.
 
 The 190 um feedback rppd is ten pieces of 19 x 0.5 um lying along x in the
 box, joined end to end on Metal1. LVS merges them in series and compares the
