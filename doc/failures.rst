@@ -205,9 +205,10 @@ Signal wiring coupled to the substrate
 --------------------------------------
 
 With the first drawn ring and buffer, the jitter row read 6.2 to 16.8 ps at
-tt and 19.9 ps at ff_hot, against 0.7 to 1.8 ps on the schematics, while
-the one-period budget lines stayed small. Extraction had put signal wiring
-on vsub: 5.08 fF on the rail (CR lay over bare substrate), 0.57 fF on vp,
+tt and 19.9 ps at ff_hot (``BAIL_JOBS=3 signoff sim signoff/bail.toml
+jitter``), against 0.7 to 1.8 ps on the schematics, while the one-period
+budget lines stayed small. ``signoff extract`` had put signal wiring on
+vsub: 5.08 fF on the rail (CR lay over bare substrate), 0.57 fF on vp,
 0.82 fF on f and 0.58 fF on g, the buffer's AC-coupled input. The boxes
 covered only the NMOS and the resistors, and the MIMs and the wires that
 left a box lay over bare substrate. Extending the boxes under the whole
@@ -216,8 +217,11 @@ wire's fringe as capacitance to the substrate wherever it finds no
 conductor within its 8 um side halo, even over a well. The boxes now take
 the whole cell below the PMOS n-well, the wells reach 8 um beyond every
 signal shape, and a supply fill on Metal1 to TopMetal1 faces the edges of
-every signal wire (Layout, section on the common plan). CR was moved down to
-fit a vss TopMetal1 strip between it and the stage plates.
+every signal wire (see Layout). CR was moved down to
+fit a vss TopMetal1 strip between it and the stage plates. The rail now has
+0.47 fF to vsub, vp 0.33 fF, g 0.047 fF and f 0.019 fF, and the jitter row
+reads 0.69 to 2.46 ps at tt (``BAIL_JOBS=3 signoff sim signoff/bail.toml
+jitter --corner tt``).
 
 Buffer too slow for the fastest ring
 ------------------------------------
@@ -234,4 +238,9 @@ is now MP1 6 um and MN1 3 um and the second MP2 3 um and MN2 2 um, all at
 0 to 0.7 V input at 1.8 GHz, gives a clk swing of 107.7 % at ss_cold, and
 with 0 to 0.75 V at 2.5 GHz 104.4 % at ff_hot. With the input held at
 0.35 V the same deck draws 121 uA at tt, against 23 uA before, nearly all
-of it the first stage's class-A current.
+of it the first stage's class-A current. The startup bench at ss_cold
+passes (16.2 to 46.9 ns), and in band 3 at 0.9 V clk swings from -0.04 to
+1.13 V at 1522 MHz over the last 20 ns of the record. The larger gate and
+wire capacitance on g loads the ring's out node through CC, and
+ring_symmetry now reads 6.07 % at tt against 5 % (``signoff sim
+signoff/bail.toml symmetry --corner tt``). This is not fixed yet.

@@ -156,15 +156,51 @@ Results
 DRC is the kit's KLayout deck, LVS is Magic's extraction matched by netgen,
 and the rows run on the extracted netlists. Both cells were checked with
 ``signoff run signoff/bail_ring.toml`` and ``signoff run
-signoff/bail_buf.toml`` (signoff 1.6c) on commit 18d9852, which both ended
+signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, which both ended
 in SIGNOFF PASS.
 
 =========  ============  ======================  =============  ============
 Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
-bail_ring  no violation  33 devices, 6 ports     234.4 fF       5534 um2
-bail_buf   no violation  23 devices, 7 ports     81.3 fF        1455 um2
+bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
+bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
 =========  ============  ======================  =============  ============
+
+Most of the wiring is signal to fill, so to vss (the ring's stage nodes
+carry about 3 fF of it each). The table below gives every signal net's
+capacitance to vsub in the netlists that ``signoff extract`` writes
+(build/extracted), before and after the wells and the fill.
+
+===========  =========================  ===========  =============
+Cell         Net                        First cells  Now
+===========  =========================  ===========  =============
+bail_ring    rail                       5.08 fF      0.467 fF
+bail_ring    vp                         0.57 fF      0.332 fF
+bail_ring    bleed rppd body            0.27 fF      0.149 fF
+bail_ring    n3, out                    0.27, 0.30   under 0.01 fF
+bail_ring    n2, n4, n5                 0.05 fF      under 0.01 fF
+bail_ring    en, enb                    0.10, 0.06   0.007, 0.004
+bail_buf     g                          0.58 fF      0.047 fF
+bail_buf     o2                         0.03 fF      0.047 fF
+bail_buf     rf body, end pieces        0.14, 0.03   0.038, 0.034
+bail_buf     o1                         0.11 fF      0.026 fF
+bail_buf     f                          0.82 fF      0.019 fF
+bail_buf     rf joints                  0.01 fF      0.009 fF
+bail_buf     runb                       0.42 fF      0.008 fF
+bail_buf     o3                         0.03 fF      0.006 fF
+bail_buf     x                          0.11 fF      0.003 fF
+bail_buf     clk                        0.05 fF      0.002 fF
+bail_buf     in, run                    0.40, 0.07   under 0.001 fF
+===========  =========================  ===========  =============
+
+The aim is under 0.02 fF on every signal net. The rail, vp, the bleed
+rppd's body, g, o2, o1 and the end pieces of rf still lie above it. About
+0.3 fF of the rail's remainder goes with its 65 um Metal1 strap, whose edges
+face the slave and ring PMOS bodies, where no fill may go (the figure drops
+by that much with the strap left out). vp's remainder did not move with the
+fill, so it lies on the slave gates' poly. Both nets carry large capacitance
+to a supply (CR on the rail, the slave gates on vp), so their share of the
+substrate bounce stays small.
 
 Each cell's configuration holds one row on the block alone. The ring runs
 with its slaves mirrored from a fixed 70 uA master and out loaded by a
@@ -175,32 +211,43 @@ is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
 ===========================  ===========  ===========  ===========
 Row                          tt           ss_cold      ff_hot
 ===========================  ===========  ===========  ===========
-ring_alone_f                 750.2 MHz    645.5 MHz    872.3 MHz
+ring_alone_f                 729.3 MHz    627.8 MHz    847.5 MHz
 ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
-ring_alone_f, wire loads     753.1 MHz    652.1 MHz    869.5 MHz
-buf_alone_swing              103.6 %      106.3 %      102.5 %
+buf_alone_swing              105.4 %      108.3 %      104.1 %
 ===========================  ===========  ===========  ===========
 
-The schematic line is the ring's schematic as it now stands, without wiring,
-and the line below it is the schematic with the estimated wire loads that
-extraction replaced.
+The schematic line is the ring's schematic without wiring. Before the wells
+and the fill, the drawn ring read 750.2, 645.5 and 872.3 MHz.
 
-With both cells extracted, the whole VCO gives the figures below. The
-schematic column simulates the same ring and buffer from their schematics,
-which no longer carry wire loads. With the old buffer and the estimated wire
-loads, osc_tt read 770.8 MHz.
+With both cells extracted, the whole VCO gives the figures below, each from
+``signoff sim signoff/bail.toml BENCH --corner CORNER`` (jitter with
+BAIL_JOBS=3).
 
-=============  ========  =======================  ==========
-Row            Corner    Extracted ring, buffer   Schematics
-=============  ========  =======================  ==========
-osc_tt         tt        765.0 MHz                787.8 MHz
-swing          tt        103.5 %                  105.3 %
-ring_symmetry  tt        2.34 %                   1.13 %
-ring_symmetry  ss_cold   2.01 %
-ring_symmetry  ff_hot    2.49 %
-=============  ========  =======================  ==========
+=============  ========  =======================================
+Row            Corner    Extracted ring and buffer
+=============  ========  =======================================
+jitter         tt        0.69 to 2.46 ps (floor 0.148 ps)
+startup        ss_cold   16.2 to 46.9 ns
+osc_tt         tt        734.0 MHz
+swing          tt        105.2 %
+ring_symmetry  tt        6.07 % (limit 5 %, not met)
+disable_pulse  tt        47.4 %, clk ends low, 0.61 uA
+=============  ========  =======================================
+
+In the startup run at ss_cold, band 3 at 0.9 V, clk swings from -0.04 to
+1.13 V at 1522 MHz over the last 20 ns of the record. Before the wells and
+the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
+ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
+cells.
+
+ring_symmetry now misses its limit. The stage that drives out and the stage
+that out drives are the slow ones (259.4 and 255.1 ps against 244.2 to
+246.5 ps), because the wider first buffer stage and the fill raise g's
+capacitance, and out sees g through CC. The ring alone is loaded as the old
+buffer loaded it, so ring_alone does not show this.
 
 The planted layout fault (``tests/faults/ring_n3_detour.patch``) draws stage
-3's output wire the long way round the cell on Metal4. It adds about 15 fF
-to n3, and ring_symmetry on the extracted ring reads 7.83% at tt against
-2.34% without it.
+3's output wire the long way round the cell on Metal4. With the fill around
+it, it raises n3's wiring to 75.7 fF against 16.3 to 17.0 fF on the other
+nodes (``signoff extract signoff/bail_ring.toml`` on a patched copy), and
+ring_symmetry reads 26.05 % at tt on that copy.
