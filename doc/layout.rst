@@ -24,7 +24,7 @@ inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
 0.62 um). The box takes the whole cell below the PMOS n-well, MIM
 capacitors included, and the n-well overlaps the box's ring on its top side,
 so the two wells leave no bare substrate between them. A p+ guard ring on
-vsub, 0.85 um outside the wells, closes each cell and is the only shape on
+vsub, 1 um outside the wells, closes each cell and is the only shape on
 the substrate. Every port is labelled on metal in the top cell, and the
 ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so that benches
 can probe them.

@@ -86,7 +86,7 @@ proc fill {layer x1 y1 x2 y2 gap step ties} {
         }
     }
 
-    # two cells that meet only at a corner are a width and space error: one of them goes
+    # cells that meet only at a corner break the width and space rules, so one is dropped
     set again 1
     while {$again} {
         set again 0
