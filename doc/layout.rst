@@ -21,15 +21,34 @@ Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
 inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
-0.62 um). The PMOS n-well overlaps the box's ring on its top side. A p+ guard
-ring on vsub closes each cell. Every port is labelled on metal in the top
-cell, and the ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so
-that benches can probe them.
+0.62 um). The box takes the whole cell below the PMOS n-well, MIM
+capacitors included, and the n-well overlaps the box's ring on its top side,
+so the two wells leave no bare substrate between them. A p+ guard ring on
+vsub, 1 um outside the wells, closes each cell and is the only shape on
+the substrate. Every port is labelled on metal in the top cell, and the
+ring's inner nets rail, n2, n3, n4 and n5 are labelled too, so that benches
+can probe them.
+
+Magic counts a wire's fringe as capacitance to the substrate wherever it
+finds no conductor within its side halo of 8 um, even over a well. Two
+measures keep every signal away from vsub. First, the wells reach 8 um
+beyond the outermost signal shape on every side. Second, every metal from
+Metal1 to TopMetal1 carries a supply fill over the wells, kept 1.5 um from
+every other shape on its layer and its vias (1.7 um on TopMetal1), so that
+the edges of a signal wire face a conductor. The fill is built by the
+``fill`` procedure in ``layout/draw.tcl``. It lies on a 0.5 um grid (2 um on
+TopMetal1), drops cells that touch only at a corner, leaves a square opening
+every 14 um so that no metal is wider than the 30 um that needs slits
+(Slt.c), and keeps only the pieces that reach one of four tie stacks at the
+corners, so no piece floats. The ring's fill joins its vss Metal5 plate, and
+the buffer's fill joins a via stack on its vss strap. Device bodies are
+left out of the Metal1 fill, and the MIMs are left out of the TopMetal1
+fill (and, in the buffer, of the Metal5 fill, where CC's bottom plate is g).
 
 Ring
 ----
 
-The ring is 73.4 x 75.4 um (5534 um2).
+The ring is 84.2 x 90.5 um (7617 um2).
 
 ============  ==============================================================
 Region        Contents
@@ -40,7 +59,8 @@ middle        the five stage wires on Metal3, between two vss tracks
 box           five ring NMOS, five enable twins, enable inverter's NMOS,
               two p+ straps on vss, bleed rppd (38 x 1 um) lying along x
 over the box  CT and CD of each stage, and CR below them, on one Metal5 plate
-              on vss
+              on vss, with a vss TopMetal1 strip between CR and the stage
+              plates
 ============  ==============================================================
 
 The five stages are tiles 5 um apart in the folded order 3, 4, 2, 5, 1 from
@@ -67,7 +87,11 @@ gate, source and drain are on vdd. LVS drops the dummies as shorted devices
 and merges the 70 fingers into the five 140 um slaves of the schematic. The
 slave drains run down to the rail strap, which also takes the ring PMOS
 sources. The rail reaches the bleed rppd and the TopMetal1 plate of CR on a
-Metal2 line at the left of the box.
+Metal2 line at the left of the box. CR lies 3.36 um lower than the stage
+plates need, so that a vss TopMetal1 strip (1.64 um, 1.7 um from CR and
+from the stage plates) fits between them. Without it the top edge of CR
+faced the gaps between the stage plates, and the rail kept about 0.3 fF to
+vsub.
 
 The upper p+ strap in the box runs under every tile and the enable
 inverter, and the lower one under four tiles, so every N+ active lies within
@@ -75,16 +99,15 @@ inverter, and the lower one under four tiles, so every N+ active lies within
 to the lower strap. The n+ taps are the box's ring and the row above the
 slaves, within 12 um of every P+ active (LU.a).
 
-The extracted stage nodes carry 13.4 to 14.1 fF of wiring each: 4.6 to
-5.3 fF to vss, 3.6 fF to the rail (the PMOS drain column lies between two
-source columns on the rail), 1.1 to 1.4 fF to vdd and the rest to the other
-nodes.
+The extracted stage nodes carry 16.3 to 17.0 fF of wiring each, against
+13.4 to 14.1 fF before the fill, which adds about 3 fF from each node to
+vss.
 
 Buffer
 ------
 
-The buffer is 35.4 x 41.1 um (1455 um2), drawn from the schematic with the
-enable and latched run of branch output.
+The buffer is 46.8 x 51.5 um (2410 um2), drawn from its schematic with the
+enable and the latched run signal.
 
 Its eleven NMOS and ten PMOS sit in slots 2.4 um apart, NMOS below and PMOS
 above, with nine Metal3 tracks 1 um apart between the rows (g, f, o1, en, x,
@@ -115,6 +138,12 @@ high-gain output. The first order, with the latch at the far end, gave g and
 o1 tracks of about 22 um, 0.35 um from their neighbours, and clk reached only
 49% of the supply at ss_cold.
 
+The first two stages are drawn at MP1 6 um, MN1 3 um, MP2 3 um and MN2 2 um,
+all at 0.13 um. With MP1 1 um and MN1 0.5 um at 0.2 um, and MP2 1 um and MN2
+0.7 um, the extracted buffer did not follow the ring above about 1.3 GHz at
+ss_cold (Design failures, section "Buffer too slow for the fastest ring").
+The first stage's class-A current is now about 120 uA at tt.
+
 The 190 um feedback rppd is ten pieces of 19 x 0.5 um lying along x in the
 box, joined end to end on Metal1. LVS merges them in series and compares the
 result with the schematic's single resistor. CC's Metal5 plate is g, fed from
@@ -127,15 +156,51 @@ Results
 DRC is the kit's KLayout deck, LVS is Magic's extraction matched by netgen,
 and the rows run on the extracted netlists. Both cells were checked with
 ``signoff run signoff/bail_ring.toml`` and ``signoff run
-signoff/bail_buf.toml`` (signoff 1.6c) on commit 18d9852, which both ended
+signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, which both ended
 in SIGNOFF PASS.
 
 =========  ============  ======================  =============  ============
 Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
-bail_ring  no violation  33 devices, 6 ports     234.4 fF       5534 um2
-bail_buf   no violation  23 devices, 7 ports     81.3 fF        1455 um2
+bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
+bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
 =========  ============  ======================  =============  ============
+
+Most of the wiring is signal to fill, so to vss (the ring's stage nodes
+carry about 3 fF of it each). The table below gives every signal net's
+capacitance to vsub in the netlists that ``signoff extract`` writes
+(build/extracted), before and after the wells and the fill.
+
+===========  =========================  ===========  =============
+Cell         Net                        First cells  Now
+===========  =========================  ===========  =============
+bail_ring    rail                       5.08 fF      0.467 fF
+bail_ring    vp                         0.57 fF      0.332 fF
+bail_ring    bleed rppd body            0.27 fF      0.149 fF
+bail_ring    n3, out                    0.27, 0.30   under 0.01 fF
+bail_ring    n2, n4, n5                 0.05 fF      under 0.01 fF
+bail_ring    en, enb                    0.10, 0.06   0.007, 0.004
+bail_buf     g                          0.58 fF      0.047 fF
+bail_buf     o2                         0.03 fF      0.047 fF
+bail_buf     rf body, end pieces        0.14, 0.03   0.038, 0.034
+bail_buf     o1                         0.11 fF      0.026 fF
+bail_buf     f                          0.82 fF      0.019 fF
+bail_buf     rf joints                  0.01 fF      0.009 fF
+bail_buf     runb                       0.42 fF      0.008 fF
+bail_buf     o3                         0.03 fF      0.006 fF
+bail_buf     x                          0.11 fF      0.003 fF
+bail_buf     clk                        0.05 fF      0.002 fF
+bail_buf     in, run                    0.40, 0.07   under 0.001 fF
+===========  =========================  ===========  =============
+
+The aim is under 0.02 fF on every signal net. The rail, vp, the bleed
+rppd's body, g, o2, o1 and the end pieces of rf still lie above it. About
+0.3 fF of the rail's remainder goes with its 65 um Metal1 strap, whose edges
+face the slave and ring PMOS bodies, where no fill may go (the figure drops
+by that much with the strap left out). vp's remainder did not move with the
+fill, so it lies on the slave gates' poly. Both nets carry large capacitance
+to a supply (CR on the rail, the slave gates on vp), so their share of the
+substrate bounce stays small.
 
 Each cell's configuration holds one row on the block alone. The ring runs
 with its slaves mirrored from a fixed 70 uA master and out loaded by a
@@ -146,32 +211,43 @@ is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
 ===========================  ===========  ===========  ===========
 Row                          tt           ss_cold      ff_hot
 ===========================  ===========  ===========  ===========
-ring_alone_f                 750.2 MHz    645.5 MHz    872.3 MHz
+ring_alone_f                 729.3 MHz    627.8 MHz    847.5 MHz
 ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
-ring_alone_f, wire loads     753.1 MHz    652.1 MHz    869.5 MHz
-buf_alone_swing              103.6 %      106.3 %      102.5 %
+buf_alone_swing              105.4 %      108.3 %      104.1 %
 ===========================  ===========  ===========  ===========
 
-The schematic line is the ring's schematic as it now stands, without wiring,
-and the line below it is the schematic with the estimated wire loads that
-extraction replaced.
+The schematic line is the ring's schematic without wiring. Before the wells
+and the fill, the drawn ring read 750.2, 645.5 and 872.3 MHz.
 
-With both cells extracted, the whole VCO gives the figures below. The
-schematic column simulates the same ring and buffer from their schematics,
-which no longer carry wire loads. With the old buffer and the estimated wire
-loads, osc_tt read 770.8 MHz.
+With both cells extracted, the whole VCO gives the figures below, each from
+``signoff sim signoff/bail.toml BENCH --corner CORNER`` (jitter with
+BAIL_JOBS=3).
 
-=============  ========  =======================  ==========
-Row            Corner    Extracted ring, buffer   Schematics
-=============  ========  =======================  ==========
-osc_tt         tt        765.0 MHz                787.8 MHz
-swing          tt        103.5 %                  105.3 %
-ring_symmetry  tt        2.34 %                   1.13 %
-ring_symmetry  ss_cold   2.01 %
-ring_symmetry  ff_hot    2.49 %
-=============  ========  =======================  ==========
+=============  ========  =======================================
+Row            Corner    Extracted ring and buffer
+=============  ========  =======================================
+jitter         tt        0.69 to 2.46 ps (floor 0.148 ps)
+startup        ss_cold   16.2 to 46.9 ns
+osc_tt         tt        734.0 MHz
+swing          tt        105.2 %
+ring_symmetry  tt        6.07 % (limit 5 %, not met)
+disable_pulse  tt        47.4 %, clk ends low, 0.61 uA
+=============  ========  =======================================
+
+In the startup run at ss_cold, band 3 at 0.9 V, clk swings from -0.04 to
+1.13 V at 1522 MHz over the last 20 ns of the record. Before the wells and
+the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
+ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
+cells.
+
+ring_symmetry now misses its limit. The stage that drives out and the stage
+that out drives are the slow ones (259.4 and 255.1 ps against 244.2 to
+246.5 ps), because the wider first buffer stage and the fill raise g's
+capacitance, and out sees g through CC. The ring alone is loaded as the old
+buffer loaded it, so ring_alone does not show this.
 
 The planted layout fault (``tests/faults/ring_n3_detour.patch``) draws stage
-3's output wire the long way round the cell on Metal4. It adds about 15 fF
-to n3, and ring_symmetry on the extracted ring reads 7.83% at tt against
-2.34% without it.
+3's output wire the long way round the cell on Metal4. With the fill around
+it, it raises n3's wiring to 75.7 fF against 16.3 to 17.0 fF on the other
+nodes (``signoff extract signoff/bail_ring.toml`` on a patched copy), and
+ring_symmetry reads 26.05 % at tt on that copy.
