@@ -154,19 +154,19 @@ C {lab_pin.sym} 1580 350 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1620 380 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1620 350 0 1 {name=l98 lab=vss}
 T {twin of me1, off} 1660 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD2 model=cap_cmim w=2.69u l=2.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD2 model=cap_cmim w=3.3u l=2.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l101 lab=n2}
 C {lab_pin.sym} 400 630 0 0 {name=l102 lab=vss}
-T {stands for the bail_buf input (30f in series with its self-biased stage, 6u/3u since it follows 1.8 GHz), matched by equal stage delays} 430 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CD3 model=cap_cmim w=2.69u l=2.05u m=1 spiceprefix=X}
+T {stands for the bail_buf input (30f in series with its self-biased stage, 6u/3u since it follows 1.8 GHz; 3.3 x 2.05 um, since 2.05 um square left the stage on either side of out 5 % slower), matched by equal stage delays} 430 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CD3 model=cap_cmim w=3.3u l=2.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l103 lab=n3}
 C {lab_pin.sym} 800 630 0 0 {name=l104 lab=vss}
 T {as cd2} 830 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CD4 model=cap_cmim w=2.69u l=2.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CD4 model=cap_cmim w=3.3u l=2.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l105 lab=n4}
 C {lab_pin.sym} 1200 630 0 0 {name=l106 lab=vss}
 T {as cd2} 1230 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CD5 model=cap_cmim w=2.69u l=2.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CD5 model=cap_cmim w=3.3u l=2.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l107 lab=n5}
 C {lab_pin.sym} 1600 630 0 0 {name=l108 lab=vss}
 T {as cd2} 1630 560 0 0 0.2 0.2 {}

@@ -110,7 +110,7 @@ via 1 -2.5 $yLow
 # the stage MIMs on one vss Metal5 plate, with the rail MIM CR below them
 foreach s {1 2 3 4 5} {
     keep m6 {*}[device ct$s cap_cmim $xc($s) -10.1 w 2.58 l 2.58]
-    if {$s > 1} { keep m6 {*}[device cd$s cap_cmim $xc($s) -13.015 w 2.69 l 2.05] }
+    if {$s > 1} { keep m6 {*}[device cd$s cap_cmim $xc($s) -13.015 w 3.3 l 2.05] }
 }
 keep m6 {*}[device cr cap_cmim 10.0 -31.95 w 25.82 l 25.82]
 joined {

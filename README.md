@@ -6,17 +6,21 @@ sg13_lv devices only, and its main figure is the period jitter while pad
 drivers beside it switch. Every device that sets the frequency (the pass
 device, the mirror slaves that starve the ring and the bias mirrors) is a
 PMOS in an n-well tied to vdd, so substrate bounce does not move their
-thresholds.
+thresholds. Every NMOS and every poly resistor sits in an isolated p-well
+(the kit's isolbox) on vss, so the substrate reaches the circuit only
+through the junction capacitance of the n-wells and the isolation onto vdd.
 
 ```
-            en ─────────┬──────────────┬───────────────┐
-                        │              │               │
-                  ┌─────┴─────┐  pbias │               │
-                  │ bail_bias ├────────┤               │
-                  └───────────┘  nbias │               │
-                                 ┌─────┴─────┐   vp  ┌─┴─────────┐ ring ┌──────────┐
-  vctrl, band[1:0] ─────────────►│ bail_vtoi ├──────►│ bail_ring ├─────►│ bail_buf ├──► clk
-                                 └───────────┘       └───────────┘      └──────────┘
+  en ───────────┬─────────────────┬───────────────────────────────────┐
+                │                 │                                   │
+          ┌─────┴─────┐   pbias   │                                   │
+          │ bail_bias ├───────────┤                                   │
+          └───────────┘   nbias   │                                   │
+                            ┌─────┴─────┐   vp   ┌───────────┐  ring  ┌┴─────────┐
+  vctrl, band[1:0] ────────►│ bail_vtoi ├───────►│ bail_ring ├───────►│ bail_buf ├──► clk
+                            └───────────┘        └─────┬─────┘        └────┬─────┘
+                                                       └────────◄──────────┘
+                                                                run
 ```
 
 The V-to-I converter forces vctrl across a tapped rsil string through a PMOS
@@ -25,7 +29,10 @@ cover 0.3 to 0.9 V. The pass device is the master of a 4:1 mirror. Its five
 slaves feed one shared rail that supplies the five inverters of the ring,
 and a bleed resistor from the rail to vss keeps the frequency proportional
 to the control voltage. The buffer is AC coupled to one ring node and
-restores a full-swing clock into a 20 fF divider input.
+restores a full-swing clock into a 20 fF divider input. en reaches the ring
+through a latch in the buffer that is open only while clk is low, so a
+disable stops clk low without a runt, and a disabled VCO draws no bias
+current.
 
 ## Results
 
@@ -73,10 +80,10 @@ still settling 40 ns after enable.
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well |
-| vss | ground | sources of every NMOS |
-| vsub | ground | p+ guard ring and taps, body of every NMOS |
-| en | input | enable, active high; low stops the ring and the bias |
+| vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well and of the isolation rings |
+| vss | ground | sources of every NMOS and the isolated p-wells that hold every NMOS and poly resistor |
+| vsub | ground | p+ guard ring on a pin of its own; the substrate side of every n-well and isolation junction, no device body |
+| en | input | enable, active high; low stops the ring in clk's low phase and turns off the bias |
 | band1, band0 | input | band select, binary, 0 is the slowest band |
 | vctrl | input | control voltage, 0.3 to 0.9 V, gates only |
 | clk | output | full-swing clock into the divider (20 fF) |
@@ -84,13 +91,15 @@ still settling 40 ns after enable.
 ## Use
 
 The tools on the machine are the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
-ngspice, Tcl with tcltest, and `signoff`, the sign-off command that the
-project needs and does not contain. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-pending list `signoff/pending`.
+ngspice, Magic, netgen, KLayout, Tcl with tcltest, and `signoff`, the
+sign-off command that the project needs and does not contain. Only a run
+whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+every failure is on the pending list `signoff/pending`. KLayout's scripting
+is Python, so the two small KLayout scripts (the EXTBlock layer that Magic
+leaves out, and the layout pictures) are Python; every other script is Tcl.
 
-Build the netlists and run the whole VCO at tt, printing its frequency and
-swing at 0.6 V control in band 1:
+Build the netlists and the drawn cells, and run the whole VCO at tt,
+printing its frequency and swing at 0.6 V control in band 1:
 
     make osc
 
@@ -104,15 +113,15 @@ corner and with each coupling path opened in turn, `make phases` runs it at
 review. `make crossings` runs each block's shortest bench once at the
 crossings of process, supply, temperature and passives listed in
 `bench/crossings.toml` and writes what each printed to `doc/crossings.rst`.
-The last whole run of `.ci/run` on a fresh clone took 15 minutes on 8 cores (116 CPU minutes).
+`make plots` draws the layout pictures in `doc/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem) and the top netlist `bail.spice` |
-| bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl` |
-| layout/ | `substrate.tcl`, which writes the substrate model from the floorplan |
-| signoff/ | configuration, locked limits and the pending list |
+| bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl`, the crossings |
+| layout/ | Magic scripts of the drawn ring and buffer, their shared drawing procedures, and `substrate.tcl`, which writes the substrate model from the drawn cells and the floorplan |
+| signoff/ | configurations (the whole VCO, and the drawn ring and buffer alone), locked limits and the pending list |
 | tests/ | tcltest tests of the measurement code, their cases, and planted faults |
-| doc/ | design review, design failures and attempts |
+| doc/ | design review, layout, crossings, design failures, attempts and layout pictures |
