@@ -259,5 +259,20 @@ of it the first stage's class-A current. The startup bench at ss_cold
 passes (16.2 to 46.9 ns), and in band 3 at 0.9 V clk swings from -0.04 to
 1.13 V at 1522 MHz over the last 20 ns of the record. The larger gate and
 wire capacitance on g loads the ring's out node through CC, and
-ring_symmetry now reads 6.07 % at tt against 5 % (``signoff sim
-signoff/bail.toml symmetry --corner tt``). This is not fixed yet.
+ring_symmetry then read 6.07 % at tt against 5 % (``signoff sim
+signoff/bail.toml symmetry --corner tt``).
+
+Ring stage loads below the wider buffer's input
+-----------------------------------------------
+
+The CD capacitors on n2 to n5 stand for the buffer's input on out, so that
+every stage carries the same load. After the buffer's first stage was
+widened, the stage that drives out and the one that out drives were the
+slow ones, and ring_symmetry read 6.07 % at tt. CD at 2.35 um square failed
+TM1.b in the kit's deck against the vss TopMetal1 strip below it, and CD at
+2.69 by 2.05 um (the same area) gave 5.20 % at tt, with stage delays of
+258.3, 247.3, 245.3, 245.6 and 253.3 ps. CD is now 3.3 by 2.05 um, and
+ring_symmetry reads 4.35 % at tt and 4.59 % at ff_hot (``signoff sim
+signoff/bail.toml symmetry --corner tt`` and ``--corner ff_hot``). The
+margin is thin, because out's slower edge still slows the stage that it
+drives.
