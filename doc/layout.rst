@@ -230,7 +230,8 @@ jitter         tt        0.69 to 2.46 ps (floor 0.148 ps)
 startup        ss_cold   16.2 to 46.9 ns
 osc_tt         tt        734.0 MHz
 swing          tt        105.2 %
-ring_symmetry  tt        6.07 % (limit 5 %, not met)
+ring_symmetry  tt        4.35 % (6.07 % with CD at 2.05 um square)
+ring_symmetry  ff_hot    4.59 %
 disable_pulse  tt        47.4 %, clk ends low, 0.61 uA
 =============  ========  =======================================
 
@@ -240,11 +241,13 @@ the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
 ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
 cells.
 
-ring_symmetry now misses its limit. The stage that drives out and the stage
-that out drives are the slow ones (259.4 and 255.1 ps against 244.2 to
-246.5 ps), because the wider first buffer stage and the fill raise g's
-capacitance, and out sees g through CC. The ring alone is loaded as the old
-buffer loaded it, so ring_alone does not show this.
+With CD at 2.05 um square the stage that drives out and the stage that out
+drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),
+because the wider first buffer stage and the fill raise g's capacitance,
+and out sees g through CC. CD on n2 to n5 is now 3.3 by 2.05 um, which
+brings the spread to 4.35 % at tt and 4.59 % at ff_hot. The ring alone is
+still loaded as the old buffer loaded it, so ring_alone does not show this
+balance.
 
 The planted layout fault (``tests/faults/ring_n3_detour.patch``) draws stage
 3's output wire the long way round the cell on Metal4. With the fill around
