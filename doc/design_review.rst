@@ -108,7 +108,7 @@ Second review
      - Substrate bounce reaches vp through the amplifier's NMOS body.
      - costs jitter margin
      - Fixed. Every NMOS body, the amplifier's included, now sits on vss in an isolated p-well, so the substrate reaches vp only through the n-well and isolation junctions onto vdd. The tracking bench drives vsub through the substrate model, and the project's own row vp_injection (at most 0.2 mV) is met.
-     - Before the isolation, ``signoff sim signoff/bail.toml tracking --corner ss_cold`` read 0.18 to 0.256 mV at 50 MHz. @VPINJ@
+     - Before the isolation, ``signoff sim signoff/bail.toml tracking --corner ss_cold`` read 0.18 to 0.256 mV at 50 MHz. With the substrate model in its path, ``signoff sim signoff/bail.toml tracking`` reads at most 0.00052, 0.00075 and 0.00096 mV at ss_cold, tt and ff_hot, and 0.0029 mV at tt with the buffer's enable in the bench.
 
 Third review: isolated wells
 ----------------------------
@@ -133,12 +133,12 @@ circuit's enable and disable.
      - The 64 periods began 40 ns after enable, while the period at ss_cold still fell from 1261.5 ps at 42 ns to 1247.6 ps at 124 ns.
      - blocks jitter at ss_cold
      - Two causes were found. At ss_cold the amplifier's steering divider settled through 29 kOhm onto its gates after enable, and now draws 37 uA so it settles within 30 ns. At tt and ff_hot the input pairs take their channel charge from vctrl when their tails switch on, about 1 mV on the loop filter's 10 pF, which returns through its 10 kOhm in about 100 ns. That charge is not removed, because the pairs cannot switch on without it. The jitter bench therefore lets the VCO settle for 160 ns before the aggressor starts, and prints the drift of the quiet record as a row.
-     - ``signoff sim signoff/bail.toml tracking`` prints the drift of 64 periods after enable: -7.66, -0.12 and +0.13 ps from 40, 80 and 120 ns at ss_cold, +3.33, +0.78 and +0.43 ps at ff_hot. @DRIFT@
+     - ``signoff sim signoff/bail.toml tracking`` prints the drift of 64 periods after enable: -7.66, -0.12 and +0.13 ps from 40, 80 and 120 ns at ss_cold, +3.33, +0.78 and +0.43 ps at ff_hot. The jitter bench (``BAIL_JOBS=3 signoff sim signoff/bail.toml jitter``) reads a quiet drift of 0.117 ps at tt and 0.163 ps at ff_hot on the first drawn cells, and 0.102 ps at tt on the shielded ones, against 0.3 ps.
    * - 14
      - The budget's lines did not share one set of sensitivities, so 10 mV of vdd - vss at the supply resonance was worth up to 11.9 ps.
      - hides a jitter miss
      - The budget is redone at the worst corner from one set: 0.2 mV held on vdd - vp from every path, 0.5 mV on vctrl and a 1.5 ps floor, 6.1 ps in all.
-     - @LINES@
+     - The jitter bench prints the lines for every record. On the first drawn cells at tt (``BAIL_JOBS=3 signoff sim signoff/bail.toml jitter --corner tt``) vdd - vp reads 0.006 to 0.020 mV, vdd - vss at most 0.79 mV and vctrl - vss at most 0.15 mV. Over the tie runs on the schematics (Jitter attempts, Isolated wells) vdd - vp is at most 0.070 mV and vctrl - vss at most 0.224 mV, inside the 0.2 and 0.5 mV lines.
    * - 15
      - The bench could not measure the budget, because vctrl was not saved, the quiet run's bounce was discarded and raw peak-to-peak bounce overstates an offset held for a period.
      - the budget can neither pass nor fail
@@ -148,7 +148,7 @@ circuit's enable and disable.
      - en is asynchronous to the ring, so forcing the buffer's input to a rail on disable can leave a runt or a full extra edge on clk.
      - a runt reaches the divider
      - The buffer passes en through a latch that is open only while clk is low, and its third stage is a NAND with the latched copy (run), so clk can only be held low while it already is. The ring stops on run.
-     - @DISABLE@
+     - ``signoff sim signoff/bail.toml disable`` at each corner on the schematics: narrowest pulse 47.49, 49.20 and 47.71 % of a period at tt, ss_cold and ff_hot, and clk ends low at all eight phases. On the drawn buffer at tt: 47.4 %, clk ends low.
    * - 17
      - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
      - a time-out fails CI
@@ -158,9 +158,9 @@ circuit's enable and disable.
      - The start pulse and the boost window are RC timers that nothing discharged while en was low. At ss_cold, band 0, 0.3 V, en low for 10 ns gave a second start of 71.1 ns with no boost.
      - blocks startup after a short disable
      - The timer capacitors are emptied by NMOS switches while en is low, the reference's start node is set and vp is pulled to vdd, so a re-enable starts as the first enable does. The startup bench re-enables after en was low for 5 and 20 ns at every point.
-     - @STARTUP@
+     - ``signoff sim signoff/bail.toml startup`` at each corner on the schematics: worst 33.41 ns at tt, 45.20 ns at ss_cold and 27.70 ns at ff_hot, re-enables included; without any reset the re-enables took 65.3 to 92.1 ns at ss_cold. On the drawn ring and buffer at ss_cold: 16.2 to 46.9 ns.
    * - 19
      - The buffer kept its self-bias when en was low, so clk rose 7.4 ns after en fell and the VCO drew 22.7 uA disabled at tt.
      - a false edge and a disabled current
      - While run is low the buffer's self-bias path is opened by a transmission gate and its input is held at vss. The disable bench drops en at eight phases of one period.
-     - @DISABLE_CURRENT@
+     - The disable bench reads 0.634, 0.509 and 1.636 uA at tt, ss_cold and ff_hot from 90 to 100 ns after en falls (the project's own row, at most 3 uA), and 0.61 uA on the drawn buffer at tt. The first buffer drew 23.4 uA on the same bench at tt.

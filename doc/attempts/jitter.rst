@@ -265,6 +265,21 @@ ss_cold``. The tt and ff_hot rows are from the same command with
 ``BAIL_SETTLE=160e-9`` set before the default was changed to it, each with
 its own ``--out`` folder.
 
+Drawn ring and buffer
+---------------------
+
+With the ring and the buffer drawn and extracted, every row simulates
+their extraction. The first drawn cells left the MIMs and the wires that
+leave each box over bare substrate, and Magic put 5.08 fF from the rail
+and 0.58 fF from the buffer's input g onto vsub. The jitter then read 6.17
+to 16.84 ps at tt and 9.02 to 19.89 ps at ff_hot, with the budget lines
+still small (vdd - vp at most 0.02 mV), from
+``BAIL_JOBS=3 signoff sim signoff/bail.toml jitter --corner tt`` and
+``--corner ff_hot``. With the boxes under the whole of each cell, the
+wells 8 um beyond every signal and a supply fill beside every signal wire,
+the rail keeps 0.47 fF and g 0.047 fF to vsub, and the same command read
+0.69 to 2.46 ps at tt. @CIJITTER@
+
 First circuit, NMOS bodies on the substrate
 -------------------------------------------
 
