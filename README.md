@@ -41,7 +41,9 @@ extraction. The bias and the V-to-I are still schematics with estimated
 wire loads. The figures below come from single-bench runs
 (``signoff sim signoff/bail.toml BENCH --corner CORNER``) made while the
 design was closed, and the Run column says on which state of the design
-each was made: "final" is the committed design; "shielded" is the drawn,
+each was made: "final" is the committed design; "final, CI" is the
+whole sign-off run that `.ci/run` made on a fresh clone of commit 415df54,
+read from its bench logs before the run had finished; "shielded" is the drawn,
 shielded ring and buffer before the ring's CD loads were enlarged to
 3.3 by 2.05 um (which slows the ring by about 3 %); "schematic" is the
 isolated design with the ring and buffer still as schematics. Corners are
@@ -57,11 +59,11 @@ the worse end.
 | range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1286.7 | 1323.6 | 1261.9 | yes | schematic, range |
 | kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.372 to 1.595 | 1.374 to 1.607 | 1.34 to 1.606 | yes | schematic, range |
 | supply, 1.08 to 1.32 V, every band | at most 15 % | 1.42 | 0.97 | 1.65 | yes | schematic, supply |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.69 to 2.46 | 1.79 | 0.76 | yes | tt shielded; ss_cold and ff_hot schematic |
-| jitter_stretch | at most 8 ps | 2.46 | 1.79 | 0.76 | yes (stretch) | as jitter |
-| jitter_floor (own row) | at most 1.5 ps | 0.148 | 0.125 | 0.172 | yes | as jitter |
-| jitter_drift (own row) | at most 0.3 ps | 0.102 | 0.100 | 0.142 | yes | as jitter |
-| ring_symmetry | at most 5 % | 4.35 | | 4.59 | yes | final, symmetry |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.54 to 2.23 | 1.65 to 3.21 | 1.01 to 2.15 | yes | final, CI |
+| jitter_stretch | at most 8 ps | 2.23 | 3.21 | 2.15 | yes (stretch) | final, CI |
+| jitter_floor (own row) | at most 1.5 ps | 0.148 | 0.137 | 0.157 | yes | final, CI |
+| jitter_drift (own row) | at most 0.3 ps | 0.097 | 0.076 | 0.124 | yes | final, CI |
+| ring_symmetry | at most 5 % | 4.35 | 3.23 | 4.59 | yes | final, CI |
 | startup, re-enables included | at most 50 ns | 33.41 | 45.20 (46.9 shielded) | 27.70 | yes | schematic; ss_cold also shielded |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | schematic, refstart |
 | loop_pm | at least 45 deg | 60.07 | 64.50 | 54.80 | yes | ss_cold final; tt and ff_hot with the amplifier and gate seeded at vdd - 0.45 V |
