@@ -68,6 +68,7 @@ review: all
 	signoff sim $(CONFIG) headroom --corner ff_hot
 	signoff sim $(CONFIG) headroom --corner ss_cold
 	signoff sim $(CONFIG) tracking --corner ss_cold
+	signoff sim $(CONFIG) vpstep --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) finger --corner tt
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI

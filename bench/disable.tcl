@@ -19,13 +19,18 @@ puts [format "period_ps = %.2f" [expr {$period * 1e12}]]
 
 # the last phase runs on until the mirror gate vp has reached vdd, and its current is read from a transient
 set phases {0 1 2 3 4 5 6 7}
+set decks {}
 foreach phase $phases {
     set stop [expr {$origin + $phase * $period / 8.0}]
     set end [expr {$stop + ($phase == [lindex $phases end] ? 101e-9 : 10e-9)}]
     set name phase_$phase
-    set deck [vco::deck $name disable.spice [concat $base [list stop_time $stop]] \
+    lappend decks [vco::deck $name disable.spice [concat $base [list stop_time $stop]] \
         "tran 10p $end\nwrdata $name.txt v(clk) v(en) i(vdd)"]
-    vco::run $deck
+}
+vco::run_all $decks
+
+foreach phase $phases {
+    set name phase_$phase
     set rows [measure::read_table [file join [vco::setting DIR] $name.txt] 4]
     set times [measure::column $rows 0]
     set clock [measure::column $rows 1]

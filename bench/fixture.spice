@@ -3,9 +3,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vsub vsub 0 0
 
-* enable from a kit inverter, asserted at 2 ns, dropped at off_at and asserted again at on_at
-.param off_at=1 on_at=2
-ven en_bar 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {off_at} 0 {off_at+0.1n} {vdd} {on_at} {vdd} {on_at+0.1n} 0)
+* enable from a kit inverter, asserted at 2 ns, dropped at off_at and off2_at, asserted again at on_at and on2_at
+.param off_at=1 on_at=2 off2_at=3 on2_at=4
+ven en_bar 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {off_at} 0 {off_at+0.1n} {vdd} {on_at} {vdd} {on_at+0.1n} 0
++ {off2_at} 0 {off2_at+0.1n} {vdd} {on2_at} {vdd} {on2_at+0.1n} 0)
 xen en en_bar vdd vss sg13g2_inv_1
 
 * control through the loop filter's 10 kOhm with 10 pF

@@ -1,6 +1,7 @@
 # period jitter at 800 MHz with the pad drivers switching beside the VCO
 
 source [file join [file dirname [info script]] vco.tcl]
+source [file join [file dirname [info script]] aggressor.tcl]
 
 proc option {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
@@ -19,95 +20,29 @@ set delays [option BAIL_DELAYS {0 0.3125e-9 0.625e-9 0.9375e-9}]
 # extra bench parameters, such as ring_ohms 0, for the runs that open one path at a time
 set extra [option BAIL_JITTER_PARAMETERS {}]
 
-# records simulated at once, each ngspice on one thread
-set jobs [option BAIL_JOBS 6]
+# the pdn analysis and the record simulated at once, each ngspice on one thread
+set jobs [option BAIL_JOBS 2]
 
-# the VCO runs on its own until settle, then the aggressor runs 40 ns before the window;
-# vctrl recovers from a kick at enable through the pin's 10 kOhm and 10 pF, so 160 ns keeps the quiet drift near 0.15 ps
-set settle [option BAIL_SETTLE 160e-9]
+# one record holds every window: the VCO runs on its own from enable, the quiet window opens at
+# settle, then the aggressor starts and runs 40 ns before the first aggressor window; vctrl recovers
+# from a kick at enable through the pin's 10 kOhm and 10 pF, so 200 ns keeps the quiet drift near 0.15 ps
+set settle [option BAIL_SETTLE 200e-9]
 set lead 40e-9
+set gap 20e-9
 set periods 64
-set window [expr {$settle + $lead + [tcl::mathfunc::max {*}$delays]}]
-set stop [expr {$window + 1.1 * $periods / 800e6 + 2e-9}]
+set span [expr {1.1 * $periods / 800e6}]
 
-# decks run side by side in the run folder; any error in a log fails the bench
-proc simulate_all {decks jobs} {
-    global running finished
-    set here [pwd]
-    cd [vco::setting DIR]
-    set waiting $decks
-    set running 0
-    set finished {}
-    while {[llength $waiting] || $running} {
-        while {[llength $waiting] && $running < $jobs} {
-            set deck [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set channel [open |[list ngspice -b [file tail $deck] < /dev/null 2>@1] r]
-            fconfigure $channel -blocking 0
-            set ::text($channel) ""
-            fileevent $channel readable [list collect $channel $deck]
-            incr running
-        }
-        vwait running
-    }
-    cd $here
-    foreach {deck status text} $finished {
-        set handle [open [file rootname $deck].log w]
-        puts -nonewline $handle $text
-        close $handle
-        if {$status ne ""} {
-            error "jitter: ngspice failed on $deck: $status"
-        }
-        foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^Warning from checkvalid}} {
-            if {[regexp $pattern $text line]} {
-                error "jitter: ngspice reported '$line' in [file rootname $deck].log"
-            }
-        }
-    }
-}
+set aggressor_start [expr {$settle + $span + 2e-9}]
+set segments [aggressor::plan $aggressor_start $delays $lead $gap $span]
+set stop [expr {[aggressor::end $segments] + 2e-9}]
+set still {"vdrive drive_source 0 0"}
 
-proc collect {channel deck} {
-    append ::text($channel) [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        set status ""
-        if {[catch {close $channel} message]} {
-            set status $message
-        }
-        lappend ::finished $deck $status $::text($channel)
-        unset ::text($channel)
-        incr ::running -1
-    }
-}
-
-# a record's deck, from enable through the window
-proc record_deck {name parameters} {
-    global stop
-    return [vco::deck $name package.spice $parameters \
-        "tran 5p $stop\nwrdata $name.txt v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub) v(vctrl)"]
-}
-
-# jitter, drift and the one-period averages of a record's 64 periods
-proc measure_record {name} {
-    global window periods
-    set rows [measure::read_table [file join [vco::setting DIR] $name.txt] 7]
-    set times [measure::column $rows 0]
-    set clock {}
-    set supply {}
-    set control {}
-    set substrate {}
-    set pin {}
-    foreach row $rows {
-        lassign $row - clk vss vdd vp vsub vctrl
-        lappend clock [expr {$clk - $vss}]
-        lappend supply [expr {$vdd - $vss}]
-        lappend control [expr {$vdd - $vp}]
-        lappend substrate [expr {$vsub - $vss}]
-        lappend pin [expr {$vctrl - $vss}]
-    }
-    set edges [measure::after [measure::crossings $times $clock [expr {[vco::setting VDD] / 2.0}] rise] $window]
+# jitter, drift and the one-period averages of the 64 periods from opens on
+proc measure_window {times clock supply control pin substrate opens} {
+    global periods
+    set edges [measure::after [measure::crossings $times $clock [expr {[vco::setting VDD] / 2.0}] rise] $opens]
     if {[llength $edges] < $periods + 1} {
-        error "jitter: $name has [llength $edges] rising clk edges after the window opens, $periods periods need [expr {$periods + 1}]"
+        error "jitter: [llength $edges] rising clk edges after [format %.3f [expr {$opens * 1e9}]] ns, $periods periods need [expr {$periods + 1}]"
     }
     set edges [lrange $edges 0 $periods]
     set period_list [measure::periods $edges]
@@ -142,39 +77,61 @@ if {[info exists ::env(BAIL_CONTROL)] && $::env(BAIL_CONTROL) ne ""} {
     set control $::env(BAIL_CONTROL)
     puts [format "control %.4f V taken from BAIL_CONTROL, no search" $control]
 } else {
-    set control [vco::find_800 package.spice $base]
+    set control [vco::find_800 package.spice $base $still]
 }
 puts [format "control_v = %.4f" $control]
-lappend base control $control aggressor_start $settle
+lappend base control $control
 
-# impedance of the die's vdd to vss in its package, the quiet record and one record for each delay
+# impedance of the die's vdd to vss in its package, and the record
 set decks [list [vco::deck pdn package.spice [concat $base {pdn_ac 1}] \
-    "op\nac dec 100 1meg 3g\nlet impedance = mag(v(vdd) - v(vss))\nwrdata pdn.txt impedance"]]
-lappend decks [record_deck quiet [concat $base {aggressor_on 0}]]
-set index 0
-foreach delay $delays {
-    lappend decks [record_deck aggressor_$index [concat $base [list aggressor_on 1 aggressor_delay $delay]]]
-    incr index
-}
-puts [format "tie %d; enable at 2 ns, VCO settles to %.1f ns, aggressor from %.1f ns, window from %.1f ns (aggressor on for at least %.0f ns), record to %.1f ns" \
-    $tie [expr {$settle * 1e9}] [expr {$settle * 1e9}] [expr {$window * 1e9}] [expr {$lead * 1e9}] [expr {$stop * 1e9}]]
-simulate_all $decks $jobs
+    "op\nac dec 100 1meg 3g\nlet impedance = mag(v(vdd) - v(vss))\nwrdata pdn.txt impedance" $still]]
+lappend decks [vco::deck record package.spice $base \
+    "tran 5p $stop\nwrdata record.txt v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub) v(vctrl)" [aggressor::drive_lines $segments]]
+puts [format "tie %d; enable at 2 ns, quiet window from %.1f ns, aggressor from %.1f ns, first aggressor window %.0f ns after it, record to %.1f ns" \
+    $tie [expr {$settle * 1e9}] [expr {$aggressor_start * 1e9}] [expr {$lead * 1e9}] [expr {$stop * 1e9}]]
+vco::run_all $decks $jobs
 
 set rows [measure::read_table [file join [vco::setting DIR] pdn.txt] 2]
 lassign [measure::resonance [measure::column $rows 0] [measure::column $rows 1]] centre quality
 puts [format "pdn_resonance_mhz = %.1f" [expr {$centre / 1e6}]]
 puts [format "pdn_q = %.2f" $quality]
 
-set quiet [measure_record quiet]
-puts [format "quiet record, aggressor still: 64 periods from %.3f to %.3f ns at %.2f MHz" \
+set rows [measure::read_table [file join [vco::setting DIR] record.txt] 7]
+set times {}
+set clock {}
+set supply {}
+set control_line {}
+set pin {}
+set substrate {}
+foreach row $rows {
+    lassign $row time clk vss vdd vp vsub vctrl
+    lappend times $time
+    lappend clock [expr {$clk - $vss}]
+    lappend supply [expr {$vdd - $vss}]
+    lappend control_line [expr {$vdd - $vp}]
+    lappend pin [expr {$vctrl - $vss}]
+    lappend substrate [expr {$vsub - $vss}]
+}
+unset rows
+
+set quiet [measure_window $times $clock $supply $control_line $pin $substrate $settle]
+if {[dict get $quiet last] >= $aggressor_start} {
+    error "jitter: the quiet window runs to [dict get $quiet last] s, past the aggressor's start"
+}
+puts [format "quiet window, aggressor still: 64 periods from %.3f to %.3f ns at %.2f MHz" \
     [expr {[dict get $quiet first] * 1e9}] [expr {[dict get $quiet last] * 1e9}] [expr {[dict get $quiet frequency] / 1e6}]]
 puts [format "jitter_floor_ps = %.3f" [expr {[dict get $quiet jitter] * 1e12}]]
 puts [format "drift_ps = %.3f" [expr {[dict get $quiet drift] * 1e12}]]
 report_lines $quiet
 
 set index 0
-foreach delay $delays {
-    set result [measure_record aggressor_$index]
+foreach segment $segments {
+    lassign $segment start delay opens count
+    set result [measure_window $times $clock $supply $control_line $pin $substrate $opens]
+    set ends [expr {$start + $count * 20e-9}]
+    if {[dict get $result last] >= $ends} {
+        error "jitter: window $index runs to [dict get $result last] s, past its train's end at $ends s"
+    }
     puts [format "aggressor delay %.4f ns: 64 periods from %.3f to %.3f ns at %.2f MHz" [expr {$delay * 1e9}] \
         [expr {[dict get $result first] * 1e9}] [expr {[dict get $result last] * 1e9}] [expr {[dict get $result frequency] / 1e6}]]
     puts [format "jitter_pp_ps = %.3f" [expr {[dict get $result jitter] * 1e12}]]

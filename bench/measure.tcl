@@ -222,19 +222,33 @@ proc measure::choose_band {curves low high} {
     return $best
 }
 
-# root of a monotonic function by secant steps kept inside a bracket
+# root of a monotonic function by regula falsi with the Illinois step
 # function is a command prefix called with one value; it must return a number
-proc measure::search {function target low high steps tolerance} {
-    set f_low [expr {[{*}$function $low] - $target}]
-    set f_high [expr {[{*}$function $high] - $target}]
+# values, when given, holds the function at low and high, already computed
+proc measure::search {function target low high steps tolerance {values {}}} {
+    if {[llength $values] == 2} {
+        lassign $values f_low f_high
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "measure: search was given '$value' as a value at its bracket"
+            }
+        }
+    } elseif {[llength $values] == 0} {
+        set f_low [{*}$function $low]
+        set f_high [{*}$function $high]
+    } else {
+        error "measure: search needs two values at its bracket, not [llength $values]"
+    }
+    set f_low [expr {$f_low - $target}]
+    set f_high [expr {$f_high - $target}]
     if {$f_low * $f_high > 0} {
         error "measure: search for $target finds no sign change between $low and $high"
     }
+
+    # the end kept twice in a row has its value halved, so a curved function cannot stall one end
+    set kept none
     for {set step 0} {$step < $steps} {incr step} {
         set guess [expr {$low - double($f_low) * ($high - $low) / ($f_high - $f_low)}]
-        # keep the guess off the bracket ends, so a curved function still shrinks the bracket
-        set edge [expr {0.05 * ($high - $low)}]
-        set guess [expr {min(max($guess, $low + $edge), $high - $edge)}]
         set value [expr {[{*}$function $guess] - $target}]
         if {abs($value) <= $tolerance} {
             return $guess
@@ -242,9 +256,17 @@ proc measure::search {function target low high steps tolerance} {
         if {$value * $f_low < 0} {
             set high $guess
             set f_high $value
+            if {$kept eq "low"} {
+                set f_low [expr {$f_low / 2.0}]
+            }
+            set kept low
         } else {
             set low $guess
             set f_low $value
+            if {$kept eq "high"} {
+                set f_high [expr {$f_high / 2.0}]
+            }
+            set kept high
         }
     }
     error "measure: search for $target did not converge in $steps steps (bracket $low to $high)"
@@ -446,15 +468,15 @@ proc measure::pick {crossings which} {
     return [lindex $crossings $which]
 }
 
-# the samples of a signal from start on, as a list of times and a list of values
-proc measure::from {times values start} {
+# the samples of a signal from start on, up to stop when it is given, as a list of times and a list of values
+proc measure::from {times values start {stop ""}} {
     if {[llength $times] != [llength $values]} {
         error "measure: from needs two equal lists"
     }
     set kept_times {}
     set kept_values {}
     foreach time $times value $values {
-        if {$time >= $start} {
+        if {$time >= $start && ($stop eq "" || $time <= $stop)} {
             lappend kept_times $time
             lappend kept_values $value
         }

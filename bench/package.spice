@@ -1,6 +1,6 @@
 * the VCO on a die in its package, beside switching pad drivers
 .include substrate.spice
-.param tie=2 aggressor_on=0 aggressor_start=10n aggressor_delay=0 control=0.6 band_high=0 band_low=1
+.param tie=2 control=0.6 band_high=0 band_low=1
 .param pin_henries=6n injection_ohms=30
 
 * board supply and its decoupling
@@ -19,30 +19,7 @@ rvss_pin vss_wire 0 0.1
 
 * on-chip decoupling, damped for the whole 12.5 nH loop
 * 24 MOS capacitors of 12.5 pF give 300 pF, so the loop rings near 100 MHz; 4 Ohm holds Q below 1.5
-xdecap1 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap2 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap3 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap4 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap5 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap6 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap7 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap8 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap9 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap10 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap11 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap12 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap13 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap14 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap15 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap16 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap17 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap18 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap19 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap20 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap21 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap22 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap23 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
-xdecap24 decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=1
+xdecap decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=24
 xdamping decap_bottom vss vss rppd w=40u l=0.35u m=1 b=0
 
 * test current for the impedance of the die's supply, zero in transient runs
@@ -73,7 +50,7 @@ lvddio_pin vddio_board vddio_wire 6n
 rvddio_pin vddio_wire vddio 0.1
 lgndio_pin gndio gndio_wire 6n
 rgndio_pin gndio_wire 0 0.1
-vdrive drive_source 0 pulse(0 {vddio*aggressor_on} {aggressor_start + aggressor_delay} 2n 2n 8n 20n)
+* the bench adds the drive from drive_source to ground: 50 MHz pulses of vddio with 2 ns edges, or 0 V
 rdrive drive_source drive 50
 * the last stage has the output devices of the kit's 30 mA pad (66 um and 200 um at 0.6 um), tapered by 4
 xdriver1 drive pad1 vddio gndio pad_inverter wn=1.1u wp=3.3u ng=1

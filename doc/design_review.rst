@@ -132,8 +132,8 @@ circuit's enable and disable.
    * - 13
      - The 64 periods began 40 ns after enable, while the period at ss_cold still fell from 1261.5 ps at 42 ns to 1247.6 ps at 124 ns.
      - blocks jitter at ss_cold
-     - Two causes were found. At ss_cold the amplifier's steering divider settled through 29 kOhm onto its gates after enable, and now draws 37 uA so it settles within 30 ns. At tt and ff_hot the input pairs take their channel charge from vctrl when their tails switch on, about 1 mV on the loop filter's 10 pF, which returns through its 10 kOhm in about 100 ns. That charge is not removed, because the pairs cannot switch on without it. The jitter bench therefore lets the VCO settle for 160 ns before the aggressor starts, and prints the drift of the quiet record as a row.
-     - ``signoff sim signoff/bail.toml tracking`` prints the drift of 64 periods after enable: -7.66, -0.12 and +0.13 ps from 40, 80 and 120 ns at ss_cold, +3.33, +0.78 and +0.43 ps at ff_hot. The jitter bench (``BAIL_JOBS=3 signoff sim signoff/bail.toml jitter``) reads a quiet drift of 0.117 ps at tt and 0.163 ps at ff_hot on the first drawn cells, and 0.102 ps at tt on the shielded ones, against 0.3 ps.
+     - Two causes were found. At ss_cold the amplifier's steering divider settled through 29 kOhm onto its gates after enable, and now draws 37 uA so it settles within 30 ns. At tt and ff_hot the input pairs take their channel charge from vctrl when their tails switch on, about 1 mV on the loop filter's 10 pF, which returns through its 10 kOhm in about 100 ns. That charge is not removed, because the pairs cannot switch on without it. The jitter bench therefore opens its quiet window 200 ns after enable and starts the aggressor after it, and prints the drift of the quiet window as a row.
+     - ``signoff sim signoff/bail.toml vpstep --corner tt,ss_cold,ff_hot`` prints the drift of 64 periods after enable: +1.51, +0.35 and +0.21 ps from 40, 80 and 120 ns at tt, -6.53, -0.07 and +0.11 ps at ss_cold, +2.88, +0.65 and +0.33 ps at ff_hot (before the vp step left the tracking bench it read -7.66, -0.12 and +0.13 ps at ss_cold). The jitter bench (``BAIL_JOBS=3 signoff sim signoff/bail.toml jitter``) reads a quiet drift of 0.117 ps at tt and 0.163 ps at ff_hot on the first drawn cells, and 0.102 ps at tt on the shielded ones, against 0.3 ps.
    * - 14
      - The budget's lines did not share one set of sensitivities, so 10 mV of vdd - vss at the supply resonance was worth up to 11.9 ps.
      - hides a jitter miss
@@ -142,8 +142,8 @@ circuit's enable and disable.
    * - 15
      - The bench could not measure the budget, because vctrl was not saved, the quiet run's bounce was discarded and raw peak-to-peak bounce overstates an offset held for a period.
      - the budget can neither pass nor fail
-     - The jitter bench saves vctrl and prints, for the quiet record and each aggressor record, the spread of one-period averages of vdd - vp, vdd - vss and vctrl - vss. The tracking bench steps vp by 1 mV while the ring runs.
-     - ``signoff sim signoff/bail.toml tracking`` at each corner: 22.0 ps per mV at tt (22.1 with the buffer's enable), 23.2 at ss_cold and 20.1 at ff_hot, against the 18 ps per mV of the plan.
+     - The jitter bench saves vctrl and prints, for the quiet window and each aggressor window, the spread of one-period averages of vdd - vp, vdd - vss and vctrl - vss. The vpstep bench steps vp by 1 mV while the ring runs.
+     - ``signoff sim signoff/bail.toml vpstep --corner tt,ss_cold,ff_hot`` on the drawn ring and buffer, with the ring run from the buffer's latched enable: 21.6 ps per mV at tt, 22.6 at ss_cold and 19.4 at ff_hot, against the 18 ps per mV of the plan.
    * - 16
      - en is asynchronous to the ring, so forcing the buffer's input to a rail on disable can leave a runt or a full extra edge on clk.
      - a runt reaches the divider
@@ -152,7 +152,7 @@ circuit's enable and disable.
    * - 17
      - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
      - a time-out fails CI
-     - The jitter bench runs its quiet record, its four aggressor records and its supply impedance as separate one-thread simulations at once, and ``.ci/run`` prints its time at every landing.
+     - Every bench runs its independent points as one-thread simulations side by side. The jitter bench takes its quiet window and its four aggressor windows from one record, so its first 200 ns are simulated once. ``.ci/run`` prints its time at every landing.
      - @CITIME@
    * - 18
      - The start pulse and the boost window are RC timers that nothing discharged while en was low. At ss_cold, band 0, 0.3 V, en low for 10 ns gave a second start of 71.1 ns with no boost.

@@ -276,3 +276,32 @@ ring_symmetry reads 4.35 % at tt and 4.59 % at ff_hot (``signoff sim
 signoff/bail.toml symmetry --corner tt`` and ``--corner ff_hot``). The
 margin is thin, because out's slower edge still slows the stage that it
 drives.
+
+Sign-off over its time
+----------------------
+
+The first CI run of the drawn design took 2587 s and failed. The supply
+bench at ss_cold did not finish within the 30 minutes that a run may
+take: it was one deck of twenty whole-VCO runs of 75 ns, one after the
+other, and the extracted ring carries its 74 slave fingers and the
+buffer its folded stages as separate devices, so a whole-VCO run costs
+about half as much again as on the schematics (37 s against 25 s for
+75 ns at tt). Every other bench also ran its points in series, and the
+jitter bench simulated its first 160 ns once for each of its five
+records.
+
+The benches now run their independent points side by side
+(``vco::run_all`` in ``bench/vco.tcl``): supply and startup became
+command benches, range simulates the ends of bands 1 and 2 first and an
+outer band only where it could have more margin, and the disable phases
+run together. The 800 MHz search starts from 0.5 and 0.85 V at once and
+steps by Illinois regula falsi (three runs at tt, against five). The
+jitter bench takes its quiet window and its four aggressor windows from
+one record, with the aggressor's pulse train shifted by each delay
+between windows. The startup bench holds its first enable and both
+re-enables in one record for each point. The symmetry bench steps at
+5 ps, which reads the spread within 0.01 points of 2 ps at tt. The
+vp step left the tracking bench for a bench of its own (vpstep, run by
+``make review``), and the package's 24 MOS capacitors are one device of
+multiplier 24. Every simulation uses the KLU solver, about a sixth faster
+than Sparse on the whole VCO with the frequency within 5 ppm.

@@ -36,42 +36,95 @@ test from-unequal {lists of unequal length fail} -body {
     measure::from {0 1 2} {10 11} 0
 } -returnCodes error -match glob -result {*two equal lists*}
 
-# a clock that starts at the first enable, stops while en is low and starts again at 1.25 ns
-proc reenable_table {path} {
+test from-stop {samples after the stop time are left out} -body {
+    measure::from {0 1 2 3 4} {10 11 12 13 14} 1 3
+} -result {{1 2 3} {11 12 13}}
+
+test from-empty-span {a stop before the start leaves too few samples and fails} -body {
+    measure::from {0 1 2 3 4} {10 11 12 13 14} 3 1
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+# a clock that runs while en is high, from a start time of its own in each enable:
+# en is high from 2 to 100 ns, from 110 to 200 ns and from 230 ns on; the clock runs slow
+# for its first slow_periods periods of 2.5 ns in each enable, then at 1.25 ns
+proc reenable_table {path slow_periods} {
     set handle [open $path w]
     set vdd 1.2
-    for {set step 0} {$step <= 4000} {incr step} {
+    set starts {2e-9 110e-9 230e-9}
+    for {set step 0} {$step <= 6000} {incr step} {
         set time [expr {$step * 50e-12}]
-        set enable [expr {($time >= 2e-9 && $time < 100e-9) || $time >= 110e-9 ? $vdd : 0.0}]
+        set enable [expr {($time >= 2e-9 && $time < 100e-9) || ($time >= 110e-9 && $time < 200e-9) || $time >= 230e-9 ? $vdd : 0.0}]
         set clock 0.0
         if {$enable > 0} {
-            set start [expr {$time >= 110e-9 ? 110e-9 : 2e-9}]
-            set phase [expr {fmod($time - $start, 1.25e-9)}]
-            set clock [expr {$phase < 0.625e-9 ? $vdd : 0.0}]
+            set start [lindex $starts [expr {$time >= 230e-9 ? 2 : ($time >= 110e-9 ? 1 : 0)}]]
+            set slow [lindex $slow_periods [lsearch -exact $starts $start]]
+            set elapsed [expr {$time - $start}]
+            if {$elapsed < $slow * 2.5e-9} {
+                set phase [expr {fmod($elapsed, 2.5e-9)}]
+                set clock [expr {$phase < 1.25e-9 ? $vdd : 0.0}]
+            } else {
+                set phase [expr {fmod($elapsed - $slow * 2.5e-9, 1.25e-9)}]
+                set clock [expr {$phase < 0.625e-9 ? $vdd : 0.0}]
+            }
         }
         set vp [expr {$enable > 0 ? 0.6 : $vdd}]
-        puts $handle "$time $clock $time $enable $time $vdd $time $vp"
+        puts $handle "$time $clock $enable $vdd $vp"
     }
     close $handle
 }
 
-test startup-reenable {a clock that runs at once after the second enable settles within a period of it} -setup {
-    source [file join $bench startup_post.tcl]
+# settling ends with the first fast period, one 1.25 ns period after the slow ones
+test startup-each-enable {each enable settles after its own slow periods, in order} -setup {
+    source [file join $bench startup.tcl]
     set path [makeFile {} reenable.txt]
-    reenable_table $path
+    reenable_table $path {4 0 8}
+    set expected {11.25 1.25 21.25}
 } -body {
-    lassign [startup_time $path 1] clock_time
-    expr {$clock_time > 0 && $clock_time < 2.6e-9}
+    set wrong {}
+    foreach which {0 1 2} expected $expected {
+        lassign [startup_time $path $which] clock_time
+        if {abs($clock_time * 1e9 - $expected) > 0.1} {
+            lappend wrong [format "enable %d: %.2f ns, not %.2f" $which [expr {$clock_time * 1e9}] $expected]
+        }
+    }
+    set wrong
 } -cleanup {
     removeFile reenable.txt
-} -result 1
+} -result {}
 
-test startup-wrong-enable {the first enable of a record with a disable is refused} -setup {
-    source [file join $bench startup_post.tcl]
+test startup-each-enable-reversed {the slow enable is found wherever it lies} -setup {
+    source [file join $bench startup.tcl]
     set path [makeFile {} reenable.txt]
-    reenable_table $path
+    reenable_table $path {8 0 4}
+    set expected {21.25 1.25 11.25}
+} -body {
+    set wrong {}
+    foreach which {0 1 2} expected $expected {
+        lassign [startup_time $path $which] clock_time
+        if {abs($clock_time * 1e9 - $expected) > 0.1} {
+            lappend wrong [format "enable %d: %.2f ns, not %.2f" $which [expr {$clock_time * 1e9}] $expected]
+        }
+    }
+    set wrong
+} -cleanup {
+    removeFile reenable.txt
+} -result {}
+
+test startup-missing-enable {a fourth enable that the record does not hold fails} -setup {
+    source [file join $bench startup.tcl]
+    set path [makeFile {} reenable.txt]
+    reenable_table $path {0 0 0}
+} -body {
+    startup_time $path 3
+} -cleanup {
+    removeFile reenable.txt
+} -returnCodes error -match glob -result {*crossing 4 asked for, 3 found*}
+
+test startup-short-table {a table with four columns is refused} -setup {
+    source [file join $bench startup.tcl]
+    set path [makeFile "0 0 0 1.2\n1e-9 0 0 1.2\n" short.txt]
 } -body {
     startup_time $path 0
 } -cleanup {
-    removeFile reenable.txt
-} -returnCodes error -match glob -result {*enable falls 1 times*}
+    removeFile short.txt
+} -returnCodes error -match glob -result {*has 4 columns, not 5*}

@@ -120,3 +120,52 @@ test ends-low-runt {a runt to 0.4 V after the last fall does not end low} -body 
 test ends-low-unequal {lists of unequal length fail} -body {
     measure::ends_low {0 1 2} {0 1} 0.6 0.12
 } -returnCodes error -match glob -result {*two equal lists*}
+
+source [file join $bench aggressor.tcl]
+
+test aggressor-plan-known {four delays after a 290 ns start give segments of 140 ns and then 120 ns} -body {
+    set segments [aggressor::plan 290e-9 {0 0.3125e-9 0.625e-9 0.9375e-9} 40e-9 20e-9 88e-9]
+    set starts {}
+    set opens {}
+    set counts {}
+    foreach segment $segments {
+        lassign $segment start delay open count
+        lappend starts [format %.1f [expr {$start * 1e9}]]
+        lappend opens [format %.4f [expr {$open * 1e9}]]
+        lappend counts $count
+    }
+    list $starts $opens $counts [format %.1f [expr {[aggressor::end $segments] * 1e9}]]
+} -result {{290.0 430.0 550.0 670.0} {330.9375 450.9375 570.9375 690.9375} {7 6 6 6} 790.0}
+
+test aggressor-plan-window-fits {every window ends before its own train does} -body {
+    set late {}
+    foreach delays {{0 0.3125e-9 0.625e-9 0.9375e-9} {0.9375e-9 0.625e-9 0.3125e-9 0}} {
+        foreach segment [aggressor::plan 290e-9 $delays 40e-9 20e-9 88e-9] {
+            lassign $segment start delay open count
+            if {$open + 88e-9 > $start + $count * 20e-9} {
+                lappend late $segment
+            }
+        }
+    }
+    set late
+} -result {}
+
+test aggressor-whole-periods-exact {a length of exactly six periods takes six, not seven} -body {
+    list [aggressor::whole_periods 120e-9] [aggressor::whole_periods 120.5e-9]
+} -result {6 7}
+
+test aggressor-plan-empty {no delays fail} -body {
+    aggressor::plan 290e-9 {} 40e-9 20e-9 88e-9
+} -returnCodes error -match glob -result {*no delays*}
+
+test aggressor-plan-late-delay {a delay of a whole drive period fails} -body {
+    aggressor::plan 290e-9 {0 20e-9} 40e-9 20e-9 88e-9
+} -returnCodes error -match glob -result {*within one drive period*}
+
+test aggressor-drive-known {two segments give two trains in series, the second to ground} -body {
+    aggressor::drive_lines [aggressor::plan 290e-9 {0 0.5e-9} 40e-9 20e-9 88e-9]
+} -result {{vdrive0 drive_source drive_0 pulse(0 {vddio} 290n 2n 2n 8n 20n 7)} {vdrive1 drive_0 0 pulse(0 {vddio} 430.5n 2n 2n 8n 20n 6)}}
+
+test aggressor-garbled-length {a segment length that is not a number fails} -body {
+    aggressor::whole_periods none
+} -returnCodes error -match glob -result {*positive length*}

@@ -163,6 +163,32 @@ test search-no-convergence {a search that runs out of steps fails with its brack
     measure::search {apply {{x} {expr {pow($x, 9)}}}} 0.5 0.0 1.0 1 1e-9
 } -returnCodes error -match glob -result {*did not converge in 1 steps*}
 
+test search-given-ends {values given at the bracket are used, and the ends are not simulated again} -body {
+    set ::calls {}
+    proc counted {x} {
+        lappend ::calls $x
+        expr {1000.0 * $x * $x}
+    }
+    set root [measure::search counted 360.0 0.3 0.9 8 0.01 {90.0 810.0}]
+    list [near $root 0.6 1e-4] [expr {0.3 in $::calls || 0.9 in $::calls}]
+} -result {1 0}
+
+test search-given-ends-wrong {values at the bracket that disagree with the curve still bracket by their sign} -body {
+    near [measure::search {apply {{x} {expr {1000.0 * $x * $x}}}} 360.0 0.3 0.9 8 0.01 {-1.0 1e6}] 0.6 1e-4
+} -result 1
+
+test search-given-garbled {a value at the bracket that is not a number fails} -body {
+    measure::search {apply {{x} {expr {$x}}}} 0.5 0.0 1.0 8 1e-6 {0.0 none}
+} -returnCodes error -match glob -result {*'none' as a value*}
+
+test search-given-one {a single value for the bracket fails} -body {
+    measure::search {apply {{x} {expr {$x}}}} 0.5 0.0 1.0 8 1e-6 {0.0}
+} -returnCodes error -match glob -result {*two values at its bracket, not 1*}
+
+test search-curved-steps {a strongly curved function converges in a few steps} -body {
+    near [measure::search {apply {{x} {expr {pow($x, 9)}}}} 0.5 0.0 1.0 12 1e-6] [expr {pow(0.5, 1.0 / 9)}] 1e-5
+} -result 1
+
 test settle-known {settling ends with the first period that stays within 5%} -body {
     set edges {0.0 2.0 3.5 4.6 5.6 6.6 7.6 8.6 9.6 10.6 11.6 12.6 13.6 14.6 15.6 16.6 17.6}
     measure::settle_time $edges 0.05 4

@@ -48,3 +48,31 @@ test range-report-order {the choice does not depend on the order of the bands} -
 test range-report-empty {no curves fail} -body {
     captured {range::report [dict create]}
 } -returnCodes error -match glob -result {*no band*}
+
+# ends of bands 1 and 2 as at tt, -20 C: band 1 is held by its upper end and band 2 by its lower one
+set middle [dict create 1 {{0.3 369.0} {0.9 1217.0}} 2 {{0.3 490.0} {0.9 1498.0}}]
+
+test more-bands-none {neither outer band can beat bands limited toward them} -body {
+    range::more_bands $middle 500.0 1000.0
+} -result {}
+
+test more-bands-low {band 1 held by its lower end needs band 0} -body {
+    range::more_bands [dict create 1 {{0.3 480.0} {0.9 1400.0}} 2 {{0.3 560.0} {0.9 1600.0}}] 500.0 1000.0
+} -result 0
+
+test more-bands-high {band 2 held by its upper end needs band 3} -body {
+    range::more_bands [dict create 1 {{0.3 300.0} {0.9 900.0}} 2 {{0.3 380.0} {0.9 1050.0}}] 500.0 1000.0
+} -result 3
+
+test more-bands-unordered {bands 1 and 2 out of order run both outer bands} -body {
+    list [range::more_bands [dict create 1 {{0.3 490.0} {0.9 1498.0}} 2 {{0.3 369.0} {0.9 1217.0}}] 500.0 1000.0] \
+        [range::more_bands [dict create 1 {{0.3 369.0} {0.9 1600.0}} 2 {{0.3 490.0} {0.9 1498.0}}] 500.0 1000.0]
+} -result {{0 3} {0 3}}
+
+test more-bands-missing {a missing band 2 runs both outer bands} -body {
+    range::more_bands [dict create 1 {{0.3 369.0} {0.9 1217.0}}] 500.0 1000.0
+} -result {0 3}
+
+test more-bands-points-order {the points of a band may come in either order} -body {
+    range::more_bands [dict create 1 {{0.9 1217.0} {0.3 369.0}} 2 {{0.9 1498.0} {0.3 490.0}}] 500.0 1000.0
+} -result {}

@@ -2,13 +2,22 @@ Jitter attempts
 ===============
 
 The row asks for 15 ps peak to peak over 64 periods at 800 MHz with the
-pad drivers switching. The jitter bench finds the 800 MHz control, lets the
-VCO run on its own until ``BAIL_SETTLE`` (160 ns, 100 ns in the tie runs
-below), starts the aggressor there and takes the 64 periods from 40 ns plus
-the largest aggressor delay later. The quiet record (aggressor held
-still) gives the floor and the drift, and every record gives the spread of
-one-period averages of vdd - vp, vdd - vss and vctrl - vss, the lines of
-the jitter budget.
+pad drivers switching. The jitter bench finds the 800 MHz control and
+simulates one record. The VCO runs on its own from enable, and its quiet
+window (aggressor held still) opens at ``BAIL_SETTLE`` (200 ns) and gives
+the floor and the drift. The aggressor then starts and runs 40 ns before
+the first aggressor window. Each of the four aggressor delays has a
+segment of whole 20 ns drive periods with its own pulse train, shifted by
+that delay, and its window opens 20 ns plus the largest delay into the
+segment (the first 40 ns). Every window gives the spread of one-period
+averages of vdd - vp, vdd - vss and vctrl - vss, the lines of the jitter
+budget.
+
+The runs in the sections below were made before the bench took every
+window from one record. They simulated one record for the quiet run and
+one for each delay, each from enable, with the aggressor started at
+``BAIL_SETTLE`` (160 ns, 100 ns in the tie runs) and the window 40 ns
+plus the largest delay later.
 
 Isolated wells
 --------------

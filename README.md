@@ -78,8 +78,9 @@ the worse end.
 The jitter row binds the guard ring on a pin of its own, the tie that gave
 the least jitter at every corner in ``make ties`` (Jitter attempts,
 Isolated wells). The 800 MHz point lies at 0.671 V in band 1 at tt on the
-final design. The tracking bench measures 20.1 to 23.2 ps of period for
-each mV held on vdd - vp. The ring and buffer pass DRC in the kit's
+final design. The vpstep bench measures 19.4 to 22.6 ps of period for
+each mV held on vdd - vp (``signoff sim signoff/bail.toml vpstep --corner
+tt,ss_cold,ff_hot``). The ring and buffer pass DRC in the kit's
 KLayout deck and LVS (``signoff run signoff/bail_ring.toml`` and
 ``signoff/bail_buf.toml``); the ring covers 7617 um2 and the buffer
 2410 um2.
