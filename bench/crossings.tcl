@@ -15,10 +15,10 @@ set plan [list \
     ring_sweep {bail_ring, bail_buf} [concat $full sf fs] \
     osc bail $full]
 
-# two lanes, each running its benches one after the other; BAIL_LANES=1 runs one
-set lanes {{refstart loop} {headroom ring_sweep osc}}
+# one lane for each bench, each lane running its crossings one after the other; BAIL_LANES=1 runs one
+set lanes {refstart loop headroom ring_sweep osc}
 if {[info exists ::env(BAIL_LANES)] && $::env(BAIL_LANES) == 1} {
-    set lanes [list [join $lanes]]
+    set lanes [list $lanes]
 }
 
 proc start_next {lane} {

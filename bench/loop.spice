@@ -39,10 +39,10 @@ foreach high 0 1
     alterparam band_low=$low
     alterparam control=0.30
     reset
-    * each control point starts from the last one's operating point, so the sweep is a continuation
+    * the control steps up from 0.30 V within each band
     foreach point 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
       alter vcontrol dc = $point
-      ac dec 20 100k 10g
+      ac dec 40 10k 10g
       let ratio_voltage = -v(xvoltage.amplifier)/v(xvoltage.gate)
       let ratio_current = i(v.xcurrent.vinject)
       let ratio_current = ratio_current/(1 - ratio_current)
