@@ -28,6 +28,8 @@ xcurrent vdd vss vsub en band1 band0 vctrl half_loop voltage=0 current=1
 * the operating point at ss_cold in band 3 at 0.65 V found no solution within the sign-off's reltol of 1e-4
 * from any start; the loop gain is a small-signal figure, which 1e-3 leaves unchanged to five digits
 .option reltol=1e-3
+* KLU, the sign-off's solver, finds no operating point at some points at ss_cold, where Sparse does
+.option sparse
 * seed the amplifier's output near its running value for the first point of each band
 .nodeset v(xvoltage.amplifier)={vdd-0.5} v(xcurrent.amplifier)={vdd-0.5}
 
