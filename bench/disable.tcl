@@ -27,7 +27,9 @@ foreach phase $phases {
     lappend decks [vco::deck $name disable.spice [concat $base [list stop_time $stop]] \
         "tran 10p $end\nwrdata $name.txt v(clk) v(en) i(vdd)"]
 }
-vco::run_all $decks
+
+# every phase at once, since sign-off starts this bench among its last
+vco::run_all $decks [llength $decks]
 
 foreach phase $phases {
     set name phase_$phase

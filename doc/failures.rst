@@ -303,5 +303,14 @@ re-enables in one record for each point. The symmetry bench steps at
 5 ps, which reads the spread within 0.01 points of 2 ps at tt. The
 vp step left the tracking bench for a bench of its own (vpstep, run by
 ``make review``), and the package's 24 MOS capacitors are one device of
-multiplier 24. Every simulation uses the KLU solver, about a sixth faster
+multiplier 24. The simulations use the KLU solver, about a sixth faster
 than Sparse on the whole VCO with the frequency within 5 ppm.
+
+KLU in its turn failed the sign-off run at ss_cold: the loop deck found
+no operating point ("timestep too small"), and the tracking deck at
+band 3 above 0.3 V never finished within the run's 30 minutes. The same
+decks with Sparse converge at once (loop 64.49 degrees at ss_cold from
+``signoff sim signoff/bail.toml loop --corner ss_cold``; tracking met
+there). The loop and tracking decks now set ``.option sparse``, which
+overrides the configuration's solver for them alone, and the tracking
+bench runs its points side by side.
