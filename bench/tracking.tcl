@@ -16,6 +16,9 @@ proc tracking_deck {name parameters control} {
     }
     # KLU finds no operating point at ss_cold in band 3 above 0.3 V, where Sparse does at once
     puts $handle ".option sparse"
+    # at ss_cold in band 0 at 0.9 V the operating point took three minutes at reltol 1e-4, through
+    # failed gmin and source stepping; 1e-3 finds it at once and leaves the AC figures within 1e-5
+    puts $handle ".option reltol=1e-3"
     puts $handle ".control\nset num_threads=1\nac dec 20 1meg 2g\n$control\n.endc\n.end"
     close $handle
     return $path

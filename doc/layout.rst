@@ -253,4 +253,11 @@ The planted layout fault (``tests/faults/ring_n3_detour.patch``) draws stage
 3's output wire the long way round the cell on Metal4. With the fill around
 it, it raises n3's wiring to 75.7 fF against 16.3 to 17.0 fF on the other
 nodes (``signoff extract signoff/bail_ring.toml`` on a patched copy), and
-ring_symmetry reads 26.05 % at tt on that copy.
+ring_symmetry reads 26.05 % at tt on that copy. The fault is judged in the
+ring's own configuration, whose ring_delays bench measures the five stage
+delays of the extracted ring alone at 70 uA. Its row ring_alone_spread
+(at most 5 %) reads 1.94, 2.08 and 1.86 % at tt, ss_cold and ff_hot on the
+committed ring and 28.91, 27.69 and 30.59 % on the patched copy
+(``signoff sim signoff/bail_ring.toml ring_delays --corner
+tt,ss_cold,ff_hot``). The ring alone runs 40 ns, so the fault costs CI
+seconds where the whole-VCO symmetry bench took over two minutes.
