@@ -314,3 +314,15 @@ decks with Sparse converge at once (loop 64.49 degrees at ss_cold from
 there). The loop and tracking decks now set ``.option sparse``, which
 overrides the configuration's solver for them alone, and the tracking
 bench runs its points side by side.
+
+With Sparse, the tracking run at ss_cold in band 0 at 0.9 V still spent
+about 160 s on its operating point, through failed gmin and source
+stepping and a transient fallback, and it was the last job of the
+sign-off (278 s of the run). At reltol 1e-3 the same point converges in
+4 s, and every AC figure of the bench moves by less than 1e-4 of itself
+at all three corners, so the tracking decks set that tolerance as the
+loop deck does. The planted layout fault moved from the whole VCO's
+symmetry bench, which ran the 800 MHz search and an 80 ns record at
+every corner (159 s for both faults), to the ring's own configuration,
+where the ring alone shows it in 40 ns. ``.ci/run`` on a fresh clone of
+commit 1f45bac then took 1692 s.

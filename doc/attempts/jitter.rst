@@ -287,7 +287,10 @@ still small (vdd - vp at most 0.02 mV), from
 ``--corner ff_hot``. With the boxes under the whole of each cell, the
 wells 8 um beyond every signal and a supply fill beside every signal wire,
 the rail keeps 0.47 fF and g 0.047 fF to vsub, and the same command read
-0.69 to 2.46 ps at tt. @CIJITTER@
+0.69 to 2.46 ps at tt. In ``.ci/run`` on commit 1f45bac, with the bench as
+committed, the row read 1.39 to 2.63 ps at tt, 1.68 to 2.71 ps at ss_cold
+and 0.54 to 1.87 ps at ff_hot, with quiet floors of 0.106, 0.082 and
+0.160 ps.
 
 First circuit, NMOS bodies on the substrate
 -------------------------------------------

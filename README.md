@@ -38,52 +38,52 @@ current.
 
 The ring and the buffer are drawn and every row simulates their
 extraction. The bias and the V-to-I are still schematics with estimated
-wire loads. The figures below come from single-bench runs
-(``signoff sim signoff/bail.toml BENCH --corner CORNER``) made while the
-design was closed, and the Run column says on which state of the design
-each was made: "final" is the committed design; "final, CI" is the
-whole sign-off run that `.ci/run` made on a fresh clone of commit 415df54,
-read from its bench logs before the run had finished; "shielded" is the drawn,
-shielded ring and buffer before the ring's CD loads were enlarged to
-3.3 by 2.05 um (which slows the ring by about 3 %); "schematic" is the
-isolated design with the ring and buffer still as schematics. Corners are
-tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V,
-85 C). The range rows run at both temperature ends of every corner and show
-the worse end.
+wire loads, which is why sign-off reports the rows as met on the
+schematic. Every figure below comes from one run: `.ci/run` on a fresh
+clone of commit 1f45bac with an empty HOME, which took 1692 s on 8 cores
+(the whole sign-off of the VCO 1617 s of it). Corners are tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The
+range rows run at both temperature ends of every corner and show the
+worse end, and rows with several points show their span.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met | Run |
-|---|---|---|---|---|---|---|
-| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.6 | | | yes | final, osc |
-| swing at clk | at least 90 % | 105.2 | | | yes | final, osc |
-| range_low, f(0.3 V) in the covering band | at most 500 MHz | 425.2 | 445.2 | 410.0 | yes | schematic, range |
-| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1286.7 | 1323.6 | 1261.9 | yes | schematic, range |
-| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.372 to 1.595 | 1.374 to 1.607 | 1.34 to 1.606 | yes | schematic, range |
-| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.42 | 0.97 | 1.65 | yes | schematic, supply |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.54 to 2.23 | 1.65 to 3.21 | 1.01 to 2.15 | yes | final, CI |
-| jitter_stretch | at most 8 ps | 2.23 | 3.21 | 2.15 | yes (stretch) | final, CI |
-| jitter_floor (own row) | at most 1.5 ps | 0.148 | 0.137 | 0.157 | yes | final, CI |
-| jitter_drift (own row) | at most 0.3 ps | 0.097 | 0.076 | 0.124 | yes | final, CI |
-| ring_symmetry | at most 5 % | 4.35 | 3.23 | 4.59 | yes | final, CI |
-| startup, re-enables included | at most 50 ns | 33.41 | 45.20 (46.9 shielded) | 27.70 | yes | schematic; ss_cold also shielded |
-| ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes | schematic, refstart |
-| loop_pm | at least 45 deg | 60.07 | 64.50 | 54.80 | yes | ss_cold final; tt and ff_hot with the amplifier and gate seeded at vdd - 0.45 V |
-| power at 800 MHz | at most 1.6 mW | 1.362 | | | yes | shielded, power |
-| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 788.6 to 820.2 | | | yes | schematic, at 0.625 V |
-| disable_pulse (own row) | at least 40 % | 47.49 (47.4 shielded) | 49.20 | 47.71 | yes | schematic, disable |
-| disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | yes | schematic, disable |
-| disable_current (own row) | at most 3 uA | 0.634 (0.61 shielded) | 0.509 | 1.636 | yes | schematic, disable |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0029 | 0.00052 | 0.00096 | yes | tt final, others schematic |
-| model | at most 3 % | | | | not built | |
+| Row | Limit | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|---|
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.6 | | | yes |
+| swing at clk | at least 90 % | 105.2 | 108.2 | 103.7 | yes |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 390.4 | 406.2 | 379.8 | yes |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1197.5 | 1226.6 | 1183.8 | yes |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.294 to 1.481 | 1.291 to 1.498 | 1.275 to 1.504 | yes |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.49 | 0.97 | 1.73 | yes |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 1.39 to 2.63 | 1.68 to 2.71 | 0.54 to 1.87 | yes |
+| jitter_stretch | at most 8 ps | 2.63 | 2.71 | 1.87 | yes (stretch) |
+| jitter_floor (own row) | at most 1.5 ps | 0.106 | 0.082 | 0.160 | yes |
+| jitter_drift (own row) | at most 0.3 ps | 0.093 | 0.073 | 0.129 | yes |
+| ring_symmetry | at most 5 % | 4.34 | 3.22 | 4.58 | yes |
+| startup, re-enables included | at most 50 ns | 35.55 | 47.98 | 28.72 | yes |
+| ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes |
+| loop_pm | at least 45 deg | 60.07 | 64.49 | 54.81 | yes |
+| power at 800 MHz | at most 1.6 mW | 1.386 | | | yes |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 788.8 to 811.1 | | | yes |
+| disable_pulse (own row) | at least 40 % | 47.52 | 46.62 | 47.21 | yes |
+| disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | yes |
+| disable_current (own row) | at most 3 uA | 0.613 | 0.483 | 1.625 | yes |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0013 | 0.0011 | 0.0014 | yes |
+| model | at most 3 % | | | | not built |
+
+The drawn cells also pass their own configurations in the same run
+(`signoff run signoff/bail_ring.toml` and `signoff/bail_buf.toml`): DRC
+in the kit's KLayout deck, LVS, and their rows on the extracted block.
+The ring alone at 70 uA reads its frequency (ring_alone_f, 550 to
+1000 MHz) and the spread of its five stage delays (ring_alone_spread,
+at most 5 %), and the buffer alone its output swing. The ring covers
+7617 um2 and the buffer 2410 um2.
 
 The jitter row binds the guard ring on a pin of its own, the tie that gave
 the least jitter at every corner in ``make ties`` (Jitter attempts,
-Isolated wells). The 800 MHz point lies at 0.671 V in band 1 at tt on the
-final design. The vpstep bench measures 19.4 to 22.6 ps of period for
+Isolated wells). In the same run the 800 MHz point lay at 0.671 V in band 1 at tt,
+0.732 V at ss_cold and 0.601 V at ff_hot. The vpstep bench measures 19.4 to 22.6 ps of period for
 each mV held on vdd - vp (``signoff sim signoff/bail.toml vpstep --corner
-tt,ss_cold,ff_hot``). The ring and buffer pass DRC in the kit's
-KLayout deck and LVS (``signoff run signoff/bail_ring.toml`` and
-``signoff/bail_buf.toml``); the ring covers 7617 um2 and the buffer
-2410 um2.
+tt,ss_cold,ff_hot``).
 
 Parts not built yet and rows not met stand in `signoff/pending` with their
 reason, and `doc/attempts/` records what was tried.
