@@ -10,10 +10,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := bail_ring bail_buf
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
+PEX := $(LAYOUTS:%=build/pex/%.spice)
 
-.PHONY: all netlists layout plots test signoff osc ties phases review crossings clean
+.PHONY: all netlists layout pex plots test signoff osc ties phases review crossings clean
 
-all: netlists layout build/substrate.spice
+all: netlists layout pex build/substrate.spice
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
 	@test -s $@ -a -s build/layout/$*.wells || { echo "Magic wrote no $@; see build/layout/$*.log"; tail -20 build/layout/$*.log; exit 1; }
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# the extraction that every simulation uses: the cell flattened by KLayout, then Magic with parallel
+# fingers merged; signoff matches it against the schematic and Magic's own capacitance
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/flatten.py layout/extract.tcl
+	@mkdir -p build/pex
+	klayout -zz -r layout/flatten.py -rd gds=$< -rd out=build/pex/$*.gds
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ 2>/dev/null || { echo "Magic wrote no $@; see build/pex/$*.log"; tail -20 build/pex/$*.log; exit 1; }
 
 # pictures of the drawn cells for the documentation
 plots: $(PLOTS)

@@ -326,3 +326,12 @@ symmetry bench, which ran the 800 MHz search and an 80 ns record at
 every corner (159 s for both faults), to the ring's own configuration,
 where the ring alone shows it in 40 ns. ``.ci/run`` on a fresh clone of
 commit 1f45bac then took 1692 s.
+
+Each whole-VCO run still cost about half as much again as on the
+schematics, because sign-off's extraction gives the ring's slave array
+as 74 devices of one finger each and the kit's PSP model is evaluated for
+every one of them at every time step. The drawn cells are now simulated
+from the project's own Magic extraction with parallel fingers merged
+(Layout), which sign-off matches against the schematic: a
+75 ns run at tt takes 21 s against 31 s, with the frequency within
+20 ppm.

@@ -17,6 +17,21 @@ from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png`` and
 ``doc/bail_buf.png`` with KLayout.
 
+Every simulation of a drawn cell uses the project's own extraction, which
+``make pex`` writes to ``build/pex/CELL.spice``. ``layout/flatten.py``
+flattens the cell in KLayout, after dropping the device subcells' pin
+labels, and ``layout/extract.tcl`` extracts it in Magic with capacitance
+only, as sign-off's own extraction does, but merges the parallel fingers
+of each device into one instance with a multiplier. It also marks every
+MOS with ``pre_layout=0``, because the kit's subcircuits otherwise add
+estimated junctions to the drawn ones. Sign-off takes this netlist through
+the cell's ``extracted`` key, matches it against the schematic in LVS and
+requires at least half of Magic's capacitance in it. The ring's 74 slave
+fingers become one device, so a whole-VCO run of 75 ns at tt takes about
+21 s against 31 s, and osc_tt reads 712.557 MHz against 712.569 MHz on
+sign-off's own extraction (``signoff sim signoff/bail.toml osc --corner
+tt``).
+
 Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened

@@ -107,8 +107,9 @@ ngspice, Magic, netgen, KLayout, Tcl with tcltest, and `signoff`, the
 sign-off command that the project needs and does not contain. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is on the pending list `signoff/pending`. KLayout's scripting
-is Python, so the two small KLayout scripts (the EXTBlock layer that Magic
-leaves out, and the layout pictures) are Python; every other script is Tcl.
+is Python, so the three small KLayout scripts (the EXTBlock layer that
+Magic leaves out, the flat copy that the extraction reads, and the layout
+pictures) are Python; every other script is Tcl.
 
 Build the netlists and the drawn cells, and run the whole VCO at tt,
 printing its frequency and swing at 0.6 V control in band 1:
@@ -133,7 +134,7 @@ crossings of process, supply, temperature and passives listed in
 |---|---|
 | cells/ | leaf schematics (xschem) and the top netlist `bail.spice` |
 | bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl`, the crossings |
-| layout/ | Magic scripts of the drawn ring and buffer, their shared drawing procedures, and `substrate.tcl`, which writes the substrate model from the drawn cells and the floorplan |
+| layout/ | Magic scripts of the drawn ring and buffer, their shared drawing procedures, the extraction that simulations use (`flatten.py`, `extract.tcl`), and `substrate.tcl`, which writes the substrate model from the drawn cells and the floorplan |
 | signoff/ | configurations (the whole VCO, and the drawn ring and buffer alone), locked limits and the pending list |
 | tests/ | tcltest tests of the measurement code, their cases, and planted faults |
 | doc/ | design review, layout, crossings, design failures, attempts and layout pictures |
