@@ -31,10 +31,15 @@ foreach band 0 3
     meas tran gate avg v(vp) from=130n to=150n
     let error_mv = 1000*(top - $point)
     meas tran supply avg v(vdd) from=130n to=150n
+    meas tran rail avg v(xring.rail) from=130n to=150n
     let vsg_v = supply - gate
+    let vsd_pass_v = supply - top
+    let vsd_slave_v = supply - rail
     echo "band $band control $point"
     echo "top_error_mv = $&error_mv"
     echo "vsg_v = $&vsg_v"
+    echo "vsd_pass_v = $&vsd_pass_v"
+    echo "vsd_slave_v = $&vsd_slave_v"
     destroy all
   end
 end
