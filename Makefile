@@ -11,9 +11,9 @@ LAYOUTS := bail_ring bail_buf
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all netlists layout plots test signoff osc ties phases review crossings clean
+.PHONY: all netlists layout model plots test signoff osc ties phases review crossings study clean
 
-all: netlists layout build/substrate.spice
+all: netlists layout model build/substrate.spice
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
 	@test -s $@ -a -s build/layout/$*.wells || { echo "Magic wrote no $@; see build/layout/$*.log"; tail -20 build/layout/$*.log; exit 1; }
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+model: build/model/bail_vco.osdi
+
+build/model/bail_vco.osdi: model/bail_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # pictures of the drawn cells for the documentation
 plots: $(PLOTS)

@@ -1,0 +1,175 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. bench model.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc all_near {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values other $expected {
+        if {![near $value $other $tolerance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# samples of a polynomial in (x - centre)
+proc curve {coefficients centre xs} {
+    set ys {}
+    foreach x $xs {
+        set y 0.0
+        set index 0
+        foreach coefficient $coefficients {
+            set y [expr {$y + $coefficient * ($x - $centre) ** $index}]
+            incr index
+        }
+        lappend ys $y
+    }
+    return $ys
+}
+
+# a first-order step from initial to final at start, sampled every step
+proc lag_wave {initial final start tau step stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        if {$time < $start} {
+            lappend values $initial
+        } else {
+            lappend values [expr {$final + ($initial - $final) * exp(-($time - $start) / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+proc clock_wave {period step stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {0.6 - 0.6 * cos(2.0 * acos(-1) * $time / $period)}]
+    }
+    return [list $times $values]
+}
+
+set controls {0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+
+test fit-quadratic-known {a quadratic with known coefficients is fitted back to them} -body {
+    set ys [curve {0.45 0.32 -0.11} 0.6 $controls]
+    all_near [fit::polynomial $controls $ys 2 0.6] {0.45 0.32 -0.11} 1e-9
+} -result 1
+
+test fit-cubic-known {a cubic about another centre keeps the sign of every term} -body {
+    set xs {0.20 0.27 0.33 0.41 0.48 0.55 0.62 0.70}
+    set ys [curve {1.25e-9 -4.1e-9 6.3e-9 -2.2e-9} 0.45 $xs]
+    all_near [fit::polynomial $xs $ys 3 0.45] {1.25e-9 -4.1e-9 6.3e-9 -2.2e-9} 1e-17
+} -result 1
+
+test fit-line-least-squares {a line through three points off it is the least-squares line} -body {
+    all_near [fit::polynomial {0 1 2} {0.0 1.0 1.0} 1 0] {0.16666666666666666 0.5} 1e-12
+} -result 1
+
+test fit-order-free {the fit does not depend on the order of the points} -body {
+    set ys [curve {0.45 0.32 -0.11} 0.6 $controls]
+    all_near [fit::polynomial [lreverse $controls] [lreverse $ys] 2 0.6] {0.45 0.32 -0.11} 1e-9
+} -result 1
+
+test fit-evaluate {a fitted curve is evaluated about its centre} -body {
+    near [fit::evaluate {1.0 2.0 3.0} 0.5 1.5] 6.0 1e-12
+} -result 1
+
+test fit-too-few {two points cannot fix a quadratic} -body {
+    fit::polynomial {0.3 0.9} {0.4 0.6} 2 0.6
+} -returnCodes error -match glob -result {*needs 3 points, got 2*}
+
+test fit-unequal {unequal lists fail} -body {
+    fit::polynomial {0.3 0.6 0.9} {0.4 0.6} 1 0.6
+} -returnCodes error -match glob -result {*3 abscissae against 2 ordinates*}
+
+test fit-repeated {three points at two abscissae cannot fix a quadratic} -body {
+    fit::polynomial {0.3 0.3 0.9} {0.4 0.4 0.6} 2 0.6
+} -returnCodes error -match glob -result {*singular*}
+
+test fit-garbled {a value that is not a number fails} -body {
+    fit::polynomial {0.3 0.6 0.9} {0.4 none 0.6} 1 0.6
+} -returnCodes error -match glob -result {*'none', not a number*}
+
+test fit-worst-both-orders {the worst relative error is found whichever point holds it} -body {
+    set xs {0.3 0.6 0.9}
+    list [near [fit::worst_relative {1.0} 0 $xs {1.0 0.98 1.0}] [expr {1/0.98 - 1}] 1e-12] \
+        [near [fit::worst_relative {1.0} 0 $xs {0.98 1.0 0.99}] [expr {1/0.98 - 1}] 1e-12]
+} -result {1 1}
+
+test lag-falling {a falling first-order step gives its time constant} -body {
+    lassign [lag_wave 0.9 0.6 20e-9 12e-9 0.05e-9 120e-9] times values
+    near [fit::time_constant $times $values 20e-9 0.9 0.6] 12e-9 0.05e-9
+} -result 1
+
+test lag-rising {a rising step gives its time constant, not twice or half of it} -body {
+    lassign [lag_wave 0.4 0.5 10e-9 5e-9 0.05e-9 80e-9] times values
+    near [fit::time_constant $times $values 10e-9 0.4 0.5] 5e-9 0.05e-9
+} -result 1
+
+test lag-swapped-ends {ends given the wrong way round find no step} -body {
+    lassign [lag_wave 0.4 0.5 10e-9 5e-9 0.05e-9 80e-9] times values
+    fit::time_constant $times $values 10e-9 0.5 0.4
+} -returnCodes error -match glob -result {*never passes*}
+
+test lag-no-step {a step to its own level fails} -body {
+    fit::time_constant {0 1 2} {0.5 0.5 0.5} 0 0.5 0.5
+} -returnCodes error -match glob -result {*no time constant*}
+
+test window-frequency-known {a 1.6 ns clock reads 625 MHz in a window} -body {
+    lassign [clock_wave 1.6e-9 2e-12 40e-9] times values
+    near [fit::window_frequency $times $values 0.6 10e-9 30e-9 3] 625e6 0.05e6
+} -result 1
+
+test window-frequency-short {a window with too few periods fails} -body {
+    lassign [clock_wave 1.6e-9 2e-12 40e-9] times values
+    fit::window_frequency $times $values 0.6 10e-9 13e-9 3
+} -returnCodes error -match glob -result {*3 periods need 4*}
+
+test settled-frequency-known {five periods after 55 ns of a 1.25 ns clock read 800 MHz} -body {
+    lassign [clock_wave 1.25e-9 2e-12 66e-9] times values
+    near [fit::settled_frequency $times $values 0.6 55e-9 5 3] 800e6 0.05e6
+} -result 1
+
+test settled-frequency-slow {a 2.35 ns clock has four periods before 66 ns, and they suffice} -body {
+    lassign [clock_wave 2.35e-9 2e-12 66e-9] times values
+    near [fit::settled_frequency $times $values 0.6 55e-9 5 3] [expr {1 / 2.35e-9}] 0.05e6
+} -result 1
+
+test settled-frequency-stopped {a record with two edges after 55 ns fails} -body {
+    lassign [clock_wave 5e-9 2e-12 66e-9] times values
+    fit::settled_frequency $times $values 0.6 55e-9 5 3
+} -returnCodes error -match glob -result {*3 periods need 4*}
+
+test error-both-ways {the error is relative to the transistors, above and below} -body {
+    list [near [fit::error_pct 824.0 800.0] 3.0 1e-9] [near [fit::error_pct 776.0 800.0] 3.0 1e-9] \
+        [near [fit::error_pct 800.0 824.0] 2.912621 1e-6]
+} -result {1 1 1}
+
+test error-not-positive {a frequency of zero fails} -body {
+    fit::error_pct 800.0 0
+} -returnCodes error -match glob -result {*positive*}
+
+test staircase-known {three levels held for 50 ns after 10 ns, with 0.1 ns edges} -body {
+    all_near [fit::staircase 10e-9 {0.3 0.6 0.9} 50e-9 0.1e-9] {0 0.3 60e-9 0.3 60.1e-9 0.6 110e-9 0.6 110.1e-9 0.9} 1e-15
+} -result 1
+
+test staircase-garbled {a level that is not a number fails} -body {
+    fit::staircase 10e-9 {0.3 high} 50e-9 0.1e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
