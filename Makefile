@@ -81,5 +81,10 @@ review: all
 crossings: all
 	tclsh bench/crossings.tcl
 
+# lock of a charge-pump PLL around the model in every band, the model fitted by its bench at tt
+study: all
+	signoff sim $(CONFIG) model --corner tt --out build/study/fit
+	tclsh bench/model_study.tcl build/study/fit build/study
+
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ namespace eval model {
     # V-to-I staircase: control levels, each held long enough to settle within 0.1 mV
     variable fit_controls {0.3 0.4 0.5 0.6 0.7 0.8 0.9}
     variable vtoi_start 40e-9
-    variable vtoi_hold 60e-9
+    variable vtoi_hold 80e-9
     variable vtoi_window 10e-9
     # the step whose response gives the lag, in band 1
     variable lag_from 3
@@ -19,9 +19,9 @@ namespace eval model {
     # ring staircase over vdd - vp
     variable ring_levels 8
     variable ring_start 4e-9
-    variable ring_hold 12e-9
-    variable ring_window 8e-9
-    variable ring_margin 0.01
+    variable ring_hold 16e-9
+    variable ring_window 12e-9
+    variable ring_margin 0.005
     variable supply_step 0.05
 
     # whole circuit: up to five periods after 55 ns, within 66 ns
@@ -56,7 +56,11 @@ proc model::band_parameters {band} {
 }
 
 proc model::pwl {points} {
-    return "pwl([join $points { }])"
+    set words {}
+    foreach value $points {
+        lappend words [format %.6g $value]
+    }
+    return "pwl([join $words { }])"
 }
 
 proc model::table {name columns} {
@@ -81,7 +85,7 @@ proc model::vtoi_decks {} {
     variable fit_controls
     variable vtoi_start
     variable vtoi_hold
-    set stop [expr {$vtoi_start + [llength $fit_controls] * $vtoi_hold}]
+    set stop [expr {$vtoi_start + [llength $fit_controls] * $vtoi_hold + 1e-9}]
     set source "vcontrol control_source 0 [pwl [fit::staircase $vtoi_start $fit_controls $vtoi_hold 0.1e-9]]"
     set decks {}
     foreach band $bands {
@@ -107,9 +111,9 @@ proc model::vtoi_fit {} {
         foreach mean [plateaus $rows 1 $vtoi_start $vtoi_hold $vtoi_window [llength $fit_controls]] {
             lappend drives [expr {$supply - $mean}]
         }
-        set coefficients [fit::polynomial $fit_controls $drives 2 0.6]
-        set residual [expr {1000.0 * [fit::worst_relative $coefficients 0.6 $fit_controls $drives] * [measure::mean $drives]}]
-        puts [format "vtoi band %d: vdd - vp from %.4f to %.4f V, fit within about %.2f mV" \
+        set coefficients [fit::polynomial $fit_controls $drives 3 0.6]
+        set residual [expr {100.0 * [fit::worst_relative $coefficients 0.6 $fit_controls $drives]}]
+        puts [format "vtoi band %d: vdd - vp from %.4f to %.4f V, fit within %.3f %%" \
             $band [lindex $drives 0] [lindex $drives end] $residual]
         dict set result drives $band $drives
         dict set result curve $band $coefficients
@@ -139,6 +143,10 @@ proc model::ring_grid {drives} {
     dict for {band values} $drives {
         lappend all {*}$values
     }
+    if {[llength $all] < 2} {
+        error "model: the ring's levels need the V-to-I's values, got [llength $all]"
+    }
+    fit::numbers $all "the V-to-I's values"
     set sorted [lsort -real $all]
     set low [expr {[lindex $sorted 0] - $ring_margin}]
     set high [expr {[lindex $sorted end] + $ring_margin}]
@@ -161,7 +169,7 @@ proc model::ring_decks {grid} {
     set raised [list [lindex $grid 1] [lindex $grid $middle] [lindex $grid end-1]]
     foreach name {ring ring_supply} levels [list $grid $raised] \
             level [list $supply [expr {$supply * (1 + $supply_step)}]] {
-        set stop [expr {$ring_start + [llength $levels] * $ring_hold}]
+        set stop [expr {$ring_start + [llength $levels] * $ring_hold + 1e-9}]
         set source "vdrive vdd drive [pwl [fit::staircase $ring_start $levels $ring_hold 0.1e-9]]"
         lappend decks [deck $name model_ring.spice [list supply $level] \
             [list $source] \
@@ -170,7 +178,7 @@ proc model::ring_decks {grid} {
     return [list $decks $raised]
 }
 
-# period against vdd - vp, and the supply gain from the raised run
+# log of the frequency against vdd - vp, and the supply gain from the raised run
 proc model::ring_fit {grid raised} {
     variable ring_start
     variable ring_hold
@@ -186,41 +194,45 @@ proc model::ring_fit {grid raised} {
         for {set index 0} {$index < [llength $levels]} {incr index} {
             set end [expr {$ring_start + ($index + 1) * $ring_hold}]
             lappend frequencies [fit::window_frequency $times $wave [expr {$level / 2.0}] \
-                [expr {$end - $ring_window}] $end 3]
+                [expr {$end - $ring_window}] $end 1]
         }
         dict set result $name $frequencies
     }
-    set periods {}
+    set logs {}
     foreach frequency [dict get $result ring] drive $grid {
-        lappend periods [expr {1.0 / $frequency}]
+        lappend logs [expr {log($frequency)}]
         puts [format "ring: vdd - vp %.4f V, %.2f MHz" $drive [expr {$frequency / 1e6}]]
     }
     set centre [measure::mean $grid]
-    set coefficients [fit::polynomial $grid $periods 3 $centre]
-    puts [format "ring: period fit within %.3f %%" [expr {100.0 * [fit::worst_relative $coefficients $centre $grid $periods]}]]
+    set coefficients [fit::polynomial $grid $logs 4 $centre]
+    set worst 0.0
+    foreach drive $grid value $logs {
+        set worst [expr {max($worst, abs([fit::evaluate $coefficients $centre $drive] - $value))}]
+    }
+    puts [format "ring: frequency fit within %.3f %%" [expr {100.0 * (exp($worst) - 1.0)}]]
 
     # relative change for the raised supply, against the fit at the same vdd - vp
     set gains {}
     foreach frequency [dict get $result ring_supply] drive $raised {
-        set nominal [expr {1.0 / [fit::evaluate $coefficients $centre $drive]}]
+        set nominal [expr {exp([fit::evaluate $coefficients $centre $drive])}]
         lappend gains [expr {($frequency / $nominal - 1.0) / ($supply * $supply_step)}]
     }
     set gain [measure::mean $gains]
     puts [format "ring: %.3f of the frequency for each volt of supply" $gain]
-    return [dict create centre $centre period $coefficients supply_gain $gain]
+    return [dict create centre $centre coefficients $coefficients supply_gain $gain]
 }
 
 # the model card of the fitted parameters
 proc model::card {vtoi ring} {
     set words [list .model bail_vco_fit bail_vco control_mid=0.6]
     foreach band {0 1 2 3} {
-        lassign [dict get $vtoi curve $band] level slope curve
-        lappend words level$band=$level slope$band=$slope curve$band=$curve
+        lassign [dict get $vtoi curve $band] level slope curve cubic
+        lappend words level$band=$level slope$band=$slope curve$band=$curve cubic$band=$cubic
     }
     lappend words tau=[dict get $vtoi tau]
-    lassign [dict get $ring period] mid slope curve cubic
-    lappend words drive_mid=[dict get $ring centre] period_mid=$mid period_slope=$slope \
-        period_curve=$curve period_cubic=$cubic
+    lassign [dict get $ring coefficients] constant slope curve cubic quartic
+    lappend words drive_mid=[dict get $ring centre] frequency_mid=[expr {exp($constant)}] ring_slope=$slope \
+        ring_curve=$curve ring_cubic=$cubic ring_quartic=$quartic
     lappend words supply_gain=[dict get $ring supply_gain] supply_mid=[vco::setting VDD]
     return [join $words " "]
 }
@@ -300,10 +312,20 @@ proc model::run {} {
     set grid [ring_grid [dict get $vtoi drives]]
     lassign [ring_decks $grid] ring_decks raised
     vco::run_all [concat $ring_decks [whole_decks $points]]
+    compare $vtoi $grid $raised $points $osdi
+}
+
+proc model::compare {vtoi grid raised points osdi} {
+    variable settle
+    set supply [vco::setting VDD]
     set ring [ring_fit $grid $raised]
 
     set card [card $vtoi $ring]
     puts "model card: $card"
+    set handle [open [file join [vco::setting DIR] model_card.spice] w]
+    puts $handle "* fitted by bench/model.tcl at corner [vco::setting CORNER]"
+    puts $handle $card
+    close $handle
     vco::run [model_deck $points $card $osdi]
 
     set transistor {}
@@ -311,10 +333,10 @@ proc model::run {} {
         lassign $point band control
         set rows [table whole_${band}_$control 3]
         set times [measure::column $rows 0]
-        lappend transistor [fit::settled_frequency $times [measure::column $rows 1] [expr {$supply / 2.0}] $settle 5 3]
-        lassign [measure::from $times [measure::column $rows 2] $settle] - vp
+        lappend transistor [fit::settled_frequency $times [measure::column $rows 1] [expr {$supply / 2.0}] $settle 5 1]
+        set vp [measure::average $times [measure::column $rows 2] $settle [lindex $times end]]
         puts [format "band %d control %.2f V: vdd - vp %.4f V in the whole circuit, %.4f V from the V-to-I fit" \
-            $band $control [expr {$supply - [measure::mean $vp]}] \
+            $band $control [expr {$supply - $vp}] \
             [fit::evaluate [dict get $vtoi curve $band] 0.6 $control]]
     }
     set rows [table model [expr {1 + [llength $points]}]]
@@ -322,7 +344,7 @@ proc model::run {} {
     set index 1
     foreach point $points {
         lappend model [fit::settled_frequency [measure::column $rows 0] [measure::column $rows $index] \
-            [expr {$supply / 2.0}] $settle 5 3]
+            [expr {$supply / 2.0}] $settle 5 1]
         incr index
     }
     report $points $transistor $model

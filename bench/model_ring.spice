@@ -7,8 +7,8 @@ vsub vsub 0 0
 ven en_bar 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xen en en_bar vdd vss sg13g2_inv_1
 
-* vdd - vp from the bench's staircase source vdrive, through about 1 kOhm
-xrdrive drive vp vss rppd w=1u l=3.6u m=1 b=0
+* vdd - vp from the bench's staircase source vdrive, through about 100 Ohm
+xrdrive drive vp vss rppd w=2.6u l=1u m=1 b=0
 xcdrive vdd vp cap_cmim w=36u l=36u m=1
 
 xring vdd vss vsub run vp ring bail_ring

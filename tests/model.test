@@ -172,4 +172,33 @@ test staircase-garbled {a level that is not a number fails} -body {
     fit::staircase 10e-9 {0.3 high} 50e-9 0.1e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+test report-lines {each point prints its frequencies and its error, in the order given} -body {
+    set lines {}
+    rename ::puts ::puts_original
+    proc ::puts {text} {
+        lappend ::lines $text
+    }
+    set status [catch {model::report {{0 0.3} {3 0.9}} {400e6 1300e6} {412e6 1261e6}} message]
+    rename ::puts {}
+    rename ::puts_original ::puts
+    list $status $lines
+} -result {0 {{band 0 control 0.30 V: transistors 400.00 MHz, model 412.00 MHz} {f_err_pct = 3.000} {band 3 control 0.90 V: transistors 1300.00 MHz, model 1261.00 MHz} {f_err_pct = 3.000}}}
+
+test report-missing {a point without a model frequency fails} -body {
+    model::report {{0 0.3} {3 0.9}} {400e6 1300e6} {412e6}
+} -returnCodes error -match glob -result {*2 points, 2 transistor and 1 model*}
+
+test ring-grid-span {the ring's levels span every band's vdd - vp with the margin, whichever band holds the ends} -body {
+    set grid [model::ring_grid [dict create 0 {0.35 0.50} 1 {0.40 0.62} 2 {0.33 0.55}]]
+    list [llength $grid] [near [lindex $grid 0] 0.325 1e-12] [near [lindex $grid end] 0.625 1e-12]
+} -result {8 1 1}
+
+test ring-grid-empty {no V-to-I values fail} -body {
+    model::ring_grid [dict create]
+} -returnCodes error -match glob -result {*got 0*}
+
+test ring-grid-garbled {a V-to-I value that is not a number fails} -body {
+    model::ring_grid [dict create 0 {0.35 nan?}]
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
