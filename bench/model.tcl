@@ -1,5 +1,4 @@
-# the Verilog-A model fitted to block runs at this corner and compared with the whole circuit
-# at five controls in each band
+# the Verilog-A model fitted from block runs at this corner, against the whole circuit
 
 source [file join [file dirname [info script]] vco.tcl]
 source [file join [file dirname [info script]] model_fit.tcl]

@@ -1,9 +1,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Frequency of the VCO as two block curves joined at vp. The V-to-I sets vdd - vp from vctrl
-// in each band, and the ring runs at a frequency set by vdd - vp and the supply.
-
 module bail_vco(vdd, vss, vsub, en, band1, band0, vctrl, clk);
     inout vdd, vss, vsub;
     input en, band1, band0, vctrl;
@@ -71,9 +68,8 @@ module bail_vco(vdd, vss, vsub, en, band1, band0, vctrl, clk);
         frequency = frequency_mid * exp(y * (ring_slope + y * (ring_curve + y * (ring_cubic + y * ring_quartic))))
                   * (1 + supply_gain * (supply - supply_mid));
 
-        // phase in cycles, its equation scaled by 1 ns to about an ampere. The rate is zero in the
-        // operating point, where a leak of 1 pS holds the phase at zero; the leak's time constant
-        // is 1000 s.
+        // phase in cycles, its equation scaled by 1 ns to about an ampere. The rate is held at zero
+        // in the operating point, where a leak of 1 pS (1000 s against the 1 ns scale) sets the phase.
         started = 1 - exp(-$abstime / 1p);
         I(phase) <+ ddt(1n * V(phase)) - 1n * started * running * frequency + 1p * V(phase);
 

@@ -201,4 +201,28 @@ test ring-grid-garbled {a V-to-I value that is not a number fails} -body {
     model::ring_grid [dict create 0 {0.35 nan?}]
 } -returnCodes error -match glob -result {*not a number*}
 
+test plateaus-known {the end of each plateau of a staircase gives its level, in order} -body {
+    set rows {}
+    foreach time {0 10 19.999 20 29.999 30 40} value {0.0 0.3 0.3 0.5 0.5 0.2 0.2} {
+        lappend rows [list $time $value]
+    }
+    all_near [model::plateaus $rows 1 10 10 5 3] {0.3 0.5 0.2} 1e-4
+} -result 1
+
+test plateaus-short {a record that ends before the last plateau fails} -body {
+    model::plateaus {{0 0.3} {10 0.3} {20 0.5}} 1 0 10 5 3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test card-names {each fitted coefficient lands on its own parameter} -body {
+    set ::env(SIGNOFF_VDD) 1.08
+    set vtoi [dict create tau 7e-9 curve [dict create 0 {0.44 0.09 -0.04 0.06} 1 {0.45 0.1 -0.05 0.07} \
+        2 {0.46 0.11 -0.05 0.08} 3 {0.47 0.12 -0.06 0.09}]]
+    set ring [dict create centre 0.49 coefficients [list [expr {log(6.5e8)}] 17.3 -80.0 600.0 -4000.0] supply_gain 0.32]
+    set card [model::card $vtoi $ring]
+    list [string match {*level1=0.45 slope1=0.1 curve1=-0.05 cubic1=0.07 *} $card] \
+        [string match {*tau=7e-9 drive_mid=0.49 *} $card] \
+        [regexp {frequency_mid=(\S+)} $card - middle] [near $middle 6.5e8 1] \
+        [string match {* ring_slope=17.3 ring_curve=-80.0 ring_cubic=600.0 ring_quartic=-4000.0 supply_gain=0.32 supply_mid=1.08} $card]
+} -result {1 1 1 1 1}
+
 cleanupTests

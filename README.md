@@ -127,6 +127,73 @@ crossings of process, supply, temperature and passives listed in
 `bench/crossings.toml` and writes what each printed to `doc/crossings.rst`.
 `make plots` draws the layout pictures in `doc/`.
 
+## Model
+
+`model/bail_vco.va` is a Verilog-A model of the whole VCO with the pins of
+`bail`, for the PLL-level frequency studies that are too long for the
+transistors. `make all` compiles it with OpenVAF into
+`build/model/bail_vco.osdi`. A deck loads it with `pre_osdi` in its control
+block and instantiates it as an N device of a `.model` card.
+
+The frequency is held as two block curves joined at vp, which carries no DC
+current, so the movement of the mirror ratio with vctrl stays out of the
+model. The V-to-I gives vdd - vp as a cubic in vctrl for each band, and vdd
+- vp follows that value through a first-order lag, which stands for the
+settling of the control path. The ring gives the logarithm of its frequency
+as a quartic in vdd - vp, and a linear supply term scales the frequency.
+The pass device and the slaves run near weak inversion, so the whole
+control span moves vdd - vp by only 55 to 75 mV, and one mV of error in vdd
+- vp is 1.6 to 1.7 % of frequency. The phase, in cycles, is an internal
+node integrated by ddt, and clk is a smooth function of it that rises
+through vdd/2 at every whole cycle. No event function is used, because
+OpenVAF compiles them wrongly. The rate is zero in the operating point,
+where a leak of 1 pS holds the phase at zero. The band pins and en are read
+through smooth thresholds at vdd/2. en low stops the phase and holds clk
+low, but the start-up of the VCO is not modelled.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| level0 to level3, slope0 to slope3, curve0 to curve3, cubic0 to cubic3 | vdd - vp in each band as a cubic in (vctrl - control_mid), control_mid = 0.6 V | bail_bias and bail_vtoi with the slaves of bail_ring on vp, control held at 0.3 to 0.9 V in 0.1 V steps for 80 ns each |
+| tau | time constant of the lag on vdd - vp | the same run in band 1, the control step from 0.6 to 0.7 V |
+| drive_mid, frequency_mid, ring_slope, ring_curve, ring_cubic, ring_quartic | ln(f / frequency_mid) as a quartic in (vdd - vp - drive_mid) | bail_ring with bail_buf and the 20 fF load, vdd - vp held at eight levels for 16 ns each, spanning what the V-to-I gives with 5 mV to spare |
+| supply_gain, supply_mid | relative change of frequency for each volt of supply about supply_mid | the same ring at a supply 5 % higher, three of the levels |
+| sharpness, logic_width | shape of clk and width of the logic thresholds | fixed |
+
+The model bench (`signoff sim signoff/bail.toml model --corner CORNER`)
+fits these parameters at the corner being judged, then runs the model and
+the whole circuit (transistors, with the drawn ring and buffer extracted)
+at 0.3, 0.45, 0.6, 0.75 and 0.9 V in every band. The V-to-I is run with the
+ring held still, because its DC output does not depend on the ring's state,
+and at tt and ss_cold vp in the whole circuit lies within 0.2 mV of the fit
+at every point. The whole circuit runs to 66 ns in the fixture of the other
+benches and its frequency is taken over up to five periods from the first
+rising edge after 55 ns, as in the mismatch bench. Below about 550 MHz
+fewer periods fit before 66 ns, and at least one is used. The bench prints
+each point's two frequencies and its error as `f_err_pct`, which the model
+row holds to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600
+ns without oscillation, two ring runs of 132 and 52 ns, and one model run.
+
+| Corner | Worst f_err_pct | At | Run |
+|---|---|---|---|
+| tt | 0.806 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner tt` |
+| ss_cold | 0.861 % | band 0, 0.3 V (band 0 at 0.9 V 0.109 %, band 3 at 0.9 V 0.127 %) | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ss_cold` |
+| ff_hot | not run | | |
+
+The bench took 12.8 CPU minutes at tt (6.9 minutes on two cores,
+`BAIL_JOBS=2`), of which the 20 whole-circuit runs are most. The planted
+fault `tests/faults/tap2_gate_vctrl.patch` wires the gate of the tap2
+switch to vctrl, so the current of bands 0 to 2 steps between two strings
+partway through the control span. The model row catches it, because a
+smooth curve of vdd - vp against vctrl no longer follows those bands. On a
+patched copy, the model bench at tt read 4.6 % in band 0 at 0.45 V, and
+three points were above 3 %.
+
+`make study` fits the model at tt through the model bench and runs a
+charge-pump PLL around it in every band, with a 50 MHz reference, a divider
+of 16, a 50 uA pump and a second-order loop filter. It writes the control
+voltage at lock and the lock time (the last time vctrl lies more than 2 mV
+from its final value) to `build/study/study.md`.
+
 ## Files
 
 | Path | Contents |
