@@ -225,4 +225,69 @@ test card-names {each fitted coefficient lands on its own parameter} -body {
         [string match {* ring_slope=17.3 ring_curve=-80.0 ring_cubic=600.0 ring_quartic=-4000.0 supply_gain=0.32 supply_mid=1.08} $card]
 } -result {1 1 1 1 1}
 
+source [file join $here .. bench model_study.tcl]
+
+# vctrl settling from 0.5 V toward final with a time constant, sampled every 10 ns for 4 us
+proc lock_record {final tau} {
+    set times {}
+    set controls {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 10e-9}]
+        lappend times $time
+        lappend controls [expr {$final + (0.5 - $final) * exp(-$time / $tau)}]
+    }
+    return [list $times $controls]
+}
+
+test study-row-lock {a lock from 0.5 V to 0.62 V with a 200 ns time constant is within 2 mV after 0.82 us} -body {
+    lassign [lock_record 0.62 200e-9] times controls
+    study::row 1 $times $controls
+} -result {| 1 | 800 MHz | 0.6200 V | 0.81 us |}
+
+test study-row-falling {a lock downward from 0.5 V is timed the same way} -body {
+    lassign [lock_record 0.38 200e-9] times controls
+    study::row 3 $times $controls
+} -result {| 3 | 800 MHz | 0.3800 V | 0.81 us |}
+
+test study-row-out-of-span {a loop that ends above 0.9 V has no lock} -body {
+    lassign [lock_record 1.1 200e-9] times controls
+    study::row 0 $times $controls
+} -result {| 0 | 800 MHz | 1.100 V, outside 0.3 to 0.9 V | no lock |}
+
+test study-row-slow {a loop still moving at the end of the record is said to be} -body {
+    lassign [lock_record 0.7 3e-6] times controls
+    string match {*still moving at 4.0 us |} [study::row 2 $times $controls]
+} -result 1
+
+set scratch [file join /tmp bail_model_test_[pid]]
+
+test study-card-one {the single card under a folder is read with its supply} -body {
+    set folder [file join $scratch one]
+    file mkdir [file join $folder model tt]
+    set handle [open [file join $folder model tt model_card.spice] w]
+    puts $handle "* fitted at tt\n.model bail_vco_fit bail_vco level0=0.4 supply_mid=1.2"
+    close $handle
+    study::card $folder
+} -cleanup {
+    file delete -force $scratch
+} -result {{.model bail_vco_fit bail_vco level0=0.4 supply_mid=1.2} 1.2}
+
+test study-card-none {a folder without a card fails} -body {
+    file mkdir [file join $scratch none]
+    study::card [file join $scratch none]
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*0 model cards*}
+
+test study-card-garbled {a card without its supply fails} -body {
+    set folder [file join $scratch garbled]
+    file mkdir [file join $folder tt]
+    set handle [open [file join $folder tt model_card.spice] w]
+    puts $handle ".model bail_vco_fit bail_vco level0=0.4 supply_mid=high"
+    close $handle
+    study::card $folder
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*no supply*}
+
 cleanupTests
