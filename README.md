@@ -177,22 +177,34 @@ ns without oscillation, two ring runs of 132 and 52 ns, and one model run.
 |---|---|---|---|
 | tt | 0.806 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner tt` |
 | ss_cold | 0.861 % | band 0, 0.3 V (band 0 at 0.9 V 0.109 %, band 3 at 0.9 V 0.127 %) | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ss_cold` |
-| ff_hot | not run | | |
+| ff_hot | 0.661 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ff_hot` |
 
-The bench took 12.8 CPU minutes at tt (6.9 minutes on two cores,
-`BAIL_JOBS=2`), of which the 20 whole-circuit runs are most. The planted
-fault `tests/faults/tap2_gate_vctrl.patch` wires the gate of the tap2
-switch to vctrl, so the current of bands 0 to 2 steps between two strings
-partway through the control span. The model row catches it, because a
-smooth curve of vdd - vp against vctrl no longer follows those bands. On a
-patched copy, the model bench at tt read 4.6 % in band 0 at 0.45 V, and
-three points were above 3 %.
+The bench took 12.8 CPU minutes at tt and 12.2 at ff_hot (about 7 minutes
+on two cores with `BAIL_JOBS=2`), most of it in the 20 whole-circuit runs.
+The run at ss_cold was not timed. The planted fault
+`tests/faults/tap2_gate_vctrl.patch` wires the gate of the tap2 switch to
+vctrl, so the current of bands 0 to 2 steps between two strings partway
+through the control span. The model row catches it, because a smooth curve
+of vdd - vp against vctrl no longer follows those bands. On a patched copy,
+the model bench at tt read 4.6 % in band 0 at 0.45 V, and three points were
+above 3 %.
 
 `make study` fits the model at tt through the model bench and runs a
 charge-pump PLL around it in every band, with a 50 MHz reference, a divider
 of 16, a 50 uA pump and a second-order loop filter. It writes the control
 voltage at lock and the lock time (the last time vctrl lies more than 2 mV
 from its final value) to `build/study/study.md`.
+
+With the model fitted at tt, the study read as below (`tclsh
+bench/model_study.tcl build/model_tt build/study` on the folder of the tt
+run in the table above, which is what `make study` does after its own fit).
+
+| Band | Target | Control at lock | Lock time |
+|---|---|---|---|
+| 0 | 800 MHz | 0.8296 V | 1.62 us |
+| 1 | 800 MHz | 0.6720 V | 0.89 us |
+| 2 | 800 MHz | 0.5333 V | 0.92 us |
+| 3 | 800 MHz | 0.4217 V | 1.50 us |
 
 ## Files
 
