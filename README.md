@@ -179,15 +179,14 @@ ns without oscillation, two ring runs of 132 and 52 ns, and one model run.
 | ss_cold | 0.861 % | band 0, 0.3 V (band 0 at 0.9 V 0.109 %, band 3 at 0.9 V 0.127 %) | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ss_cold` |
 | ff_hot | 0.661 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ff_hot` |
 
-The bench took 12.8 CPU minutes at tt and 12.2 at ff_hot (about 7 minutes
-on two cores with `BAIL_JOBS=2`), most of it in the 20 whole-circuit runs.
-The run at ss_cold was not timed. The planted fault
-`tests/faults/tap2_gate_vctrl.patch` wires the gate of the tap2 switch to
-vctrl, so the current of bands 0 to 2 steps between two strings partway
-through the control span. The model row catches it, because a smooth curve
-of vdd - vp against vctrl no longer follows those bands. On a patched copy,
-the model bench at tt read 4.6 % in band 0 at 0.45 V, and three points were
-above 3 %.
+The bench took 12.8 CPU minutes at tt, 12.7 at ss_cold and 12.2 at ff_hot
+(about 7 minutes on two cores with `BAIL_JOBS=2`), most of it in the 20
+whole-circuit runs. The planted fault `tests/faults/tap2_gate_vctrl.patch`
+wires the gate of the tap2 switch to vctrl, so the current of bands 0 to 2
+steps between two strings partway through the control span. The model row
+catches it, because a smooth curve of vdd - vp against vctrl no longer
+follows those bands. On a patched copy, the model bench at tt read 4.6 % in
+band 0 at 0.45 V, and three points were above 3 %.
 
 `make study` fits the model at tt through the model bench and runs a
 charge-pump PLL around it in every band, with a 50 MHz reference, a divider
