@@ -12,9 +12,9 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
 PEX := $(LAYOUTS:%=build/pex/%.spice)
 
-.PHONY: all netlists layout pex plots test signoff osc ties phases review crossings clean
+.PHONY: all netlists layout pex model plots test signoff osc ties phases review crossings study clean
 
-all: netlists layout pex build/substrate.spice
+all: netlists layout pex model build/substrate.spice
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,12 @@ build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/flatten.py lay
 	klayout -zz -r layout/flatten.py -rd gds=$< -rd out=build/pex/$*.gds
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ 2>/dev/null || { echo "Magic wrote no $@; see build/pex/$*.log"; tail -20 build/pex/$*.log; exit 1; }
+
+model: build/model/bail_vco.osdi
+
+build/model/bail_vco.osdi: model/bail_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # pictures of the drawn cells for the documentation
 plots: $(PLOTS)
@@ -86,6 +92,11 @@ review: all
 # each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI
 crossings: all
 	tclsh bench/crossings.tcl
+
+# lock of a charge-pump PLL around the model in every band, the model fitted by its bench at tt
+study: all
+	signoff sim bench/model.toml model --corner tt --out build/study/fit
+	tclsh bench/model_study.tcl build/study/fit build/study
 
 clean:
 	rm -rf build
