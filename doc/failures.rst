@@ -335,3 +335,16 @@ from the project's own Magic extraction with parallel fingers merged
 (Layout), which sign-off matches against the schematic: a
 75 ns run at tt takes 21 s against 31 s, with the frequency within
 20 ppm.
+
+With the fingers merged, ``.ci/run`` on commit 8bb18d3 lost four benches
+at their first operating point: range at tt and -20 C (band 1, 0.5 V),
+supply at ss_cold and 1.26 V in three bands, and the jitter bench's
+800 MHz search at ss_cold. Each failed gmin and source stepping with the
+ring held still, and the transient fallback stopped at its first step
+("trouble with node en"). Sign-off's own extraction of the same layout
+fails the range point in the same way, and the schematics pass it, so the
+drawn cells' operating point is the marginal one and the merging only
+moved which points fall over. One pS on every node (``rshunt=1e12`` in the
+configuration's options) lets dynamic gmin stepping converge at each of
+them. The supply bench at ss_cold then reads 0.9704 % against 0.971 %
+before (``signoff sim signoff/bail.toml supply --corner ss_cold``).
