@@ -134,28 +134,3 @@ C {lab_pin.sym} 1220 1230 0 1 {name=l88 lab=start}
 C {lab_pin.sym} 1220 1170 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 1 {name=l90 lab=vdd}
 T {start to vdd while en is low, so every enable kicks the reference as the first does} 1400 1190 0 0 0.2 0.2 {}
-T {wire loads} 2400 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -600 0 0 {name=Cpbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2400 -630 0 0 {name=l75 lab=pbias}
-C {lab_pin.sym} 2400 -570 0 0 {name=l76 lab=vdd}
-T {about 200 um of route to the amplifier tails, over the n-well of the PMOS mirrors} 2600 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -420 0 0 {name=Cnbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2400 -450 0 0 {name=l77 lab=nbias}
-C {lab_pin.sym} 2400 -390 0 0 {name=l78 lab=vss}
-T {about 200 um of route to the amplifier tails} 2600 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=Cdegen model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 -270 0 0 {name=l79 lab=degen}
-C {lab_pin.sym} 2400 -210 0 0 {name=l80 lab=vss}
-T {resistor to source, about 20 um} 2600 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -60 0 0 {name=Cstart model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 -90 0 0 {name=l81 lab=start}
-C {lab_pin.sym} 2400 -30 0 0 {name=l82 lab=vss}
-T {about 10 um} 2600 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 120 0 0 {name=Cdisable model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 90 0 0 {name=l83 lab=disable}
-C {lab_pin.sym} 2400 150 0 0 {name=l84 lab=vss}
-T {about 10 um} 2600 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 300 0 0 {name=Cen model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 0 {name=l85 lab=en}
-C {lab_pin.sym} 2400 330 0 0 {name=l86 lab=vsub}
-T {about 30 um to five gates, from the pin over bare substrate} 2600 290 0 0 0.2 0.2 {}

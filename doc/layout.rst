@@ -1,23 +1,22 @@
 Layout
 ======
 
-The ring (``bail_ring``) and the buffer (``bail_buf``) are drawn. Each is a
-Magic Tcl script that places the kit's device generators (the ``sg13g2::``
-procedures) and paints every wire at explicit coordinates.
-``layout/draw.tcl`` holds the few primitives the two scripts share. The bias
-and V-to-I cells are not drawn yet and are still simulated from their
-schematics.
+The ring (``bail_ring``), the buffer (``bail_buf``) and the bias
+(``bail_bias``) are drawn. Each is a Magic Tcl script that places the kit's
+device generators (the ``sg13g2::`` procedures) and paints every wire at
+explicit coordinates. ``layout/draw.tcl`` holds the few primitives the
+scripts share. The V-to-I is not drawn yet and is still simulated from its
+schematic.
 
 ``make layout`` runs each script in batch mode with the kit's magicrc and
 writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
 file lists the n-wells and isolation boxes that the script drew, and
-``layout/substrate.tcl`` takes the ring's and the buffer's wells and boxes
-from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 ``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
-0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png`` and
-``doc/bail_buf.png`` with KLayout.
+0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png``,
+``doc/bail_buf.png`` and ``doc/bail_bias.png`` with KLayout.
 
-Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
+Every cell follows the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
 inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
@@ -41,7 +40,7 @@ TopMetal1), drops cells that touch only at a corner, leaves a square opening
 every 14 um so that no metal is wider than the 30 um that needs slits
 (Slt.c), and keeps only the pieces that reach one of four tie stacks at the
 corners, so no piece floats. The ring's fill joins its vss Metal5 plate, and
-the buffer's fill joins a via stack on its vss strap. Device bodies are
+the buffer's and the bias's fill join a via stack on their vss strap. Device bodies are
 left out of the Metal1 fill, and the MIMs are left out of the TopMetal1
 fill (and, in the buffer, of the Metal5 fill, where CC's bottom plate is g).
 
@@ -150,20 +149,64 @@ result with the schematic's single resistor. CC's Metal5 plate is g, fed from
 the g track through a via stack, and its TopMetal1 plate carries the in
 label.
 
+Bias
+----
+
+The bias is 61.7 x 33.4 um (2061 um2). It is drawn in the buffer's manner:
+NMOS in a row below, PMOS in a row above, six Metal3 tracks 1 um apart
+between the rows (en, disable, start, nbias, pbias, degen), and a 0.21 um
+Metal2 strip from every terminal that is not on a supply to its net's
+track. NMOS sources run down to a p+ strap on vss, and PMOS sources run up
+to an n+ strap on vdd. The script refuses to draw two strips of different
+nets closer than the Metal2 spacing.
+
+============  ==============================================================
+Row           Devices, left to right
+============  ==============================================================
+PMOS          dummy, mdiode1, mdegen (first half), mdiode2, mdegen (second
+              half), mdiode3, dummy at a 3.2 um pitch; mpoff, minvp,
+              mstartset, mpullup
+NMOS          dummy, msink1, msink2, mndiode, msink3, dummy at a 3.2 um
+              pitch; msense, mnoff, minvn, the mkickp and mkickn pairs
+box, below    degeneration rppd (37.5 x 0.5 um) lying along x, with its
+              own p+ guard ring joined to the vss strap
+============  ==============================================================
+
+The mirror devices are single fingers of their schematic size. mdegen
+(4 um at 1 um) is drawn as two 2 um devices that alternate with the three
+pbias diodes, so the diodes and mdegen share one centroid, the ratio that
+sets the current. The three sinks and the nbias diode form a row with
+mndiode third. Each row ends in a dummy of the mirror's size with gate,
+source and drain on the supply, which LVS drops as a shorted device. The
+start-up kick's series pairs (mkickp with mkickpen, mkickn with mkicknen)
+are each one two-finger device with separate gates, so the middle nodes
+kickp and kickn stay inside the diffusion. mkickn's drain and the rppd's vdd
+end reach the box's n-ring on Metal2, and the ring joins the vdd strap on
+the right side of the cell.
+
+pbias, nbias and en climb from their tracks to TopMetal1 pads 2.6 um square,
+and vdd from its strap, so that the level above can reach them on TopMetal2
+through the fill.
+
+The extracted bias carries 147.3 fF of wiring. Its signal nets keep under
+0.01 fF to vsub, except nbias (0.026 fF, mostly along mpullup's 10 um gate)
+and the rppd's body (0.12 fF).
+
 Results
 -------
 
 DRC is the kit's KLayout deck, LVS is Magic's extraction matched by netgen,
-and the rows run on the extracted netlists. Both cells were checked with
-``signoff run signoff/bail_ring.toml`` and ``signoff run
-signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, which both ended
-in SIGNOFF PASS.
+and the rows run on the extracted netlists. The ring and the buffer were checked
+with ``signoff run signoff/bail_ring.toml`` and ``signoff run
+signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, and the bias
+with ``signoff run signoff/bail_bias.toml``, each ending in SIGNOFF PASS.
 
 =========  ============  ======================  =============  ============
 Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
 bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
 bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
+bail_bias  no violation  22 devices, 6 ports     147.3 fF       2061 um2
 =========  ============  ======================  =============  ============
 
 Most of the wiring is signal to fill, so to vss (the ring's stage nodes
@@ -206,7 +249,10 @@ Each cell's configuration holds one row on the block alone. The ring runs
 with its slaves mirrored from a fixed 70 uA master and out loaded by a
 2.05 um MIM, and its frequency must lie between 550 and 1000 MHz. The buffer
 is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
-90% of the supply into 20 fF.
+90% of the supply into 20 fF. The bias is enabled by a kit inverter and
+loaded by the V-to-I's tail gates, and one 2u/2u PMOS tail on pbias must
+carry 5.8 to 15.8 uA into mid supply, 10 % beyond the schematic's spread
+over the corners.
 
 ===========================  ===========  ===========  ===========
 Row                          tt           ss_cold      ff_hot
@@ -214,9 +260,13 @@ Row                          tt           ss_cold      ff_hot
 ring_alone_f                 729.3 MHz    627.8 MHz    847.5 MHz
 ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
 buf_alone_swing              105.4 %      108.3 %      104.1 %
+bias_alone_current           9.844 uA     6.433 uA     14.351 uA
+bias_alone_current, sch.     9.844 uA     6.433 uA     14.351 uA
 ===========================  ===========  ===========  ===========
 
-The schematic line is the ring's schematic without wiring. Before the wells
+The schematic lines are the cells' schematics without wiring. The bias
+reads the same to four digits drawn and as a schematic, because the row is
+a settled current and extraction adds only capacitance. Before the wells
 and the fill, the drawn ring read 750.2, 645.5 and 872.3 MHz.
 
 With both cells extracted, the whole VCO gives the figures below, each from
@@ -240,6 +290,14 @@ In the startup run at ss_cold, band 3 at 0.9 V, clk swings from -0.04 to
 the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
 ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
 cells.
+
+With the bias drawn as well, ``signoff sim signoff/bail.toml osc --corner
+tt`` reads 711.85 MHz and a swing of 105.21 %, against 712.87 MHz with the
+bias's schematic (without its former wire loads), and ``signoff sim
+signoff/bail.toml refstart --corner tt`` reads a ratio of 1.000 with
+9.844 uA in every case. The osc run took 28.5 s of CPU with the bias
+extracted and 28.3 s with its schematic. No other row has been run with the
+bias drawn.
 
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),

@@ -1,0 +1,29 @@
+bail bias_alone: the bias alone after an enable step, loaded by the V-to-I's tail gates
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsub vsub 0 0
+
+* en from a kit inverter, rising at 200 ns
+ven en_in 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+xdriverp en en_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdrivern en en_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+xbias vdd vss vsub en pbias nbias bail_bias
+
+* six 2u/2u PMOS on pbias and four 1u/2u NMOS on nbias, as in bail_vtoi; one PMOS drives mid supply
+emid mid 0 vdd 0 0.5
+vitail tail mid 0
+xtail tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xptails vdd pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=5
+xntails vss nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
+
+.save i(vitail) v(pbias) v(nbias)
+.control
+set num_threads=1
+tran 1n 3u
+meas tran i_tail avg i(vitail) from=2.8u to=3u
+meas tran nbias_v avg v(nbias) from=2.8u to=3u
+let i_tail_ua = i_tail * 1e6
+print i_tail_ua
+.endc
+.end
