@@ -20,10 +20,18 @@ xntails vss nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
 .save i(vitail) v(pbias) v(nbias)
 .control
 set num_threads=1
-tran 1n 3u
+tran 0.1n 3u
 meas tran i_tail avg i(vitail) from=2.8u to=3u
 meas tran nbias_v avg v(nbias) from=2.8u to=3u
 let i_tail_ua = i_tail * 1e6
 print i_tail_ua
+
+* settling: the last time the current leaves a 2 % band round its final value
+let high = i_tail * 1.02
+let low = i_tail * 0.98
+meas tran t_high when i(vitail)=high cross=last
+meas tran t_low when i(vitail)=low cross=last
+let settle_ns = (max(t_high, t_low) - 200.1e-9) * 1e9
+print settle_ns
 .endc
 .end

@@ -154,11 +154,22 @@ Bias
 
 The bias is 61.7 x 33.4 um (2061 um2). It is drawn in the buffer's manner:
 NMOS in a row below, PMOS in a row above, six Metal3 tracks 1 um apart
-between the rows (en, disable, start, nbias, pbias, degen), and a 0.21 um
-Metal2 strip from every terminal that is not on a supply to its net's
-track. NMOS sources run down to a p+ strap on vss, and PMOS sources run up
+between the rows (nbias, en, disable, start, degen, pbias from the bottom),
+and a 0.21 um Metal2 strip from every terminal that is not on a supply to
+its net's track. NMOS sources run down to a p+ strap on vss, and PMOS sources run up
 to an n+ strap on vdd. The script refuses to draw two strips of different
 nets closer than the Metal2 spacing.
+
+The wiring on start, nbias and pbias sets how long the reference takes to
+settle after en rises, because start ends the kick and the kick's overshoot
+settles through the mirror gates. nbias and pbias therefore take the outer
+tracks, mpullup has its drain on the left and its gate contact near its
+left end, and start and nbias end at about x = 33 um. The tail current of the bias's
+own bench settles within 2 % of its final value 50.6 ns after en at tt
+(settle_ns from ``signoff sim signoff/bail_bias.toml bias_alone --corner
+tt``), against 45.3 ns for the schematic without wiring (the same with
+``--schematic``). The first order (en, disable, start, nbias, pbias, degen)
+with mpullup the other way round took about 1.3 ns more.
 
 ============  ==============================================================
 Row           Devices, left to right
@@ -188,9 +199,8 @@ pbias, nbias and en climb from their tracks to TopMetal1 pads 2.6 um square,
 and vdd from its strap, so that the level above can reach them on TopMetal2
 through the fill.
 
-The extracted bias carries 147.3 fF of wiring. Its signal nets keep under
-0.01 fF to vsub, except nbias (0.026 fF, mostly along mpullup's 10 um gate)
-and the rppd's body (0.12 fF).
+The extracted bias carries 142.9 fF of wiring. Its signal nets keep under
+0.01 fF to vsub, except the rppd's body (0.12 fF).
 
 Results
 -------
@@ -206,7 +216,7 @@ Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
 bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
 bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
-bail_bias  no violation  22 devices, 6 ports     147.3 fF       2061 um2
+bail_bias  no violation  22 devices, 6 ports     142.9 fF       2061 um2
 =========  ============  ======================  =============  ============
 
 Most of the wiring is signal to fill, so to vss (the ring's stage nodes
@@ -291,13 +301,24 @@ the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
 ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
 cells.
 
-With the bias drawn as well, ``signoff sim signoff/bail.toml osc --corner
-tt`` reads 711.85 MHz and a swing of 105.21 %, against 712.87 MHz with the
-bias's schematic (without its former wire loads), and ``signoff sim
-signoff/bail.toml refstart --corner tt`` reads a ratio of 1.000 with
-9.844 uA in every case. The osc run took 28.5 s of CPU with the bias
-extracted and 28.3 s with its schematic. No other row has been run with the
-bias drawn.
+With the bias drawn as well, the whole VCO gives the figures below, against
+the same runs with the bias's schematic (without its former wire loads).
+
+=========  ========  ======================  ======================
+Row        Corner    Extracted bias          Schematic bias
+=========  ========  ======================  ======================
+osc_tt     tt        712.08 MHz              712.87 MHz
+swing      tt        105.21 %                105.21 %
+ref_start  all       1.000                   1.000 (tt)
+startup    ss_cold   15.5 to 48.07 ns        16.5 to 45.47 ns
+=========  ========  ======================  ======================
+
+The startup row's worst case is band 0 at 0.3 V, enabled again after 5 ns
+low, where the clock's period settles to 5 % one or two periods later
+than with the schematic. The osc run took 28.5 to 32.8 s of CPU with the
+bias extracted and 27.2 to 36.1 s with its schematic, four runs each on a
+shared machine, so the extracted bias costs no measurable time. No other row
+has been run with the bias drawn.
 
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),

@@ -13,10 +13,11 @@ set yVdd 10.0
 set yRB -5.0
 
 # the tracks, bottom to top, 1 um apart
-set nets {en disable start nbias pbias degen}
+set nets {nbias en disable start degen pbias}
 foreach net $nets { set track($net) [expr {0.9 + 1.0 * [lsearch $nets $net]}] ; set span($net) {} }
 
-# Devices as {name x w l left gate right ?side?}, side (-1 or 1) being where a short gate's via goes; a
+# Devices as {name x w l left gate right ?side?}, side (-1 or 1) being where a short gate's via goes, or
+# a long gate's via offset from the gate's centre (mpullup's sits near its left end, to keep nbias short); a
 # pair {name x w l left gate1 middle gate2 right} is two fingers that share their middle diffusion.
 # The mirrors are single devices at a 3.2 um pitch with a dummy at each end. The pbias diodes alternate
 # with the two halves of mdegen, and mndiode sits among the three sinks.
@@ -31,7 +32,7 @@ set pmos {
     {mpoff 24.5 0.5 0.13 vdd en pbias}
     {minvp 26.9 0.3 0.13 vdd en disable}
     {mstartset 29.3 0.3 0.13 vdd en start 1}
-    {mpullup 37.0 0.15 10 vdd nbias start}
+    {mpullup 37.5 0.15 10 start nbias vdd -3.8}
 }
 set nmos {
     {mdn1 2.5 1 2 vss vss vss}
@@ -79,9 +80,10 @@ proc tap_out {x yedge dir} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     return $y
 }
-# the gate pad's via1: on the pad of a long gate, else led sideways to x + side * 0.9
+# the gate pad's via1: on the pad of a long gate, side from its centre, else led sideways to x + side * 0.9
 proc gate_out {x ypad l side} {
     if {$l >= 1} {
+        set x [expr {$x + $side}]
         rect m1 [expr {$x - 0.2}] [expr {$ypad - 0.105}] [expr {$x + 0.2}] [expr {$ypad + 0.105}]
         rect via1 [expr {$x - 0.1}] [expr {$ypad - 0.1}] [expr {$x + 0.1}] [expr {$ypad + 0.1}]
         return $x
@@ -136,7 +138,7 @@ foreach n $nmos {
         # dummy: the gate pad joins the left column
         rect m1 [expr {$x - $c - 0.13}] -0.2 [expr {$x - $l / 2.0 + 0.02}] [expr {$ypad + 0.08}]
     } else {
-        drop $gate [gate_out $x $ypad $l [expr {$gside eq "" ? -1 : $gside}]] $ypad
+        drop $gate [gate_out $x $ypad $l [expr {$gside ne "" ? $gside : $l >= 1 ? 0 : -1}]] $ypad
     }
 }
 
@@ -181,7 +183,7 @@ foreach p $pmos {
     if {$gate eq "vdd"} {
         rect m1 [expr {$x - $c - 0.13}] [expr {$ypad - 0.08}] [expr {$x - $l / 2.0 + 0.02}] [expr {$yPb + 0.2}]
     } else {
-        drop $gate [gate_out $x $ypad $l [expr {$gside eq "" ? -1 : $gside}]] $ypad
+        drop $gate [gate_out $x $ypad $l [expr {$gside ne "" ? $gside : $l >= 1 ? 0 : -1}]] $ypad
     }
 }
 
