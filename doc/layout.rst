@@ -202,6 +202,32 @@ through the fill.
 The extracted bias carries 142.9 fF of wiring. Its signal nets keep under
 0.01 fF to vsub, except the rppd's body (0.12 fF).
 
+Top
+---
+
+``layout/bail.tcl`` reads the leaves' GDS (with ``gds readonly``, so that
+the rppd's EXTBlock is kept) and places them round the ring, which keeps its
+own coordinates. The buffer sits 3 um right of the ring, with its input
+plate level with the ring's out plate, and the bias sits 3 um below the
+ring. The V-to-I's place is kept free left of the ring (110 um wide for
+now), where its pass array is to lie level with the slave array at the same
+pitch.
+
+One closed p+ ring on vsub, 2 um wide, runs 3 um outside the leaves. Tap
+fingers fill the gaps between the leaves' own guard rings and between them
+and the closed ring, so every p+ shape on the substrate is on vsub and
+joined in metal. The ring's out reaches the buffer's input on TopMetal2,
+through a TopVia2 on each TopMetal1 plate.
+
+The top is not wired further and is in no configuration yet. Apart from
+out, in and the bias's pads, every port of the leaves lies on Metal1 to
+Metal3 under their supply fill, which covers every layer up to TopMetal1,
+so the level above cannot reach it. The ring's vp, en and vdd and the
+buffer's en, run, clk and vdd each need a TopMetal1 pad at least 1.9 um
+square (TopVia2 is 0.9 um with 0.5 um of enclosure, TV2.c) on a via stack
+from the pin, kept clear of the fill as the bias's pads are. The substrate
+model still takes the guard ring's resistance from the planned floorplan.
+
 Results
 -------
 
