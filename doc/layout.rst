@@ -11,10 +11,26 @@ schematic.
 ``make layout`` runs each script in batch mode with the kit's magicrc and
 writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
 file lists the n-wells and isolation boxes that the script drew, and
-``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it.
+Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 ``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
 0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png``,
 ``doc/bail_buf.png`` and ``doc/bail_bias.png`` with KLayout.
+
+Every simulation of a drawn cell uses the project's own extraction, which
+``make pex`` writes to ``build/pex/CELL.spice``. ``layout/flatten.py``
+flattens the cell in KLayout, after dropping the device subcells' pin
+labels, and ``layout/extract.tcl`` extracts it in Magic with capacitance
+only, as sign-off's own extraction does, but merges the parallel fingers
+of each device into one instance with a multiplier. It also marks every
+MOS with ``pre_layout=0``, because the kit's subcircuits otherwise add
+estimated junctions to the drawn ones. Sign-off takes this netlist through
+the cell's ``extracted`` key, matches it against the schematic in LVS and
+requires at least half of Magic's capacitance in it. The ring's 74 slave
+fingers become one device, so a whole-VCO run of 75 ns at tt takes about
+21 s against 31 s, and osc_tt reads 712.557 MHz against 712.569 MHz on
+sign-off's own extraction (``signoff sim signoff/bail.toml osc --corner
+tt``).
 
 Every cell follows the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
@@ -219,7 +235,13 @@ and the closed ring, so every p+ shape on the substrate is on vsub and
 joined in metal. The ring's out reaches the buffer's input on TopMetal2,
 through a TopVia2 on each TopMetal1 plate.
 
-The top is not wired further and is in no configuration yet. Apart from
+The top is not wired further, is in no configuration and is not built by
+``make layout`` yet, because ``make pex`` would extract every cell in the
+layout list against a schematic netlist, which the hand-written top does
+not have. After ``make layout`` it is drawn with ``magic -dnull -noconsole
+-rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout/bail.tcl``, and ``doc/bail.png`` was made from that GDS with
+``layout/plot.py``. Apart from
 out, in and the bias's pads, every port of the leaves lies on Metal1 to
 Metal3 under their supply fill, which covers every layer up to TopMetal1,
 so the level above cannot reach it. The ring's vp, en and vdd and the
@@ -333,7 +355,7 @@ the same runs with the bias's schematic (without its former wire loads).
 =========  ========  ======================  ======================
 Row        Corner    Extracted bias          Schematic bias
 =========  ========  ======================  ======================
-osc_tt     tt        712.08 MHz              712.87 MHz
+osc_tt     tt        712.08 MHz              712.85 MHz
 swing      tt        105.21 %                105.21 %
 ref_start  all       1.000                   1.000 (tt)
 startup    ss_cold   15.5 to 48.07 ns        16.5 to 45.47 ns
@@ -341,10 +363,11 @@ startup    ss_cold   15.5 to 48.07 ns        16.5 to 45.47 ns
 
 The startup row's worst case is band 0 at 0.3 V, enabled again after 5 ns
 low, where the clock's period settles to 5 % one or two periods later
-than with the schematic. The osc run took 28.5 to 32.8 s of CPU with the
-bias extracted and 27.2 to 36.1 s with its schematic, four runs each on a
-shared machine, so the extracted bias costs no measurable time. No other row
-has been run with the bias drawn.
+than with the schematic. The startup runs simulated sign-off's own
+extraction of the drawn cells, the others the project's. The osc run took
+20.9 and 22.9 s of CPU with the bias extracted and 20.2 and 22.4 s with
+its schematic (user time, two runs each), so the extracted bias costs no
+measurable time. No other row has been run with the bias drawn.
 
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),
