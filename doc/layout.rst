@@ -358,16 +358,16 @@ Row        Corner    Extracted bias          Schematic bias
 osc_tt     tt        712.08 MHz              712.85 MHz
 swing      tt        105.21 %                105.21 %
 ref_start  all       1.000                   1.000 (tt)
-startup    ss_cold   15.5 to 48.07 ns        16.5 to 45.47 ns
+startup    ss_cold   15.5 to 48.14 ns        15.7 to 46.46 ns
 =========  ========  ======================  ======================
 
-The startup row's worst case is band 0 at 0.3 V, enabled again after 5 ns
-low, where the clock's period settles to 5 % one or two periods later
-than with the schematic. The startup runs simulated sign-off's own
-extraction of the drawn cells, the others the project's. The osc run took
-20.9 and 22.9 s of CPU with the bias extracted and 20.2 and 22.4 s with
-its schematic (user time, two runs each), so the extracted bias costs no
-measurable time. No other row has been run with the bias drawn.
+Both startup runs find their worst case in band 0 at 0.3 V, enabled again
+after 5 ns low with the bias drawn and after 20 ns low with its schematic,
+where the clock's period settles to 5 % about one period later with the
+bias drawn. The osc run took 20.9 and 22.9 s of CPU with the bias extracted
+and 20.2 and 22.4 s with its schematic (user time, two runs each), so the
+extracted bias costs no measurable time. No other row has been run with the
+bias drawn.
 
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),
