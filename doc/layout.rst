@@ -1,21 +1,21 @@
 Layout
 ======
 
-The ring (``bail_ring``) and the buffer (``bail_buf``) are drawn. Each is a
-Magic Tcl script that places the kit's device generators (the ``sg13g2::``
-procedures) and paints every wire at explicit coordinates.
-``layout/draw.tcl`` holds the few primitives the two scripts share. The bias
-and V-to-I cells are not drawn yet and are still simulated from their
-schematics.
+The ring (``bail_ring``), the buffer (``bail_buf``) and the bias
+(``bail_bias``) are drawn. Each is a Magic Tcl script that places the kit's
+device generators (the ``sg13g2::`` procedures) and paints every wire at
+explicit coordinates. ``layout/draw.tcl`` holds the few primitives the
+scripts share. The V-to-I is not drawn yet and is still simulated from its
+schematic.
 
 ``make layout`` runs each script in batch mode with the kit's magicrc and
 writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
 file lists the n-wells and isolation boxes that the script drew, and
-``layout/substrate.tcl`` takes the ring's and the buffer's wells and boxes
-from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it.
+Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 ``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
-0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png`` and
-``doc/bail_buf.png`` with KLayout.
+0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png``,
+``doc/bail_buf.png`` and ``doc/bail_bias.png`` with KLayout.
 
 Every simulation of a drawn cell uses the project's own extraction, which
 ``make pex`` writes to ``build/pex/CELL.spice``. ``layout/flatten.py``
@@ -32,7 +32,7 @@ fingers become one device, so a whole-VCO run of 75 ns at tt takes about
 sign-off's own extraction (``signoff sim signoff/bail.toml osc --corner
 tt``).
 
-Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
+Every cell follows the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
 inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
@@ -56,7 +56,7 @@ TopMetal1), drops cells that touch only at a corner, leaves a square opening
 every 14 um so that no metal is wider than the 30 um that needs slits
 (Slt.c), and keeps only the pieces that reach one of four tie stacks at the
 corners, so no piece floats. The ring's fill joins its vss Metal5 plate, and
-the buffer's fill joins a via stack on its vss strap. Device bodies are
+the buffer's and the bias's fill join a via stack on their vss strap. Device bodies are
 left out of the Metal1 fill, and the MIMs are left out of the TopMetal1
 fill (and, in the buffer, of the Metal5 fill, where CC's bottom plate is g).
 
@@ -165,20 +165,106 @@ result with the schematic's single resistor. CC's Metal5 plate is g, fed from
 the g track through a via stack, and its TopMetal1 plate carries the in
 label.
 
+Bias
+----
+
+The bias is 61.7 x 33.4 um (2061 um2). It is drawn in the buffer's manner:
+NMOS in a row below, PMOS in a row above, six Metal3 tracks 1 um apart
+between the rows (nbias, en, disable, start, degen, pbias from the bottom),
+and a 0.21 um Metal2 strip from every terminal that is not on a supply to
+its net's track. NMOS sources run down to a p+ strap on vss, and PMOS sources run up
+to an n+ strap on vdd. The script refuses to draw two strips of different
+nets closer than the Metal2 spacing.
+
+The wiring on start, nbias and pbias sets how long the reference takes to
+settle after en rises, because start ends the kick and the kick's overshoot
+settles through the mirror gates. nbias and pbias therefore take the outer
+tracks, mpullup has its drain on the left and its gate contact near its
+left end, and start and nbias end at about x = 33 um. The tail current of the bias's
+own bench settles within 2 % of its final value 50.6 ns after en at tt
+(settle_ns from ``signoff sim signoff/bail_bias.toml bias_alone --corner
+tt``), against 45.3 ns for the schematic without wiring (the same with
+``--schematic``). The first order (en, disable, start, nbias, pbias, degen)
+with mpullup the other way round took about 1.3 ns more.
+
+============  ==============================================================
+Row           Devices, left to right
+============  ==============================================================
+PMOS          dummy, mdiode1, mdegen (first half), mdiode2, mdegen (second
+              half), mdiode3, dummy at a 3.2 um pitch; mpoff, minvp,
+              mstartset, mpullup
+NMOS          dummy, msink1, msink2, mndiode, msink3, dummy at a 3.2 um
+              pitch; msense, mnoff, minvn, the mkickp and mkickn pairs
+box, below    degeneration rppd (37.5 x 0.5 um) lying along x, with its
+              own p+ guard ring joined to the vss strap
+============  ==============================================================
+
+The mirror devices are single fingers of their schematic size. mdegen
+(4 um at 1 um) is drawn as two 2 um devices that alternate with the three
+pbias diodes, so the diodes and mdegen share one centroid, the ratio that
+sets the current. The three sinks and the nbias diode form a row with
+mndiode third. Each row ends in a dummy of the mirror's size with gate,
+source and drain on the supply, which LVS drops as a shorted device. The
+start-up kick's series pairs (mkickp with mkickpen, mkickn with mkicknen)
+are each one two-finger device with separate gates, so the middle nodes
+kickp and kickn stay inside the diffusion. mkickn's drain and the rppd's vdd
+end reach the box's n-ring on Metal2, and the ring joins the vdd strap on
+the right side of the cell.
+
+pbias, nbias and en climb from their tracks to TopMetal1 pads 2.6 um square,
+and vdd from its strap, so that the level above can reach them on TopMetal2
+through the fill.
+
+The extracted bias carries 142.9 fF of wiring. Its signal nets keep under
+0.01 fF to vsub, except the rppd's body (0.12 fF).
+
+Top
+---
+
+``layout/bail.tcl`` reads the leaves' GDS (with ``gds readonly``, so that
+the rppd's EXTBlock is kept) and places them round the ring, which keeps its
+own coordinates. The buffer sits 3 um right of the ring, with its input
+plate level with the ring's out plate, and the bias sits 3 um below the
+ring. The V-to-I's place is kept free left of the ring (110 um wide for
+now), where its pass array is to lie level with the slave array at the same
+pitch.
+
+One closed p+ ring on vsub, 2 um wide, runs 3 um outside the leaves. Tap
+fingers fill the gaps between the leaves' own guard rings and between them
+and the closed ring, so every p+ shape on the substrate is on vsub and
+joined in metal. The ring's out reaches the buffer's input on TopMetal2,
+through a TopVia2 on each TopMetal1 plate.
+
+The top is not wired further, is in no configuration and is not built by
+``make layout`` yet, because ``make pex`` would extract every cell in the
+layout list against a schematic netlist, which the hand-written top does
+not have. After ``make layout`` it is drawn with ``magic -dnull -noconsole
+-rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout/bail.tcl``, and ``doc/bail.png`` was made from that GDS with
+``layout/plot.py``. Apart from
+out, in and the bias's pads, every port of the leaves lies on Metal1 to
+Metal3 under their supply fill, which covers every layer up to TopMetal1,
+so the level above cannot reach it. The ring's vp, en and vdd and the
+buffer's en, run, clk and vdd each need a TopMetal1 pad at least 1.9 um
+square (TopVia2 is 0.9 um with 0.5 um of enclosure, TV2.c) on a via stack
+from the pin, kept clear of the fill as the bias's pads are. The substrate
+model still takes the guard ring's resistance from the planned floorplan.
+
 Results
 -------
 
 DRC is the kit's KLayout deck, LVS is Magic's extraction matched by netgen,
-and the rows run on the extracted netlists. Both cells were checked with
-``signoff run signoff/bail_ring.toml`` and ``signoff run
-signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, which both ended
-in SIGNOFF PASS.
+and the rows run on the extracted netlists. The ring and the buffer were checked
+with ``signoff run signoff/bail_ring.toml`` and ``signoff run
+signoff/bail_buf.toml`` (signoff 1.6c) on commit f4aed45, and the bias
+with ``signoff run signoff/bail_bias.toml``, each ending in SIGNOFF PASS.
 
 =========  ============  ======================  =============  ============
 Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
 bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
 bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
+bail_bias  no violation  22 devices, 6 ports     142.9 fF       2061 um2
 =========  ============  ======================  =============  ============
 
 Most of the wiring is signal to fill, so to vss (the ring's stage nodes
@@ -221,7 +307,10 @@ Each cell's configuration holds one row on the block alone. The ring runs
 with its slaves mirrored from a fixed 70 uA master and out loaded by a
 2.05 um MIM, and its frequency must lie between 550 and 1000 MHz. The buffer
 is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
-90% of the supply into 20 fF.
+90% of the supply into 20 fF. The bias is enabled by a kit inverter and
+loaded by the V-to-I's tail gates, and one 2u/2u PMOS tail on pbias must
+carry 5.8 to 15.8 uA into mid supply, 10 % beyond the schematic's spread
+over the corners.
 
 ===========================  ===========  ===========  ===========
 Row                          tt           ss_cold      ff_hot
@@ -229,9 +318,13 @@ Row                          tt           ss_cold      ff_hot
 ring_alone_f                 729.3 MHz    627.8 MHz    847.5 MHz
 ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
 buf_alone_swing              105.4 %      108.3 %      104.1 %
+bias_alone_current           9.844 uA     6.433 uA     14.351 uA
+bias_alone_current, sch.     9.844 uA     6.433 uA     14.351 uA
 ===========================  ===========  ===========  ===========
 
-The schematic line is the ring's schematic without wiring. Before the wells
+The schematic lines are the cells' schematics without wiring. The bias
+reads the same to four digits drawn and as a schematic, because the row is
+a settled current and extraction adds only capacitance. Before the wells
 and the fill, the drawn ring read 750.2, 645.5 and 872.3 MHz.
 
 With both cells extracted, the whole VCO gives the figures below, each from
@@ -255,6 +348,26 @@ In the startup run at ss_cold, band 3 at 0.9 V, clk swings from -0.04 to
 the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
 ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
 cells.
+
+With the bias drawn as well, the whole VCO gives the figures below, against
+the same runs with the bias's schematic (without its former wire loads).
+
+=========  ========  ======================  ======================
+Row        Corner    Extracted bias          Schematic bias
+=========  ========  ======================  ======================
+osc_tt     tt        712.08 MHz              712.85 MHz
+swing      tt        105.21 %                105.21 %
+ref_start  all       1.000                   1.000 (tt)
+startup    ss_cold   15.5 to 48.14 ns        15.7 to 46.46 ns
+=========  ========  ======================  ======================
+
+Both startup runs find their worst case in band 0 at 0.3 V, enabled again
+after 5 ns low with the bias drawn and after 20 ns low with its schematic,
+where the clock's period settles to 5 % about one period later with the
+bias drawn. The osc run took 20.9 and 22.9 s of CPU with the bias extracted
+and 20.2 and 22.4 s with its schematic (user time, two runs each), so the
+extracted bias costs no measurable time. No other row has been run with the
+bias drawn.
 
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),
