@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vsub vsub 0 0
 
-* en from a kit inverter, rising at 200 ns
+* en from an inverter of kit devices, rising at 200 ns
 ven en_in 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 xdriverp en en_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdrivern en en_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

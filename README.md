@@ -36,42 +36,44 @@ current.
 
 ## Results
 
-The ring and the buffer are drawn and every row simulates their
-extraction. The bias and the V-to-I are still schematics with estimated
-wire loads, which is why sign-off reports the rows as met on the
-schematic. Every figure below comes from one run: `.ci/run` on a fresh
-clone of commit 1f45bac with an empty HOME, which took 1692 s on 8 cores
-(the whole sign-off of the VCO 1617 s of it). Corners are tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The
-range rows run at both temperature ends of every corner and show the
-worse end, and rows with several points show their span.
+The ring, the buffer and the bias are drawn, and every row simulates the
+project's own extraction of them (Layout). The V-to-I is still a
+schematic with estimated wire loads, which is why sign-off reports the
+rows as met on the schematic. Every figure below comes from one run:
+`.ci/run` on a fresh clone of commit 1a164a4 with an empty HOME, which took
+1072 s on 8 cores (the whole sign-off of the VCO 997 s of it). Corners are
+tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V,
+85 C). The range rows run at both temperature ends of every corner and
+show the worse end, and rows with several points show their span.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.6 | | | yes |
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.1 |  |  | yes |
 | swing at clk | at least 90 % | 105.2 | 108.2 | 103.7 | yes |
-| range_low, f(0.3 V) in the covering band | at most 500 MHz | 390.4 | 406.2 | 379.8 | yes |
-| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1197.5 | 1226.6 | 1183.8 | yes |
-| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.294 to 1.481 | 1.291 to 1.498 | 1.275 to 1.504 | yes |
-| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.49 | 0.97 | 1.73 | yes |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 1.39 to 2.63 | 1.68 to 2.71 | 0.54 to 1.87 | yes |
-| jitter_stretch | at most 8 ps | 2.63 | 2.71 | 1.87 | yes (stretch) |
-| jitter_floor (own row) | at most 1.5 ps | 0.106 | 0.082 | 0.160 | yes |
-| jitter_drift (own row) | at most 0.3 ps | 0.093 | 0.073 | 0.129 | yes |
-| ring_symmetry | at most 5 % | 4.34 | 3.22 | 4.58 | yes |
-| startup, re-enables included | at most 50 ns | 35.55 | 47.98 | 28.72 | yes |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 389.9 | 404.8 | 379.5 | yes |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1197.2 | 1222.9 | 1183.6 | yes |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.294 to 1.482 | 1.293 to 1.498 | 1.275 to 1.505 | yes |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.47 | 0.90 | 1.74 | yes |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.68 to 2.96 | 1.62 to 4.11 | 0.35 to 1.87 | yes |
+| jitter_stretch | at most 8 ps | 2.96 | 4.11 | 1.87 | yes (stretch) |
+| jitter_floor (own row) | at most 1.5 ps | 0.106 | 0.090 | 0.157 | yes |
+| jitter_drift (own row) | at most 0.3 ps | 0.091 | 0.074 | 0.126 | yes |
+| ring_symmetry | at most 5 % | 4.33 | 3.22 | 4.58 | yes |
+| startup, re-enables included | at most 50 ns | 34.06 | 48.07 | 29.07 | yes |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes |
 | loop_pm | at least 45 deg | 60.07 | 64.49 | 54.81 | yes |
-| power at 800 MHz | at most 1.6 mW | 1.386 | | | yes |
-| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 788.8 to 811.1 | | | yes |
-| disable_pulse (own row) | at least 40 % | 47.52 | 46.62 | 47.21 | yes |
+| power at 800 MHz | at most 1.6 mW | 1.387 |  |  | yes |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 782.3 to 814.6 |  |  | yes |
+| disable_pulse (own row) | at least 40 % | 47.52 | 46.61 | 47.25 | yes |
 | disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | yes |
 | disable_current (own row) | at most 3 uA | 0.613 | 0.483 | 1.625 | yes |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0013 | 0.0011 | 0.0014 | yes |
-| model | at most 3 % | | | | not built |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0014 | 0.0012 | 0.0015 | yes |
+| model | at most 3 % | | | | pending, not in CI |
+
 
 The drawn cells also pass their own configurations in the same run
-(`signoff run signoff/bail_ring.toml` and `signoff/bail_buf.toml`): DRC
+(`signoff run signoff/bail_ring.toml`, `signoff/bail_buf.toml` and
+`signoff/bail_bias.toml`): DRC
 in the kit's KLayout deck, LVS, and their rows on the extracted block.
 The ring alone at 70 uA reads its frequency (ring_alone_f, 550 to
 1000 MHz) and the spread of its five stage delays (ring_alone_spread,
@@ -80,8 +82,9 @@ at most 5 %), and the buffer alone its output swing. The ring covers
 
 The jitter row binds the guard ring on a pin of its own, the tie that gave
 the least jitter at every corner in ``make ties`` (Jitter attempts,
-Isolated wells). In the same run the 800 MHz point lay at 0.671 V in band 1 at tt,
-0.732 V at ss_cold and 0.601 V at ff_hot. The vpstep bench measures 19.4 to 22.6 ps of period for
+Isolated wells). In the same run the 800 MHz point lay at 0.672 V in band 1 at tt,
+0.732 V at ss_cold and 0.601 V at ff_hot. The startup row at ss_cold
+(48.07 ns) has the least margin. The vpstep bench measures 19.4 to 22.6 ps of period for
 each mV held on vdd - vp (``signoff sim signoff/bail.toml vpstep --corner
 tt,ss_cold,ff_hot``).
 
