@@ -7,7 +7,7 @@ CELLS := bail_bias bail_vtoi bail_ring bail_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bail.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := bail_ring bail_buf
+LAYOUTS := bail_ring bail_buf bail_vtoi
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
 

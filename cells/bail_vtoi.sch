@@ -508,56 +508,6 @@ C {lab_pin.sym} 2920 2230 0 1 {name=l375 lab=tp}
 C {lab_pin.sym} 2880 2200 0 0 {name=l376 lab=boostb}
 C {lab_pin.sym} 2920 2170 0 1 {name=l377 lab=tpb}
 C {lab_pin.sym} 2920 2200 0 1 {name=l378 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3800 -30 0 0 {name=l379 lab=vp}
-C {lab_pin.sym} 3800 30 0 0 {name=l380 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 3900 0 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3900 -30 0 0 {name=l381 lab=top}
-C {lab_pin.sym} 3900 30 0 0 {name=l382 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4000 -30 0 0 {name=l383 lab=vctrl}
-C {lab_pin.sym} 4000 30 0 0 {name=l384 lab=vsub}
-T {from the pin over bare substrate} 4030 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4100 0 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4100 -30 0 0 {name=l385 lab=n1}
-C {lab_pin.sym} 4100 30 0 0 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4200 0 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 -30 0 0 {name=l387 lab=tap1}
-C {lab_pin.sym} 4200 30 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4300 0 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4300 -30 0 0 {name=l389 lab=tap2}
-C {lab_pin.sym} 4300 30 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4400 0 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4400 -30 0 0 {name=l391 lab=tap3}
-C {lab_pin.sym} 4400 30 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4500 0 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4500 -30 0 0 {name=l393 lab=g}
-C {lab_pin.sym} 4500 30 0 0 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4600 -30 0 0 {name=l395 lab=pbias}
-C {lab_pin.sym} 4600 30 0 0 {name=l396 lab=vdd}
-T {over the n-well of the PMOS tails} 4630 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4700 0 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4700 -30 0 0 {name=l397 lab=nbias}
-C {lab_pin.sym} 4700 30 0 0 {name=l398 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 0 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4800 -30 0 0 {name=l399 lab=t1}
-C {lab_pin.sym} 4800 30 0 0 {name=l400 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 0 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4900 -30 0 0 {name=l401 lab=t2}
-C {lab_pin.sym} 4900 30 0 0 {name=l402 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5000 0 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 5000 -30 0 0 {name=l403 lab=t3}
-C {lab_pin.sym} 5000 30 0 0 {name=l404 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5100 0 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 5100 -30 0 0 {name=l405 lab=start}
-C {lab_pin.sym} 5100 30 0 0 {name=l406 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5200 0 0 0 {name=CW15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 5200 -30 0 0 {name=l407 lab=startb}
-C {lab_pin.sym} 5200 30 0 0 {name=l408 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5300 0 0 0 {name=CW16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 5300 -30 0 0 {name=l409 lab=vm}
-C {lab_pin.sym} 5300 30 0 0 {name=l410 lab=vss}
 T {weak inversion at 5 uA} 70 -10 0 0 0.2 0.2 {}
 T {as MN1} 270 -10 0 0 0.2 0.2 {}
 T {tail switch, 10 mV drop} 270 190 0 0 0.2 0.2 {}
@@ -662,19 +612,3 @@ T {bias unit, slew boost} 2670 1890 0 0 0.2 0.2 {}
 T {bias unit, slew boost} 2670 2190 0 0 0.2 0.2 {}
 T {boost switch} 2970 1890 0 0 0.2 0.2 {}
 T {boost switch} 2970 2190 0 0 0.2 0.2 {}
-T {estimated route} 3830 -10 0 0 0.2 0.2 {}
-T {estimated route} 3930 -10 0 0 0.2 0.2 {}
-T {estimated route} 4030 -10 0 0 0.2 0.2 {}
-T {estimated route} 4130 -10 0 0 0.2 0.2 {}
-T {estimated route} 4230 -10 0 0 0.2 0.2 {}
-T {estimated route} 4330 -10 0 0 0.2 0.2 {}
-T {estimated route} 4430 -10 0 0 0.2 0.2 {}
-T {estimated route} 4530 -10 0 0 0.2 0.2 {}
-T {estimated route} 4630 -10 0 0 0.2 0.2 {}
-T {estimated route} 4730 -10 0 0 0.2 0.2 {}
-T {estimated route} 4830 -10 0 0 0.2 0.2 {}
-T {estimated route} 4930 -10 0 0 0.2 0.2 {}
-T {estimated route} 5030 -10 0 0 0.2 0.2 {}
-T {estimated route} 5130 -10 0 0 0.2 0.2 {}
-T {estimated route} 5230 -10 0 0 0.2 0.2 {}
-T {estimated route} 5330 -10 0 0 0.2 0.2 {}

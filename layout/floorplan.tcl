@@ -1,8 +1,10 @@
 # planned floorplan of the VCO, in um, for the parts not drawn yet
 # wells are the PMOS n-wells on vdd; boxes are the isolated p-wells on vss that hold every NMOS and poly resistor.
-# The ring's and the buffer's wells and boxes are drawn (layout/bail_ring.tcl, layout/bail_buf.tcl), and
-# layout/substrate.tcl takes them from build/layout/CELL.wells; their planned entries (ring_slaves 40 x 24,
-# ring_inverters 40 x 12, buffer 12 x 8 and 14 x 10) are gone.
+# The ring's, the buffer's and the V-to-I's wells and boxes are drawn (layout/bail_ring.tcl,
+# layout/bail_buf.tcl, layout/bail_vtoi.tcl), and layout/substrate.tcl takes them from
+# build/layout/CELL.wells; their planned entries (ring_slaves 40 x 24, ring_inverters 40 x 12, buffer 12 x 8
+# and 14 x 10, vtoi_pass_and_amplifier 44 x 30, decode 10 x 6, vtoi_amplifier_and_switches 40 x 24,
+# vtoi_resistors 50 x 34) are gone.
 
 set floorplan [dict create \
     width 120.0 \
@@ -11,12 +13,8 @@ set floorplan [dict create \
     finger_width 1.0 \
     finger_pitch 20.0 \
     wells {
-        {vtoi_pass_and_amplifier 44.0 30.0}
         {bias 20.0 16.0}
-        {decode 10.0 6.0}
     } \
     boxes {
-        {vtoi_amplifier_and_switches 40.0 24.0}
-        {vtoi_resistors 50.0 34.0}
         {bias 20.0 14.0}
     }]

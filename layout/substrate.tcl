@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] floorplan.tcl]
 
 # the n-wells and isolation boxes of the drawn cells, as their scripts wrote them (make layout)
-set drawn {bail_ring bail_buf}
+set drawn {bail_ring bail_buf bail_vtoi}
 foreach cell $drawn {
     set path [file join [file dirname [info script]] .. build layout $cell.wells]
     if {![file exists $path]} {
