@@ -12,7 +12,7 @@ set yT0 7.0         ;# lowest track of the channel
 set step 0.7        ;# track pitch
 set yP 54.0         ;# PMOS diffusions hang from this line
 set yVdd 55.25      ;# n+ strap over the PMOS row (vdd)
-set yB -19.5        ;# p+ strap under the resistors (vss)
+set yB -23.0        ;# p+ strap under the resistors (vss)
 set Yb 24.0         ;# top edge of the isolation box
 
 # One Metal3 track for each net, bottom to top: nets that reach the resistors, then NMOS only, then
@@ -247,7 +247,7 @@ proc res {kind name x1 y w l} {
     }
     return [list [expr {$x1 - $d}] [expr {$x1 + $l + $d}]]
 }
-set yR {-5.0 -8.0 -11.0 -14.0 -17.0}
+set yR {-5.0 -9.0 -13.0 -17.0 -21.0}
 lassign $yR y1 y2 y3 y4 y5
 lassign [res rppd rdl1 -1.0 $y1 0.5 60] ena dl1a
 lassign [res rsil rs1 61.0 $y1 1 80] tap1 vss1
@@ -260,22 +260,37 @@ lassign [res rppd rm1 -1.0 $y4 2 120] vdd1 vm
 lassign [res rppd rr 149.0 $y4 0.5 19] sr vss3
 lassign [res rppd rdl2 1.0 $y5 0.5 60] endl dl2a
 lassign [res rppd rm2 63.0 $y5 2 106] vmb vmx
-
-# joints, supply ends and risers
-rect m1 [expr {$tap1 - 0.15}] $y2 [expr {$tap1 + 0.15}] $y1
 rect m1 $tap2 [expr {$y2 - 0.18}] $tap2b [expr {$y2 + 0.18}]
-rect m1 [expr {$tap3 - 0.15}] $y3 [expr {$tap3 + 0.15}] $y2
-rect m1 [expr {$vm - 0.15}] -15.5 [expr {$vm + 0.15}] $y4
-rect m1 [expr {$vmb - 0.15}] $y5 [expr {$vmb + 0.15}] -15.35
-rect m1 [expr {$vmb - 0.15}] -15.65 [expr {$vm + 0.15}] -15.35
-foreach {x y} [list $vss1 $y1 $vss2 $y1] { rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yVss }
-cut via1 $vss3 $y4
-wire m2 vss [expr {$vss3 - 0.15}] [expr {$y4 - 0.2}] [expr {$vss3 + 0.15}] [expr {$yVss + 0.2}]
-cut via1 $vss3 $yVss
 foreach {net x y} [list ena $ena $y1 dl1a $dl1a $y1 tap1 $tap1 $y1 ss $ss $y1 n1 $n1 $y1 cz $cz $y1 \
-        tap2 $tap2b $y2 tap3 $tap3 $y2 top $top $y3 vm $vm $y4 sr $sr $y4 endl $endl $y5 dl2a $dl2a $y5 \
-        vmx $vmx $y5] {
+        tap1 $tap1b $y2 tap2 $tap2b $y2 tap3 $tap3 $y2 top $top $y3 tap3 $tap3b $y3 vm $vm $y4 sr $sr $y4 \
+        endl $endl $y5 dl2a $dl2a $y5 vm $vmb $y5 vmx $vmx $y5] {
     down $net $x $y
+}
+
+# Magic gives each resistor body a node of its own that no terminal reaches. Coupled to the signal
+# nets around it, these floating nodes made the whole VCO stop with "timestep too small" in about
+# half the runs of one range point at -20 C, so every body lies under a vss Metal1 sheet, with p+
+# straps on vss between the rows, and sees vss alone. The sheet leaves a hole at every head that
+# is not on vss.
+set holes [list \
+    $y1 1.35 [list $ena $dl1a $tap1 $ss $n1 $cz] [list $ena $cz] \
+    $y2 0.85 [list $tap1b $tap2 $tap2b $tap3] [list $tap1b $tap3] \
+    $y3 0.85 [list $top $tap3b] [list $top $tap3b] \
+    $y4 1.35 [list $vdd1 $vm $sr] [list $vdd1 $vss3] \
+    $y5 1.35 [list $endl $dl2a $vmb $vmx] [list $endl $vmx]]
+foreach {y half heads ends} $holes {
+    lassign $ends left right
+    set x $left
+    foreach h [lsort -real $heads] {
+        set a [expr {$h - 0.55}]
+        set b [expr {$h + 0.55}]
+        if {$a > $x} { rect m1 $x [expr {$y - 2.0}] $a [expr {$y + 2.0}] }
+        rect m1 [expr {max($a, $left)}] [expr {$y - 2.0}] [expr {min($b, $right)}] [expr {$y - $half}]
+        rect m1 [expr {max($a, $left)}] [expr {$y + $half}] [expr {min($b, $right)}] [expr {$y + 2.0}]
+        set x [expr {max($x, $b)}]
+    }
+    if {$x < $right} { rect m1 $x [expr {$y - 2.0}] $right [expr {$y + 2.0}] }
+    if {$y != $y1} { ptap $xL $xR [expr {$y + 2.0}] }
 }
 
 # MIMs over the rows, each beside the nodes it serves: CC (cz over vp) and CD (vdd over vp) on one
@@ -350,7 +365,7 @@ foreach net $order {
 set halo 8.0
 set wL [expr {-2.5 - $halo}]
 set wR [expr {$ccR + $halo}]
-set wB [expr {$ccB - 0.2 - $halo}]
+set wB [expr {min($ccB - 0.2, $y5 - 1.2) - $halo}]
 set wT [expr {$ccT + $halo}]
 isobox vtoi_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
 rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
@@ -368,7 +383,8 @@ rect m1 $xv [expr {$y4 - 0.18}] $vdd1 [expr {$y4 + 0.18}]
 # Metal2 and is tied through the layers above the n+ strap and on the box ring's lower side
 set ties {}
 foreach x {5 45 90 140 172} { lappend ties $x 59.5 }
-foreach x {5 50 95 140 175} { lappend ties $x [expr {$wB + 3.0}] }
+set yTie [expr {2.0 * floor(($wB + 3.0) / 2.0) + 1.0}]
+foreach x {5 50 95 135 175} { lappend ties $x $yTie }
 foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
 fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
 restore
@@ -377,7 +393,7 @@ foreach {x y} $ties {
     topvia $x $y
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
-foreach x {5 50 95 140 175} { rect m1 [expr {$x - 0.5}] [expr {$wB + 0.31}] [expr {$x + 0.5}] [expr {$wB + 3.0}] }
+foreach x {5 50 95 135 175} { rect m1 [expr {$x - 0.5}] [expr {$wB + 0.31}] [expr {$x + 0.5}] $yTie }
 
 # labels
 pin vdd m1 1.0 $yVdd
