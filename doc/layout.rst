@@ -1,23 +1,22 @@
 Layout
 ======
 
-The ring (``bail_ring``) and the buffer (``bail_buf``) are drawn. Each is a
-Magic Tcl script that places the kit's device generators (the ``sg13g2::``
-procedures) and paints every wire at explicit coordinates.
-``layout/draw.tcl`` holds the few primitives the two scripts share. The bias
-and V-to-I cells are not drawn yet and are still simulated from their
-schematics.
+The ring (``bail_ring``), the buffer (``bail_buf``) and the V-to-I
+(``bail_vtoi``) are drawn. Each is a Magic Tcl script that places the kit's
+device generators (the ``sg13g2::`` procedures) and paints every wire at
+explicit coordinates. ``layout/draw.tcl`` holds the few primitives the
+scripts share. The bias is not drawn yet and is still simulated from its
+schematic.
 
 ``make layout`` runs each script in batch mode with the kit's magicrc and
 writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
 file lists the n-wells and isolation boxes that the script drew, and
-``layout/substrate.tcl`` takes the ring's and the buffer's wells and boxes
-from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 ``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
-0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png`` and
-``doc/bail_buf.png`` with KLayout.
+0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png``,
+``doc/bail_buf.png`` and ``doc/bail_vtoi.png`` with KLayout.
 
-Both cells follow the same plan. The PMOS devices sit in one n-well on vdd,
+The ring and the buffer follow the same plan. The PMOS devices sit in one n-well on vdd,
 and every NMOS and rppd sits in one isolation box whose p-well is on vss. The
 box is drawn with ``sg13g2::deep_nwell_draw``, and its n-well ring is widened
 inward by 0.7 um, so that NWell over nBuLay is 1.065 um wide (nmosi.d asks
@@ -261,3 +260,136 @@ committed ring and 28.91, 27.69 and 30.59 % on the patched copy
 (``signoff sim signoff/bail_ring.toml ring_delays --corner
 tt,ss_cold,ff_hot``). The ring alone runs 40 ns, so the fault costs CI
 seconds where the whole-VCO symmetry bench took over two minutes.
+
+V-to-I
+------
+
+The V-to-I is 195.7 x 96.0 um (18787 um2). Its size is set by the Miller
+capacitor CC (72 um square) and by the rsil string, whose longest device
+RS4 is a single 176 um strip.
+
+============  ==============================================================
+Region        Contents
+============  ==============================================================
+top           n+ strap on vdd, and the PMOS row: enable, decode and start
+              logic, bias units and tail switches, the PMOS input pair, ML1
+              and ML2, M2 with MOFF1, MOFF2 and MSWP, and the pass array at
+              the right end
+channel       52 Metal3 tracks 0.7 um apart, one for each signal net
+box           the NMOS row in the same order of functions, its p+ strap on
+              vss, and five rows of resistors under a vss Metal1 sheet
+over the rows CC and CD on one vp plate (Metal5) over the second stage, CDL1
+              and CDL2 on vss plates over the start logic
+============  ==============================================================
+
+Every transistor keeps the finger count of the schematic. Its gate contacts
+face the channel. A source or drain column on the row's supply runs on
+Metal1 to the strap on the far side of the row. Every other column, and the
+gate, reaches its net's track by a riser of its own: NMOS terminals on
+Metal2, PMOS terminals and resistor heads on Metal4 above a via stack, so
+that no riser crosses a track on its own layer. A gate of 0.5 um or longer
+takes its via on the contact bar, and a shorter one leads it sideways past
+the last column. The tracks are ordered from the bottom as nets that reach a
+resistor, nets of the NMOS row only, nets of both rows and nets of the PMOS
+row only, which keeps the risers from the resistors short. Before it writes
+the GDS, the script checks the spacing between its own Metal2 to Metal4
+shapes of different nets, because a short there would otherwise show only as
+an LVS mismatch.
+
+The input pairs are drawn in units of two fingers around their tail, in the
+order MN3 MN1 MN2 MN3 MN3 MN2 MN1 MN3 (and the same for MP1 to MP3), so
+that both input devices and the steering device share one centroid.
+
+The pass device is one PMOS array of 60 fingers (10 x 0.5 um) at the pitch
+(0.88 um) and orientation of the ring's slave array, with its gates on top
+under the n+ strap and its drains down to a Metal1 strap on the net top. Fingers 0,
+1, 58 and 59 are dummies with gate, source and drain on vdd. LVS merges the
+56 others into MPASS1 to MPASS4. The array lies at the right end of the top
+row, where the ring's slave array can face it in the top. Its gate strap
+carries the gate port, which the top joins to vp.
+
+The rsil string is one run in three rows: RS4 (176 um) to the right, RS3
+(49 um) and RS2 (63 um) back, and RS1 (80 um) to the right again, all 1 um
+wide. tap3 is at the first turn, tap2 at the joint in the middle row and
+tap1 at the second turn, and each tap reaches its switch's drains through
+its track. The four devices share no length that would cut them into equal
+segments, and every cut adds two contact heads (4.5 Ohm each at 1 um in the
+kit's model, 0.44% of band 1's 2.04 kOhm a cut), so each device is drawn
+whole. The rppd resistors lie in the same rows, with RM1 and RM2 side by
+side.
+
+Magic gives the body of every poly resistor a node of its own that neither
+terminal reaches. With those nodes coupled to signal nets, the whole VCO
+stopped with "timestep too small" before enable in three of seven runs of
+band 1 at 0.6 V, tt, -20 C (the range bench's point, with the control moved
+by up to 0.6 mV). Every body now lies under a vss Metal1 sheet with a p+
+strap on vss between the rows, and all seven runs finished. The sheet leaves
+a hole at every head that is not on vss.
+
+The MIMs lie over the rows. The generator stops at 30 um unless told
+otherwise, and the kit's deck allows 5625 um2 a MIM (MIM.g). CC's and CD's
+Metal5 plates are one vp plate, reached from the vp track by two via stacks.
+CC's TopMetal1 (cz) is fed from the cz track through a Metal5 island at
+CC's left edge, CD's TopMetal1 from a via stack on the n+ strap.
+
+The supply fill is on vdd, where the ring's and the buffer's is on vss,
+because the vp plate faces the Metal4 fill below it and vp must be
+decoupled to vdd, never to ground. The fill joins the pass array's vdd plate
+on Metal2 and is tied through the layers at five points above the n+ strap
+and five near the box ring's lower side, which Metal1 links join to the
+ring.
+
+Results of the V-to-I
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/bail_vtoi.toml`` (signoff 1.6c) ends in SIGNOFF PASS
+on this layout. DRC finds no violation in the kit's KLayout deck, LVS matches
+104 devices and 11 ports, and the extraction holds 2794.1 fF of wiring, most
+of it from signal to the vdd fill. vp carries 577 fF of wiring, of which
+406 fF is to vdd, 1.8 fF to vss and 0.017 fF to vsub.
+
+The table gives every signal net of the V-to-I with more than 0.05 fF to
+vsub in the netlist that ``signoff extract`` writes. The resistor bodies
+(``net_*``) keep up to 0.22 fF, as the ring's bleed resistor does.
+
+=========================  ===========
+Net                        To vsub
+=========================  ===========
+cz                         0.480 fF
+dl2a                       0.370 fF
+gate                       0.267 fF
+dl1a                       0.217 fF
+top                        0.201 fF
+vm                         0.081 fF
+n1                         0.074 fF
+en                         0.073 fF
+d1, enb                    0.062, 0.060 fF
+=========================  ===========
+
+The configuration's own row holds the current of the ring's five slaves,
+mirrored from the pass device at 0.6 V control in band 1 with their drains
+0.5 V below vdd (``bench/vtoi_alone.spice``). The extracted cell reads the
+schematic's figures at every corner, because the row is a DC one and the
+layout adds only capacitance.
+
+=====================  ===========  ===========  ===========
+Row                    tt           ss_cold      ff_hot
+=====================  ===========  ===========  ===========
+vtoi_alone_current     365.95 uA    382.14 uA    356.04 uA
+=====================  ===========  ===========  ===========
+
+With the extracted V-to-I in the whole VCO (the bias still a schematic),
+``signoff sim signoff/bail.toml osc --corner tt`` reads 713.6 MHz and a swing
+of 105.2 %, against 712.6 MHz with the V-to-I's schematic.
+``BAIL_JOBS=2 signoff sim signoff/bail.toml range --corner tt -j 1`` chooses
+band 1 at -20 C (370.6 to 1218.6 MHz, Kvco 1.378 to 1.478 GHz/V) and band 2
+at 85 C (392.4 to 1199.7 MHz, Kvco 1.298 to 1.448 GHz/V). The other corners
+and benches have not been run on the drawn V-to-I.
+
+Magic extracts every finger as a transistor of its own, so the V-to-I
+simulates as 241 transistors where its schematic has 89 (with 8 to 60
+fingers in the pass array, MS, M2, MOFF2 and the tap switches). The osc run
+took 58.7 s of user time (``/usr/bin/time``) with the V-to-I extracted
+against 29.2 s with its schematic, both run side by side on a loaded
+machine; two earlier pairs gave 54.5 against 28.2 s and 78.0 against
+43.7 s. The range run above took 1055 s of user time.

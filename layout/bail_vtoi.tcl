@@ -35,8 +35,8 @@ proc wire {layer net x1 y1 x2 y2} {
 }
 proc cut {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-# a Metal2 riser from a via1 at x y up (or down) to the net's track
-proc up {net x y} {
+# a Metal2 riser from a via1 at x y to the net's track
+proc low_riser {net x y} {
     global track span
     set t $track($net)
     cut via1 $x $y
@@ -46,7 +46,7 @@ proc up {net x y} {
 }
 
 # a via stack from Metal1 to Metal4 at x y, then a Metal4 riser to the net's track
-proc down {net x y} {
+proc high_riser {net x y} {
     global track span
     set t $track($net)
     cut via1 $x $y
@@ -94,9 +94,9 @@ proc mos {type name x w l nf a b g} {
                 rect m1 [expr {$xk - 0.13}] [expr {$yP - 0.1}] [expr {$xk + 0.13}] $yVdd
             }
         } elseif {$type eq "n"} {
-            up $net $xk $pin
+            low_riser $net $xk $pin
         } else {
-            down $net $xk $pin
+            high_riser $net $xk $pin
         }
     }
 
@@ -114,7 +114,7 @@ proc mos {type name x w l nf a b g} {
     set y1 [expr {$edge + 0.12 * $dir}]
     set y2 [expr {$edge + 0.42 * $dir}]
     rect m1 [expr {$xg - 0.15}] [expr {min($y1, $y2)}] [expr {$xg + 0.15}] [expr {max($y1, $y2)}]
-    if {$type eq "n"} { up $g $xg $yg } else { down $g $xg $yg }
+    if {$type eq "n"} { low_riser $g $xg $yg } else { high_riser $g $xg $yg }
     return [expr {$x + $width}]
 }
 
@@ -198,7 +198,6 @@ set x [row n [expr {$x + 1.5}] $bias_n]
 set x [row n [expr {$x + 1.5}] $pair_n]
 set x [row n [expr {$x + 1.5}] $fold_n]
 set xNR [row n [expr {$x + 1.5}] $stage_n]
-puts "rows: PMOS to $xPR, NMOS to $xNR"
 
 # Pass device: one array of 60 fingers (10 x 0.5 um) at the ring's slave pitch, gates on top as there.
 # Fingers 0, 1, 58 and 59 are dummies with gate, source and drain on vdd; the 56 in the middle are
@@ -217,7 +216,7 @@ for {set k 0} {$k <= 60} {incr k} {
     }
 }
 rect m1 [expr {$x0 + 0.88 * 3 - 0.13}] [expr {$yTop - 0.2}] [expr {$x0 + 0.88 * 57 + 0.13}] [expr {$yTop + 0.2}]
-foreach k {12 30 48} { down top [expr {$x0 + 0.88 * $k}] $yTop }
+foreach k {12 30 48} { high_riser top [expr {$x0 + 0.88 * $k}] $yTop }
 set g2 [expr {$x0 + 0.88 * 2.5}]
 set g57 [expr {$x0 + 0.88 * 57.5}]
 rect m1 [expr {$g2 - 0.23}] [expr {$yP + 0.115}] [expr {$g57 + 0.23}] [expr {$yP + 0.6}]
@@ -264,12 +263,12 @@ rect m1 $tap2 [expr {$y2 - 0.18}] $tap2b [expr {$y2 + 0.18}]
 foreach {net x y} [list ena $ena $y1 dl1a $dl1a $y1 tap1 $tap1 $y1 ss $ss $y1 n1 $n1 $y1 cz $cz $y1 \
         tap1 $tap1b $y2 tap2 $tap2b $y2 tap3 $tap3 $y2 top $top $y3 tap3 $tap3b $y3 vm $vm $y4 sr $sr $y4 \
         endl $endl $y5 dl2a $dl2a $y5 vm $vmb $y5 vmx $vmx $y5] {
-    down $net $x $y
+    high_riser $net $x $y
 }
 
 # Magic gives each resistor body a node of its own that no terminal reaches. Coupled to the signal
-# nets around it, these floating nodes made the whole VCO stop with "timestep too small" in about
-# half the runs of one range point at -20 C, so every body lies under a vss Metal1 sheet, with p+
+# nets around it, these floating nodes made the whole VCO stop with "timestep too small" in three of
+# seven runs of one range point at -20 C, so every body lies under a vss Metal1 sheet, with p+
 # straps on vss between the rows, and sees vss alone. The sheet leaves a hole at every head that
 # is not on vss.
 set holes [list \
