@@ -95,7 +95,7 @@ crossings: all
 
 # lock of a charge-pump PLL around the model in every band, the model fitted by its bench at tt
 study: all
-	signoff sim bench/model.toml model --corner tt --out build/study/fit
+	signoff sim $(CONFIG) model --corner tt --out build/study/fit
 	tclsh bench/model_study.tcl build/study/fit build/study
 
 clean:

@@ -28,26 +28,9 @@ namespace eval model {
     variable stop 66e-9
 }
 
-# a deck in the run folder around a fixture of the model bench
+# a deck around a fixture of the model bench, which holds its own circuit
 proc model::deck {name fixture parameters lines control} {
-    set path [file join [vco::setting DIR] $name.spice]
-    set handle [open $path w]
-    puts $handle "bail model $name"
-    puts $handle ".include \"[vco::setting HEADER]\""
-    puts $handle ".include \"[vco::setting NETLIST]\""
-    puts $handle ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
-    if {$fixture ne ""} {
-        puts $handle ".include \"$vco::root/bench/$fixture\""
-    }
-    foreach {key value} $parameters {
-        puts $handle ".param $key=$value"
-    }
-    foreach line $lines {
-        puts $handle $line
-    }
-    puts $handle ".control\nset num_threads=1\nset wr_singlescale\n$control\n.endc\n.end"
-    close $handle
-    return $path
+    return [vco::deck $name $fixture $parameters $control $lines 0]
 }
 
 proc model::band_parameters {band} {

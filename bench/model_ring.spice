@@ -4,7 +4,7 @@ vdd vdd 0 {supply}
 vss vss 0 0
 vsub vsub 0 0
 
-ven en_bar 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+ven en_bar 0 pwl(0 {supply} 1n {supply} 1.1n 0)
 xen en en_bar vdd vss sg13g2_inv_1
 
 * vdd - vp from the bench's staircase source vdrive, through about 100 Ohm

@@ -15,8 +15,8 @@ proc vco::setting {name} {
 }
 
 # a deck in the run folder around the VCO, with its analysis in a control block and any
-# further netlist lines of the bench's own
-proc vco::deck {name fixture parameters control {lines {}}} {
+# further netlist lines of the bench's own; with whole 0 the fixture holds the circuit instead
+proc vco::deck {name fixture parameters control {lines {}} {whole 1}} {
     variable root
     set path [file join [setting DIR] $name.spice]
     set handle [open $path w]
@@ -25,11 +25,15 @@ proc vco::deck {name fixture parameters control {lines {}}} {
     puts $handle ".include \"[setting NETLIST]\""
     puts $handle ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
     puts $handle ".include \"$root/cells/bail.spice\""
-    puts $handle ".include \"$root/bench/$fixture\""
+    if {$fixture ne ""} {
+        puts $handle ".include \"$root/bench/$fixture\""
+    }
     foreach {key value} $parameters {
         puts $handle ".param $key=$value"
     }
-    puts $handle "xvco vdd vss vsub en band1 band0 vctrl clk bail"
+    if {$whole} {
+        puts $handle "xvco vdd vss vsub en band1 band0 vctrl clk bail"
+    }
     foreach line $lines {
         puts $handle $line
     }
