@@ -12,7 +12,7 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 PLOTS := $(LAYOUTS:%=doc/%.png)
 PEX := $(LAYOUTS:%=build/pex/%.spice)
 
-.PHONY: all netlists layout pex model plots test signoff osc ties phases review crossings study clean
+.PHONY: all netlists layout pex model plots curves test signoff osc ties phases review crossings study clean
 
 all: netlists layout pex model build/substrate.spice
 
@@ -55,6 +55,10 @@ build/model/bail_vco.osdi: model/bail_vco.va
 # pictures of the drawn cells for the documentation
 plots: $(PLOTS)
 
+# the datasheet's curves, from the last sign-off run of the whole VCO and the last make ties (gnuplot)
+curves:
+	tclsh bench/plot.tcl build/signoff/bail build/ties.txt doc
+
 doc/%.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd size=900
 
@@ -73,7 +77,7 @@ osc: all
 	signoff sim $(CONFIG) osc --corner tt
 
 ties: all
-	tclsh bench/ties.tcl $(CONFIG)
+	tclsh bench/ties.tcl $(CONFIG) > build/ties.txt; status=$$?; cat build/ties.txt; exit $$status
 
 # sixteen aggressor delays over one ring period at the typical corner
 phases: all

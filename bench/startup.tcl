@@ -12,7 +12,8 @@ proc startup_time {path {which 0}} {
     set enable [measure::column $rows 2]
     set half [expr {[measure::mean [measure::column $rows 3]] / 2.0}]
     set enabled [measure::pick [measure::crossings $times $enable $half rise] $which]
-    set falls [measure::crossings $times $enable $half fall]
+    # an enable ends where en leaves vdd, because the V-to-I's switches lift vp before en reaches vdd/2
+    set falls [measure::crossings $times $enable [expr {1.8 * $half}] fall]
     set before 0
     set stop [lindex $times end]
     foreach fall $falls {

@@ -348,3 +348,20 @@ moved which points fall over. One pS on every node (``rshunt=1e12`` in the
 configuration's options) lets dynamic gmin stepping converge at each of
 them. The supply bench at ss_cold then reads 0.9704 % against 0.971 %
 before (``signoff sim signoff/bail.toml supply --corner ss_cold``).
+
+Planted faults after the V-to-I was drawn
+-----------------------------------------
+
+Both planted circuit faults (``decode_t1_and`` and ``tap2_gate_vctrl``)
+patched only the V-to-I's schematic. Once the V-to-I was drawn, every row
+simulated its extraction, so a patched copy would have simulated the
+unchanged layout and neither row could have caught its fault. Each patch
+now carries the same slip in ``layout/bail_vtoi.tcl`` (the device's gate
+drawn to the wrong net's track), and its configuration rebuilds the
+layout and the extraction. LVS of each patched copy is clean, because the
+slip is drawn as it was entered in the schematic. On patched copies the
+osc bench at tt read 563.0 MHz against 700 (``signoff sim
+signoff/bail.toml osc --corner tt``) and the model bench at tt read
+5.0 % against 3 (``signoff sim bench/model.toml model --corner tt``, the
+configuration that held the model bench until it joined
+``signoff/bail.toml``).

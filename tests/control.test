@@ -120,6 +120,34 @@ test startup-missing-enable {a fourth enable that the record does not hold fails
     removeFile reenable.txt
 } -returnCodes error -match glob -result {*crossing 4 asked for, 3 found*}
 
+# en falls from 1.2 to 0 V over 2 ns at 100 ns, and vp climbs 20 mV from the start of that fall;
+# vp falls to its final 0.6 V at 20 ns and is within 3 mV of it from 19.4 ns, 17.4 ns after en rose
+proc falling_table {path} {
+    set handle [open $path w]
+    for {set step 0} {$step <= 2400} {incr step} {
+        set time [expr {$step * 50e-12}]
+        set enable [expr {$time < 2e-9 ? 0.0 : ($time < 100e-9 ? 1.2 : max(0.0, 1.2 * (1.0 - ($time - 100e-9) / 2e-9)))}]
+        set clock [expr {$time > 2e-9 && fmod($time, 1.25e-9) < 0.625e-9 ? 1.2 : 0.0}]
+        set vp [expr {$time < 20e-9 ? 0.6 + 0.1 * (20e-9 - $time) / 20e-9 : 0.6}]
+        if {$time > 100e-9} {
+            set vp [expr {$vp + 0.02 * min(1.0, ($time - 100e-9) / 2e-9)}]
+        }
+        puts $handle "$time $clock $enable 1.2 $vp"
+    }
+    close $handle
+}
+
+test startup-vp-before-en-half {vp lifting while en falls does not count against the settling} -setup {
+    source [file join $bench startup.tcl]
+    set path [makeFile {} falling.txt]
+    falling_table $path
+} -body {
+    lassign [startup_time $path 0] - control_time
+    format %.1f [expr {$control_time * 1e9}]
+} -cleanup {
+    removeFile falling.txt
+} -result 17.4
+
 test startup-short-table {a table with four columns is refused} -setup {
     source [file join $bench startup.tcl]
     set path [makeFile "0 0 0 1.2\n1e-9 0 0 1.2\n" short.txt]

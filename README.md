@@ -163,40 +163,28 @@ low, but the start-up of the VCO is not modelled.
 | supply_gain, supply_mid | relative change of frequency for each volt of supply about supply_mid | the same ring at a supply 5 % higher, three of the levels |
 | sharpness, logic_width | shape of clk and width of the logic thresholds | fixed |
 
-The model bench (`signoff sim bench/model.toml model --corner CORNER`)
+The model bench (`signoff sim signoff/bail.toml model --corner CORNER`)
 fits these parameters at the corner being judged, then runs the model and
-the whole circuit (transistors, with the drawn ring and buffer extracted)
-at 0.3, 0.45, 0.6, 0.75 and 0.9 V in every band. The V-to-I is run with the
-ring held still, because its DC output does not depend on the ring's state,
-and at tt and ss_cold vp in the whole circuit lies within 0.2 mV of the fit
-at every point. The whole circuit runs to 66 ns in the fixture of the other
-benches and its frequency is taken over up to five periods from the first
-rising edge after 55 ns, as in the mismatch bench. Below about 550 MHz
-fewer periods fit before 66 ns, and at least one is used. The bench prints
-each point's two frequencies and its error as `f_err_pct`, which the model
-row holds to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600
-ns without oscillation, two ring runs of 132 and 52 ns, and one model run.
+the whole circuit (transistors, with every leaf extracted) at 0.3, 0.45,
+0.6, 0.75 and 0.9 V in every band. The V-to-I is run with the ring held
+still, because its DC output does not depend on the ring's state. The
+whole circuit runs to 66 ns in the fixture of the other benches and its
+frequency is taken over up to five periods from the first rising edge
+after 55 ns, as in the mismatch bench. Below about 550 MHz fewer periods
+fit before 66 ns, and at least one is used. The bench prints each point's
+two frequencies and its error as `f_err_pct`, which the model row holds
+to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600 ns
+without oscillation, two ring runs of 132 and 52 ns, and one model run,
+7.6 CPU minutes at tt (`signoff sim signoff/bail.toml model --corner tt`
+before the bench joined that configuration, 2.5 minutes on four cores).
+Its figures are in the table of results.
 
-| Corner | Worst f_err_pct | At | Run |
-|---|---|---|---|
-| tt | 0.806 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner tt` |
-| ss_cold | 0.861 % | band 0, 0.3 V (band 0 at 0.9 V 0.109 %, band 3 at 0.9 V 0.127 %) | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ss_cold` |
-| ff_hot | 0.661 % | band 1, 0.3 V | `BAIL_JOBS=2 signoff sim signoff/bail.toml model --corner ff_hot` |
-
-The figures above were made with the bench in the sign-off configuration,
-on sign-off's own extraction of the ring and buffer, before it moved to
-`bench/model.toml`, which adds the model bench and its fault to the whole
-sign-off configuration. The bench and its fault are not yet part of CI: at
-about 12.5 CPU minutes a corner, and as much again for the fault, they
-would take `.ci/run` past 30 minutes, so the model row stays on the pending
-list. The bench took 12.8 CPU minutes at tt, 12.7 at ss_cold and 12.2 at ff_hot
-(about 7 minutes on two cores with `BAIL_JOBS=2`), most of it in the 20
-whole-circuit runs. The planted fault `tests/faults/tap2_gate_vctrl.patch`
-wires the gate of the tap2 switch to vctrl, so the current of bands 0 to 2
-steps between two strings partway through the control span. The model row
-catches it, because a smooth curve of vdd - vp against vctrl no longer
-follows those bands. On a patched copy, the model bench at tt read 4.6 % in
-band 0 at 0.45 V, and three points were above 3 %.
+The planted fault `tests/faults/tap2_gate_vctrl.patch` wires the gate of
+the tap2 switch to vctrl, in the schematic and in the drawn V-to-I, so the
+current of bands 0 to 2 steps between two strings partway through the
+control span. The model row catches it, because a smooth curve of vdd - vp
+against vctrl no longer follows those bands. On a patched copy the model
+bench at tt read 5.0 %, with three points above 3 %.
 
 `make study` fits the model at tt through the model bench and runs a
 charge-pump PLL around it in every band, with a 50 MHz reference, a divider
