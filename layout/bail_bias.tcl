@@ -204,7 +204,6 @@ foreach net $nets {
 }
 
 # TopMetal1 pads for the level above, which reaches them on TopMetal2
-proc pad {x y} { rect m6 [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}] }
 foreach {net x} {pbias 10.5 nbias 17.0 en 28.0} {
     stack 3 5 $x $track($net)
     topvia $x $track($net)
@@ -213,6 +212,7 @@ foreach {net x} {pbias 10.5 nbias 17.0 en 28.0} {
 stack 1 5 4.1 $yVdd
 topvia 4.1 $yVdd
 pad 4.1 $yVdd
+fill_pad 46 14
 
 # supply fill on Metal1 to TopMetal1 over the wells, tied to the vss strap at its right end and
 # through the layers at the four corners

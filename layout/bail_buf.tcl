@@ -185,6 +185,19 @@ foreach net $nets {
     rect m3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
 }
 
+# TopMetal1 pads for the level above: en and run from their tracks, clk from its strip, vdd from
+# the n+ strap, vss in the fill
+stack 3 5 [expr {3 * $pitch + 0.255}] $track(en)
+stack 3 5 [expr {10 * $pitch - 0.255}] $track(run)
+stack 2 5 [expr {8 * $pitch - 0.255}] 12.5
+stack 1 5 26.0 $yVdd
+foreach {x y} [list [expr {3 * $pitch + 0.255}] $track(en) [expr {10 * $pitch - 0.255}] $track(run) \
+        [expr {8 * $pitch - 0.255}] 12.5 26.0 $yVdd] {
+    topvia $x $y
+    pad $x $y
+}
+fill_pad -4 -22
+
 # supply fill on Metal1 to TopMetal1 over the wells, tied to the vss strap at its right end and
 # through the layers at the four corners
 set ties [list [expr {$wL + 3}] [expr {$wB + 3}] [expr {$wR - 3}] [expr {$wB + 3}] \

@@ -143,7 +143,16 @@ foreach x [list [expr {$x0 + 0.44}] [expr {$x0 + 1.32}] [expr {$x0 + 0.88 * 72.5
 rect m1 [expr {$x0 + 0.44 - 0.2}] 26.415 [expr {$x0 + 1.32 + 0.2}] 26.625
 rect m1 [expr {$x0 + 0.88 * 72.5 - 0.2}] 26.415 [expr {$x0 + 0.88 * 73.5 + 0.2}] 26.625
 ntap -22.9 42.9 $yT
-rect m2 -22.9 21.6 42.9 $yT
+
+# vdd plate over the slaves, open over drain column 5, where vp climbs from the gate strap to its pad
+set xvp [expr {$x0 + 0.88 * 5}]
+rect m2 -22.9 21.6 [expr {$xvp - 0.63}] $yT
+rect m2 [expr {$xvp + 0.63}] 21.6 42.9 $yT
+rect m2 [expr {$xvp - 0.63}] 21.6 [expr {$xvp + 0.63}] 26.18
+via 1 $xvp 26.62
+stack 2 5 $xvp 26.62
+topvia $xvp 26.62
+pad $xvp 26.62
 foreach x {-20 -10 0 10 20 30 40} { via 1 $x $yT }
 
 # vdd from the slaves' plate down the box ring's left side
@@ -184,6 +193,16 @@ stack 2 5 $lb -22.0
 topvia $lb -22.0
 rect m6 [expr {$lb - 0.82}] -22.82 -2.0 -21.18
 rect m6 -2.91 -44.86 22.91 -19.04
+
+# TopMetal1 pads for the level above: en and vdd on via stacks, vss in the fill
+stack 2 5 25.6 6.0
+topvia 25.6 6.0
+pad 25.6 6.0
+stack 2 5 30.0 24.5
+topvia 30.0 24.5
+pad 30.0 24.5
+fill_pad -24 -50
+fill_pad 24 -50
 
 # a vss TopMetal1 strip between CR and the stage plates, so that CR's top edge faces no gap
 joined { rect m6 -8.0 -17.34 28.0 -15.7 }

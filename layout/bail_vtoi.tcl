@@ -224,7 +224,14 @@ foreach j {0 1 58 59} { via 1 [expr {$x0 + 0.88 * ($j + 0.5)}] [expr {$yP + 0.32
 rect m1 [expr {$x0 + 0.44 - 0.2}] [expr {$yP + 0.115}] [expr {$x0 + 1.32 + 0.2}] [expr {$yP + 0.325}]
 rect m1 [expr {$x0 + 0.88 * 58.5 - 0.2}] [expr {$yP + 0.115}] [expr {$x0 + 0.88 * 59.5 + 0.2}] [expr {$yP + 0.325}]
 set xPE [expr {$x0 + 0.88 * 60 + 0.15}]
-joined { rect m2 [expr {$x0 - 0.2}] 49.4 [expr {$xPE + 0.05}] $yVdd }
+
+# vdd plate over the array, open over drain column 29, where the gate climbs from its strap
+set xGate [expr {$x0 + 0.88 * 29}]
+joined {
+    rect m2 [expr {$x0 - 0.2}] 49.4 [expr {$xGate - 0.63}] $yVdd
+    rect m2 [expr {$xGate + 0.63}] 49.4 [expr {$xPE + 0.05}] $yVdd
+    rect m2 [expr {$xGate - 0.63}] 49.4 [expr {$xGate + 0.63}] [expr {$yP - 0.12}]
+}
 
 # supply straps
 set xL -0.5
@@ -348,6 +355,48 @@ foreach x {9.5 26.5} { stack 1 4 $x $yVss ; cut via4 $x $yVss ; rect m5 [expr {$
 stack 1 5 82.1 $yVdd
 topvia 82.1 $yVdd
 rect m6 81.28 [expr {$cdT - 2.0}] 82.92 [expr {$yVdd + 0.82}]
+
+# TopMetal1 pads for the level above. en, band1, band0 and pbias take a via4 on a riser; vctrl
+# and nbias run on along their tracks to a stack clear of the risers.
+proc riser_pad {net x y} {
+    wire m4 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via4 $x $y
+    topvia $x $y
+    pad $x $y
+}
+proc track_pad {net x} {
+    global track span
+    set t $track($net)
+    wire m3 $net [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
+    cut via3 $x $t
+    riser_pad $net $x $t
+    lappend span($net) $x
+}
+riser_pad en 1.31 30.0
+riser_pad band1 10.36 41.0
+riser_pad band0 15.79 35.5
+riser_pad pbias 47.21 47.0
+track_pad vctrl 40.0
+track_pad nbias 52.0
+
+# the pass gate up to a pad over CC, and vp through a Metal5 tab from its plate
+via 1 $xGate [expr {$yP + 0.32}]
+via 2 $xGate [expr {$yP + 0.32}]
+rect m3 [expr {$xGate - 0.2}] [expr {$yP + 0.32}] [expr {$xGate + 0.2}] 58.2
+stack 3 5 $xGate 58.2
+topvia $xGate 58.2
+pad $xGate 58.2
+rect m5 151.69 [expr {$ccT - 0.5}] 152.31 58.2
+topvia 152.0 58.2
+pad 152.0 58.2
+
+# vss at the right end of the NMOS row's strap, vdd in the fill
+rect m1 [expr {$xR - 0.1}] [expr {$yVss - 0.2}] 179.7 [expr {$yVss + 0.2}]
+stack 1 5 179.5 $yVss
+topvia 179.5 $yVss
+pad 179.5 $yVss
+fill_pad 70 58
+fill_pad 178 -28
 
 # the tracks, each from its first riser to its last
 foreach net $order {

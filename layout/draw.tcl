@@ -188,6 +188,12 @@ proc topvia {x y} {
     rect m6 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
 }
 
+# a TopMetal1 pad 2.6 um square centred on x y, for a TopVia2 from the level above
+proc pad {x y} { rect m6 [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}] }
+
+# a TopMetal1 pad in a supply fill, 4 um square on the fill's 2 um grid about x y (both even)
+proc fill_pad {x y} { joined { rect m6 [expr {$x - 2}] [expr {$y - 2}] [expr {$x + 2}] [expr {$y + 2}] } }
+
 # a p+ tap strip (psd with contacts and metal1) over x1..x2, centred on y, 0.3 um of diffusion
 proc ptap {x1 x2 y} {
     rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -304,7 +310,7 @@ proc finish {cell} {
     select top cell
     gds write build/layout/$cell.gds
     set out [open build/layout/$cell.wells w]
-    puts $out "# n-wells and isolation boxes drawn by layout/$cell.tcl: kind name width_um height_um"
+    puts $out "# n-wells, isolation boxes and p+ taps on vsub drawn by layout/$cell.tcl: kind name width_um height_um (a tap: length_um width_um)"
     foreach w $wells { puts $out $w }
     close $out
     puts "wrote build/layout/$cell.gds"
