@@ -24,12 +24,14 @@ ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice -o ${cell}_magic.spice
 
-# the schematic's port order, from its netlist
-set handle [open $root/build/xschem/$cell.spice r]
+# the schematic's port order, from its netlist (the top's is SCHEMATIC, which holds its leaves too)
+set schematic build/xschem/$cell.spice
+if {[info exists ::env(SCHEMATIC)]} { set schematic $::env(SCHEMATIC) }
+set handle [open $root/$schematic r]
 set found [regexp -line "^\\.subckt $cell (.*)\$" [read $handle] - ports]
 close $handle
 if {!$found} {
-    puts "extract: no subcircuit $cell in build/xschem/$cell.spice"
+    puts "extract: no subcircuit $cell in $schematic"
     exit 1
 }
 
