@@ -272,12 +272,32 @@ route vdd {*}$p(bias_vdd) [pad_x vtoi_vdd2] [pad_y bias_vdd] {*}$p(vtoi_vdd2)
 route vss {*}$p(vtoi_vss) [pad_x ring_vss1] [pad_y vtoi_vss] {*}$p(ring_vss1) [pad_x buf_vss] [pad_y ring_vss1] {*}$p(buf_vss)
 route vss [pad_x bias_vss] [pad_y ring_vss1] {*}$p(bias_vss)
 
+# TopMetal1 shields under the TopMetal2 that crosses bare substrate, each on the fill grid of the
+# leaf or leaves it joins: the ring's and the buffer's vss fills are bridged under ring and run, the
+# V-to-I's vdd fill reaches 1.7 um short of the ring's under vp, and the bias's vss fill reaches under
+# the bias lines up to 1.7 um short of the V-to-I's. Magic's extraction does not credit them, because
+# it sends a wire's fringe to the substrate region within its side halo whatever metal lies between.
+rect m6 48.0 -14.0 [lindex [at bail_buf -8.0 0] 0] 8.0
+lassign [at bail_vtoi 180.0 56.0] a b
+lassign [at bail_vtoi 0 60.0] - d
+rect m6 $a $b -31.7 $d
+lassign [at bail_bias -4.0 -2.0] c b
+lassign [at bail_bias 0 12.0] - d
+rect m6 -56.0 $b $c $d
+lassign [at bail_vtoi 0 -30.0] - top
+rect m6 -56.0 $d -44.0 [expr {$top - 1.7}]
+
 # pins
 foreach net {en band1 band0 vctrl} { pin $net m7 [pad_x vtoi_$net] [expr {$gy2 - 1.0}] }
 pin clk m7 [expr {$gx2 - 1.0}] [pad_y buf_clk]
 pin vdd m7 [pad_x vtoi_vdd1] $strap
 pin vss m7 [pad_x ring_vss1] [pad_y ring_vss1]
 pin vsub m1 [expr {($gx1 + $gx2) / 2.0}] [expr {$gy2 - $ring / 2.0}]
+
+# inner nets, so that the extraction names them
+foreach {net name} {ring ring_out run ring_en vp ring_vp pbias bias_pbias nbias bias_nbias} {
+    pin $net m7 {*}$p($name)
+}
 
 # TopMetal2 spacing between nets (TM2.b, 2 um), which no check here sees before DRC
 set bad 0
