@@ -5,19 +5,18 @@ The ring (``bail_ring``), the buffer (``bail_buf``), the bias
 (``bail_bias``) and the V-to-I (``bail_vtoi``) are drawn. Each is a Magic
 Tcl script that places the kit's device generators (the ``sg13g2::``
 procedures) and paints every wire at explicit coordinates.
-``layout/draw.tcl`` holds the few primitives the scripts share. The top,
-which places the four leaves inside one guard ring, is not drawn yet.
-schematic.
+``layout/draw.tcl`` holds the few primitives the scripts share. The top
+(``bail``) places the four leaves inside one guard ring and wires them.
 
 ``make layout`` runs each script in batch mode with the kit's magicrc and
 writes ``build/layout/CELL.gds`` and ``build/layout/CELL.wells``. The second
-file lists the n-wells and isolation boxes that the script drew, and
-``layout/substrate.tcl`` takes the drawn cells' wells and boxes from it.
-Magic leaves the EXTBlock layer of an rppd out of its GDS, so
+file lists the n-wells and isolation boxes that the script drew, and the
+top's also lists every p+ tap on vsub, from which ``layout/substrate.tcl``
+writes the substrate model. Magic leaves the EXTBlock layer of an rppd out of its GDS, so
 ``layout/extblock.py`` adds it afterwards over the resistor's poly, grown by
 0.18 um (Rppd.d). ``make plots`` draws ``doc/bail_ring.png``,
-``doc/bail_buf.png``, ``doc/bail_bias.png`` and ``doc/bail_vtoi.png`` with
-KLayout.
+``doc/bail_buf.png``, ``doc/bail_bias.png``, ``doc/bail_vtoi.png`` and
+``doc/bail.png`` with KLayout.
 
 Every simulation of a drawn cell uses the project's own extraction, which
 ``make pex`` writes to ``build/pex/CELL.spice``. ``layout/flatten.py``
@@ -219,38 +218,6 @@ through the fill.
 
 The extracted bias carries 142.9 fF of wiring. Its signal nets keep under
 0.01 fF to vsub, except the rppd's body (0.12 fF).
-
-Top
----
-
-``layout/bail.tcl`` reads the leaves' GDS (with ``gds readonly``, so that
-the rppd's EXTBlock is kept) and places them round the ring, which keeps its
-own coordinates. The buffer sits 3 um right of the ring, with its input
-plate level with the ring's out plate, and the bias sits 3 um below the
-ring. The V-to-I's place is kept free left of the ring (110 um wide for
-now), where its pass array is to lie level with the slave array at the same
-pitch.
-
-One closed p+ ring on vsub, 2 um wide, runs 3 um outside the leaves. Tap
-fingers fill the gaps between the leaves' own guard rings and between them
-and the closed ring, so every p+ shape on the substrate is on vsub and
-joined in metal. The ring's out reaches the buffer's input on TopMetal2,
-through a TopVia2 on each TopMetal1 plate.
-
-The top is not wired further, is in no configuration and is not built by
-``make layout`` yet, because ``make pex`` would extract every cell in the
-layout list against a schematic netlist, which the hand-written top does
-not have. After ``make layout`` it is drawn with ``magic -dnull -noconsole
--rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout/bail.tcl``, and ``doc/bail.png`` was made from that GDS with
-``layout/plot.py``. Apart from
-out, in and the bias's pads, every port of the leaves lies on Metal1 to
-Metal3 under their supply fill, which covers every layer up to TopMetal1,
-so the level above cannot reach it. The ring's vp, en and vdd and the
-buffer's en, run, clk and vdd each need a TopMetal1 pad at least 1.9 um
-square (TopVia2 is 0.9 um with 0.5 um of enclosure, TV2.c) on a via stack
-from the pin, kept clear of the fill as the bias's pads are. The substrate
-model still takes the guard ring's resistance from the planned floorplan.
 
 Results
 -------
@@ -524,3 +491,183 @@ took 58.7 s of user time (``/usr/bin/time``) with the V-to-I extracted
 against 29.2 s with its schematic, both run side by side on a loaded
 machine; two earlier pairs gave 54.5 against 28.2 s and 78.0 against
 43.7 s. The range run above took 1055 s of user time.
+
+Top
+---
+
+The top (``bail``) is drawn by ``layout/bail.tcl``, which ``make layout``
+runs after the leaves. It reads the leaves' GDS with ``gds readonly``, so
+that the rppd's EXTBlock is kept, places them round the ring, which keeps
+its own coordinates, and draws the guard ring, the taps and the wiring. The
+outline, guard ring included, is 343.2 x 137.4 um (47136 um2). The pin
+stubs on TopMetal2 reach 1 um beyond it, so sign-off reports 47632 um2.
+
+=========  ===================  ==============================================
+Leaf       Origin (um)          Place
+=========  ===================  ==============================================
+bail_ring  0, 0                 middle
+bail_vtoi  -219.41, -27.7       left of the ring, 3.46 um from it
+bail_buf   67.0, -2.4           right of the ring, its in plate level with out
+bail_bias  -22.25, -75.96       3 um under the ring
+=========  ===================  ==============================================
+
+Pass array and slaves
+~~~~~~~~~~~~~~~~~~~~~
+
+The V-to-I is placed so that its pass array lies in the row of the ring's
+slave array. Both arrays are PMOS fingers of 10 x 0.5 um with their gates
+on top, their centres are at the same height (y = 21.3 um) with their gate
+straps level, and the pass array's source and drain columns lie on the
+slaves' 0.88 um grid, its last column 27 pitches (23.76 um) left of the
+first slave column. The two arrays cannot share a diffusion or an n-well,
+because each leaf keeps its own n-well, its 8 um halo and its guard ring.
+Each array therefore ends in its own two dummy fingers on either side, and
+the pass array has 60 fingers where the slave array has 74.
+
+Guard ring and taps
+~~~~~~~~~~~~~~~~~~~
+
+One closed p+ ring on vsub, 2 um wide, runs 3 um outside the leaves. Every
+gap between two leaves, and between a leaf and the closed ring, is filled
+by a p+ band on vsub with Metal1 over its contacts. Fingers 1 um wide at a
+20 um pitch cross the empty corners of the outline under the V-to-I, right
+of the bias and above the buffer. Every p+ shape on the substrate is thus
+on vsub and joined in metal, and no tap lies in an isolation box.
+
+The script writes the length and width of every tap to
+``build/layout/bail.wells``: the closed ring, 8 bands, 16 fingers and the
+leaves' own 0.3 um guard strips. A band that lies along a guard strip or
+along the closed ring takes that stretch into its own width, so no stretch
+is counted twice. ``layout/substrate.tcl`` treats each tap as a line contact
+of length L and width w, reaching out to s, half the mean distance between
+taps (the outline's area over twice the whole tap length), and sums the
+conductances pi L / (rho ln(4 s / w)). The 44 taps are 2182 um long in all
+and 21.6 um apart on average, which gives a guard ring resistance of
+224.0 Ohm (the planned floorplan gave 198.9 Ohm). The n-wells and the
+isolation boxes are those of the placed leaves, with 769.1 fF of n-well
+junction at 1.2 V. ``make`` writes the model to ``build/substrate.spice``,
+which must equal the committed ``bench/substrate.spice``.
+
+Pads in the leaves
+~~~~~~~~~~~~~~~~~~
+
+Every port that the top wires climbs inside its leaf to a TopMetal1 pad
+2.6 um square on a via stack, and the leaf's fill keeps 1.7 um from it.
+Supply pads are 4 um squares on the fill's 2 um grid, joined to the leaf's
+supply fill. Where a port lay under a supply plate, the plate is opened
+over one drain column: column 5 of the ring's slaves for vp and column 29 of
+the pass array for gate. The V-to-I's vctrl and nbias tracks run on to
+stacks clear of the risers, and vp reaches its pad through a Metal5 tab
+from CC's plate, above the pass array.
+
+=========  ==========================================  ==================
+Leaf       Pads                                        Supply in the fill
+=========  ==========================================  ==================
+bail_ring  vp, en (run in the top), vdd, out on its    vss
+           stage plate
+bail_buf   en, run, clk, vdd, in on CC's plate         vss
+bail_bias  pbias, nbias, en, vdd                       vss
+bail_vtoi  en, band1, band0, vctrl, pbias, nbias,      vdd
+           gate, vp, vss
+=========  ==========================================  ==================
+
+With the pads, ``signoff run`` on each leaf's configuration still ends in
+SIGNOFF PASS, with its row at the values it had before (ring_alone_f
+707.47 MHz at tt, vtoi_alone_current 365.95 uA at tt).
+
+Wiring and pins
+~~~~~~~~~~~~~~~
+
+Every net of the top is a TopMetal2 path 2 um wide with a TopVia2 on each
+pad it reaches, and the script checks the 2 um spacing between paths of
+different nets (TM2.b) before it writes the GDS. The inner nets are
+labelled too, so that the extraction names them.
+
+=============  ==============================================================
+Net            Path
+=============  ==============================================================
+ring           out plate to in plate across the ring and the gap (y = -10.4)
+run            buffer's run pad to the ring's en pad (y = 6)
+vp             V-to-I's gate and vp pads above CC to the ring's vp pad
+               (y = 30.5)
+pbias, nbias   left out of the bias, up into the V-to-I's lower edge and
+               along it (y = -49 and -53.5) to their pads
+en             down the V-to-I's left side, along the bottom of the outline
+               (y = -85) to the bias and up to the buffer
+vdd            strap along the top (y = 35.5) to the V-to-I's fill, the ring
+               and the buffer; the bias through the V-to-I's fill at its
+               lower right corner
+vss            V-to-I's pad at the right end of its NMOS strap, under the
+               ring's left side to the ring's fill, the bias and the buffer
+=============  ==============================================================
+
+=====  ==========  ============================================
+Pin    Layer       Place
+=====  ==========  ============================================
+vdd    TopMetal2   strap along the top, label at its left end
+vss    TopMetal2   under the ring's lower left corner
+vsub   Metal1      closed guard ring, top side
+en     TopMetal2   top edge, over the V-to-I's left end
+band1  TopMetal2   top edge, over the V-to-I's left end
+band0  TopMetal2   top edge, over the V-to-I's left end
+vctrl  TopMetal2   top edge, over the V-to-I's left end
+clk    TopMetal2   right edge, level with the buffer
+=====  ==========  ============================================
+
+Where TopMetal2 crosses bare substrate, a TopMetal1 shield lies under it,
+tied to the fill of a leaf: the ring's and the buffer's vss fills are
+bridged under ring and run, the V-to-I's vdd fill reaches to 1.7 um from
+the ring's under vp, and the bias's vss fill reaches under the bias lines.
+Magic's extraction does not credit them, because it sends the fringe of a
+wire to the substrate region within its 8 um side halo, whatever metal lies
+between (a 50 x 2 um TopMetal2 strip over a TopMetal1, Metal5 or Metal4
+plate reads 2.26 fF to the substrate in every case).
+
+Results of the top
+~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/bail_top.toml`` (signoff 1.6c) ends in SIGNOFF PASS.
+DRC finds no violation in the kit's KLayout deck, LVS matches 180 devices
+and 8 ports against ``build/netlist/bail.spice`` (``cells/bail.spice``
+with the leaves' netlists, written by ``make``), and the extraction holds
+3540 fF of wiring. The run took 93 s of CPU (55 s with ``-j 2``).
+
+The configuration's row holds the frequency of the extracted top at 0.6 V
+control in band 1 (``bench/top_osc.spice``, the osc bench on the top). Its
+limits lie 3% outside the spread of the whole VCO built from the leaves'
+own extractions (``signoff sim signoff/bail.toml osc --corner
+tt,ss_cold,ff_hot``). The top's wiring takes 1.2 to 1.5% off the
+frequency.
+
+=============================  ===========  ===========  ===========
+Row                            tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+top_osc_f (630 to 823 MHz)     704.1 MHz    639.4 MHz    789.5 MHz
+osc on the leaves' extraction  713.3 MHz    649.6 MHz    799.4 MHz
+=============================  ===========  ===========  ===========
+
+A net whose TopMetal2 passes within 8 um of bare substrate (the gaps
+between the leaves' wells and the corners of the outline) picks up
+capacitance to vsub in Magic's extraction. The table gives each signal net of the top against the sum of its
+pieces in the leaves' own extractions (``signoff extract`` on each
+configuration). The bias lines cross about 30 um of bare substrate between
+the bias and the V-to-I, and en runs round the outline over bare substrate.
+
+========  ==============  ==============  ============
+Net       Wiring, top     To vsub, top    To vsub, leaves
+========  ==============  ==============  ============
+en        125.6 fF        29.59 fF        0.07 fF
+pbias     79.2 fF         5.57 fF         under 0.01 fF
+nbias     70.6 fF         5.40 fF         0.04 fF
+run       29.3 fF         2.84 fF         under 0.01 fF
+vctrl     61.4 fF         2.29 fF         0.01 fF
+ring      24.8 fF         2.24 fF         under 0.01 fF
+vp        744.5 fF        2.00 fF         0.72 fF
+band0     35.5 fF         1.16 fF         under 0.01 fF
+clk       9.4 fF          1.07 fF         under 0.01 fF
+band1     43.2 fF         0.26 fF         under 0.01 fF
+========  ==============  ==============  ============
+
+No row of ``signoff/bail.toml`` has been run on the drawn top. The jitter
+bench in particular still takes the leaves' own extractions, which hold
+none of the coupling in this table.
