@@ -366,19 +366,19 @@ The V-to-I is 195.7 x 96.0 um (18787 um2). Its size is set by the Miller
 capacitor CC (72 um square) and by the rsil string, whose longest device
 RS4 is a single 176 um strip.
 
-============  ==============================================================
-Region        Contents
-============  ==============================================================
-top           n+ strap on vdd, and the PMOS row: enable, decode and start
-              logic, bias units and tail switches, the PMOS input pair, ML1
-              and ML2, M2 with MOFF1, MOFF2 and MSWP, and the pass array at
-              the right end
-channel       52 Metal3 tracks 0.7 um apart, one for each signal net
-box           the NMOS row in the same order of functions, its p+ strap on
-              vss, and five rows of resistors under a vss Metal1 sheet
-over the rows CC and CD on one vp plate (Metal5) over the second stage, CDL1
-              and CDL2 on vss plates over the start logic
-============  ==============================================================
+==============  ==============================================================
+Region          Contents
+==============  ==============================================================
+top             n+ strap on vdd, and the PMOS row: enable, decode and start
+                logic, bias units and tail switches, the PMOS input pair, ML1
+                and ML2, M2 with MOFF1, MOFF2 and MSWP, and the pass array at
+                the right end
+channel         52 Metal3 tracks 0.7 um apart, one for each signal net
+box             the NMOS row in the same order of functions, its p+ strap on
+                vss, and five rows of resistors under a vss Metal1 sheet
+over the rows   CC and CD on one vp plate (Metal5) over the second stage, CDL1
+                and CDL2 on vss plates over the start logic
+==============  ==============================================================
 
 Every transistor keeps the finger count of the schematic. Its gate contacts
 face the channel. A source or drain column on the row's supply runs on
