@@ -61,18 +61,7 @@ proc gate_out {x ypad side} {
     return $xv
 }
 
-# Every signal wire must lie 8 um (the extraction's side halo) inside the wells, because Magic
-# extracts fringe capacitance to any bare substrate within that distance. The box takes everything
-# below the PMOS n-well, whose edges meet the box's n-ring, and only the p+ guard ring is left out.
-set halo 8.0
-set wL [expr {-2.6 - $halo}]
-set wR [expr {25.5 + $halo}]
-set wB [expr {-16.4 - $halo}]
-set wT [expr {16.4 + $halo}]
-isobox buf_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
-rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
-record well buf_nwell $wL [expr {$Yb - 0.425}] $wR $wT
-tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+leaf_wells buf -2.6 -16.4 25.5 16.4 $Yb
 ptap -1.3 25.3 $yVss
 ntap -1.6 26.9 $yVdd
 

@@ -24,18 +24,7 @@ set yR 15.8         ;# rail strap
 set yS 21.3         ;# slave array (w 10 x 74, l 0.5)
 set yT 27.55        ;# n+ tap row over the slaves
 
-# Every signal wire must lie 8 um (the extraction's side halo) inside the wells, because Magic
-# extracts fringe capacitance to any bare substrate within that distance. The box takes everything
-# below the PMOS n-well, whose edges meet the box's n-ring, and only the p+ guard ring is left out.
-set halo 8.0
-set wL [expr {-22.75 - $halo}]
-set wR [expr {42.75 + $halo}]
-set wB [expr {-44.86 - $halo}]
-set wT [expr {26.9 + $halo}]
-isobox ring_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
-rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
-record well ring_nwell $wL [expr {$Yb - 0.425}] $wR $wT
-tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+leaf_wells ring -22.75 -44.86 42.75 26.9 $Yb
 
 # ring NMOS, enable twins and their straps
 foreach s {1 2 3 4 5} {

@@ -407,18 +407,7 @@ foreach net $order {
     wire m3 $net $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
 }
 
-# Every signal shape lies 8 um (the extraction's side halo) inside the wells, because Magic extracts
-# fringe capacitance to any bare substrate within that distance. The box takes everything below the
-# channel's middle, where the PMOS n-well meets its n-ring, and only the p+ guard ring is left out.
-set halo 8.0
-set wL [expr {-2.5 - $halo}]
-set wR [expr {$ccR + $halo}]
-set wB [expr {min($ccB - 0.2, $y5 - 1.2) - $halo}]
-set wT [expr {$ccT + $halo}]
-isobox vtoi_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
-rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
-record well vtoi_nwell $wL [expr {$Yb - 0.425}] $wR $wT
-tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+leaf_wells vtoi -2.5 [expr {min($ccB - 0.2, $y5 - 1.2)}] $ccR $ccT $Yb
 
 # vdd from the n+ strap down the box ring's left side, and to the top of RM1
 set xv [expr {$wL + 0.395}]

@@ -303,6 +303,23 @@ proc isobox {name x1 y1 x2 y2} {
     }
 }
 
+# The wells of a leaf whose signal shapes lie within x1 y1 x2 y2: the isolation box below yb, the
+# PMOS n-well above it overlapping the box's n-ring, and the p+ guard ring outside both. The wells
+# reach 8 um (the extraction's side halo) beyond the signals, because Magic extracts fringe
+# capacitance to any bare substrate within that distance. Sets wL wB wR wT in the caller.
+proc leaf_wells {name x1 y1 x2 y2 yb} {
+    upvar 1 wL wL wB wB wR wR wT wT
+    set halo 8.0
+    set wL [expr {$x1 - $halo}]
+    set wB [expr {$y1 - $halo}]
+    set wR [expr {$x2 + $halo}]
+    set wT [expr {$y2 + $halo}]
+    isobox ${name}_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $yb
+    rect nwell $wL [expr {$yb - 1.065}] $wR $wT
+    record well ${name}_nwell $wL [expr {$yb - 0.425}] $wR $wT
+    tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+}
+
 # writes build/layout/CELL.gds and build/layout/CELL.wells, then stops Magic
 proc finish {cell} {
     global wells
