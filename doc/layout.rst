@@ -630,7 +630,8 @@ Results of the top
 DRC finds no violation in the kit's KLayout deck, LVS matches 180 devices
 and 8 ports against ``build/netlist/bail.spice`` (``cells/bail.spice``
 with the leaves' netlists, written by ``make``), and the extraction holds
-3540 fF of wiring. The run took 93 s of CPU (55 s with ``-j 2``).
+3540 fF of wiring. Two runs with ``-j 2`` on a shared machine took 93 and
+126 s of CPU (55 and 74 s of wall time).
 
 The configuration's row holds the frequency of the extracted top at 0.6 V
 control in band 1 (``bench/top_osc.spice``, the osc bench on the top). Its
