@@ -61,18 +61,7 @@ proc gate_out {x ypad side} {
     return $xv
 }
 
-# Every signal wire must lie 8 um (the extraction's side halo) inside the wells, because Magic
-# extracts fringe capacitance to any bare substrate within that distance. The box takes everything
-# below the PMOS n-well, whose edges meet the box's n-ring, and only the p+ guard ring is left out.
-set halo 8.0
-set wL [expr {-2.6 - $halo}]
-set wR [expr {25.5 + $halo}]
-set wB [expr {-16.4 - $halo}]
-set wT [expr {16.4 + $halo}]
-isobox buf_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $Yb
-rect nwell $wL [expr {$Yb - 1.065}] $wR $wT
-record well buf_nwell $wL [expr {$Yb - 0.425}] $wR $wT
-tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+leaf_wells buf -2.6 -16.4 25.5 16.4 $Yb
 ptap -1.3 25.3 $yVss
 ntap -1.6 26.9 $yVdd
 
@@ -184,6 +173,19 @@ foreach net $nets {
     set hi [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
     rect m3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
 }
+
+# TopMetal1 pads for the level above: en and run from their tracks, clk from its strip, vdd from
+# the n+ strap, vss in the fill
+stack 3 5 [expr {3 * $pitch + 0.255}] $track(en)
+stack 3 5 [expr {10 * $pitch - 0.255}] $track(run)
+stack 2 5 [expr {8 * $pitch - 0.255}] 12.5
+stack 1 5 26.0 $yVdd
+foreach {x y} [list [expr {3 * $pitch + 0.255}] $track(en) [expr {10 * $pitch - 0.255}] $track(run) \
+        [expr {8 * $pitch - 0.255}] 12.5 26.0 $yVdd] {
+    topvia $x $y
+    pad $x $y
+}
+fill_pad -4 -22
 
 # supply fill on Metal1 to TopMetal1 over the wells, tied to the vss strap at its right end and
 # through the layers at the four corners

@@ -188,6 +188,12 @@ proc topvia {x y} {
     rect m6 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
 }
 
+# a TopMetal1 pad 2.6 um square centred on x y, for a TopVia2 from the level above
+proc pad {x y} { rect m6 [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}] }
+
+# a TopMetal1 pad in a supply fill, 4 um square on the fill's 2 um grid about x y (both even)
+proc fill_pad {x y} { joined { rect m6 [expr {$x - 2}] [expr {$y - 2}] [expr {$x + 2}] [expr {$y + 2}] } }
+
 # a p+ tap strip (psd with contacts and metal1) over x1..x2, centred on y, 0.3 um of diffusion
 proc ptap {x1 x2 y} {
     rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -297,6 +303,23 @@ proc isobox {name x1 y1 x2 y2} {
     }
 }
 
+# The wells of a leaf whose signal shapes lie within x1 y1 x2 y2: the isolation box below yb, the
+# PMOS n-well above it overlapping the box's n-ring, and the p+ guard ring outside both. The wells
+# reach 8 um (the extraction's side halo) beyond the signals, because Magic extracts fringe
+# capacitance to any bare substrate within that distance. Sets wL wB wR wT in the caller.
+proc leaf_wells {name x1 y1 x2 y2 yb} {
+    upvar 1 wL wL wB wB wR wR wT wT
+    set halo 8.0
+    set wL [expr {$x1 - $halo}]
+    set wB [expr {$y1 - $halo}]
+    set wR [expr {$x2 + $halo}]
+    set wT [expr {$y2 + $halo}]
+    isobox ${name}_box [expr {$wL + 0.425}] [expr {$wB + 0.425}] [expr {$wR - 0.425}] $yb
+    rect nwell $wL [expr {$yb - 1.065}] $wR $wT
+    record well ${name}_nwell $wL [expr {$yb - 0.425}] $wR $wT
+    tapring psd [expr {$wL - 1.15}] [expr {$wB - 1.15}] [expr {$wR + 1.15}] [expr {$wT + 1.15}]
+}
+
 # writes build/layout/CELL.gds and build/layout/CELL.wells, then stops Magic
 proc finish {cell} {
     global wells
@@ -304,7 +327,7 @@ proc finish {cell} {
     select top cell
     gds write build/layout/$cell.gds
     set out [open build/layout/$cell.wells w]
-    puts $out "# n-wells and isolation boxes drawn by layout/$cell.tcl: kind name width_um height_um"
+    puts $out "# n-wells, isolation boxes and p+ taps on vsub drawn by layout/$cell.tcl: kind name width_um height_um (a tap: length_um width_um)"
     foreach w $wells { puts $out $w }
     close $out
     puts "wrote build/layout/$cell.gds"
