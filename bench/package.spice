@@ -18,9 +18,10 @@ lvss_pin vss vss_wire {pin_henries}
 rvss_pin vss_wire 0 0.1
 
 * on-chip decoupling, damped for the whole 12.5 nH loop
-* 24 MOS capacitors of 12.5 pF give 300 pF, so the loop rings near 100 MHz; 4 Ohm holds Q below 1.5
+* 24 MOS capacitors of 12.5 pF give 300 pF, so the loop rings near 90 MHz. The damping resistor
+* holds Q at 1.0 to 1.2 over the corners; at l=0.35u Q reached 1.54 at ff_hot with the drawn wells.
 xdecap decap_bottom vdd decap_bottom vss sg13_lv_nmos w=100u l=10u ng=10 m=24
-xdamping decap_bottom vss vss rppd w=40u l=0.35u m=1 b=0
+xdamping decap_bottom vss vss rppd w=40u l=0.45u m=1 b=0
 
 * test current for the impedance of the die's supply, zero in transient runs
 .param pdn_ac=0

@@ -134,10 +134,10 @@ C {lab_pin.sym} 1720 -320 0 1 {name=l89 lab=vp}
 C {lab_pin.sym} 1680 -350 0 0 {name=l90 lab=n1}
 C {lab_pin.sym} 1720 -380 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1720 -350 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RZ w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RZ w=1u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -130 0 0 {name=l93 lab=n1}
 C {lab_pin.sym} 1600 -70 0 0 {name=l94 lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CC model=cap_cmim w=72u l=72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CC model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 70 0 0 {name=l95 lab=cz}
 C {lab_pin.sym} 1600 130 0 0 {name=l96 lab=vp}
 C {sg13g2_pr/cap_cmim.sym} 2000 -500 0 0 {name=CD model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 1920 1520 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 1850 0 0 {name=RDL2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1820 0 0 {name=l295 lab=endl}
 C {lab_pin.sym} 600 1880 0 0 {name=l296 lab=dl2a}
-C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1920 0 0 {name=l297 lab=dl2a}
 C {lab_pin.sym} 700 1980 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=MDL1R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -532,8 +532,8 @@ T {as MF1} 70 340 0 0 0.2 0.2 {}
 T {as MF1} 870 340 0 0 0.2 0.2 {}
 T {as MF1} 70 540 0 0 0.2 0.2 {}
 T {150 uA near weak inversion, sets the second pole} 1770 -360 0 0 0.2 0.2 {}
-T {puts the miller zero in the lhp} 1630 -110 0 0 0.2 0.2 {}
-T {miller, 7.8 pF for the 1.26 mm of mirror gate on vp} 1630 90 0 0 0.2 0.2 {}
+T {puts the miller zero in the lhp, tuned on the extracted loop} 1630 -110 0 0 0.2 0.2 {}
+T {miller, 8.5 pF, the kit's largest mim, for 45 deg at ff hot once drawn} 1630 90 0 0 0.2 0.2 {}
 T {vp to vdd, sets the tracking above the loop bandwidth} 2030 -510 0 0 0.2 0.2 {}
 T {150 uA, 7.5 replicas} 2070 -10 0 0 0.2 0.2 {}
 T {degeneration, 0.2 V} 2030 190 0 0 0.2 0.2 {}
@@ -588,7 +588,7 @@ T {logic} 1570 1610 0 0 0.2 0.2 {}
 T {logic} 1770 1610 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1390 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1510 0 0 0.2 0.2 {}
-T {boost window, about 12 ns more, long enough for the slew at ss cold} 630 1840 0 0 0.2 0.2 {}
+T {boost window, about 8 ns more, 20 ns at ss cold; its end disturbs the bias, so it ends early} 630 1840 0 0 0.2 0.2 {}
 T {with the rppd above} 730 1940 0 0 0.2 0.2 {}
 T {empties CDL1 while disabled, under 0.5 ns at ss cold} 470 1640 0 0 0.2 0.2 {}
 T {empties CDL2 while disabled, under 1 ns at ss cold} 470 2040 0 0 0.2 0.2 {}

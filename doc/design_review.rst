@@ -74,8 +74,8 @@ First review
    * - 11
      - One outer guard ring leaves NMOS devices over 20 um from a tap (latch-up rule LU.b).
      - blocks drc
-     - The floorplan has tap fingers at 20 um pitch and substrate.tcl counts them. Not drawn yet.
-     - None yet; the layout is on the pending list.
+     - Every NMOS sits in an isolation box with vss taps inside it, within 20 um of a tap. The top's guard ring is filled with p+ bands on vsub in every gap between the leaves, and fingers at 20 um pitch cross the empty corners; substrate.tcl counts every tap of the drawn top.
+     - ``signoff run signoff/bail_top.toml``, DRC in the kit's KLayout deck (which holds LU.b), and each leaf's own configuration.
    * - 12
      - The kit's PMOS model reads a much higher threshold for one wide finger.
      - costs accuracy of every wide PMOS

@@ -499,14 +499,14 @@ The top (``bail``) is drawn by ``layout/bail.tcl``, which ``make layout``
 runs after the leaves. It reads the leaves' GDS with ``gds readonly``, so
 that the rppd's EXTBlock is kept, places them round the ring, which keeps
 its own coordinates, and draws the guard ring, the taps and the wiring. The
-outline, guard ring included, is 343.2 x 137.4 um (47136 um2). The pin
-stubs on TopMetal2 reach 1 um beyond it, so sign-off reports 47632 um2.
+outline, guard ring included, is 345.8 x 137.4 um (47513 um2). The pin
+stubs on TopMetal2 reach 1 um beyond it, so sign-off reports 47998 um2.
 
 =========  ===================  ==============================================
 Leaf       Origin (um)          Place
 =========  ===================  ==============================================
 bail_ring  0, 0                 middle
-bail_vtoi  -219.41, -27.7       left of the ring, 3.46 um from it
+bail_vtoi  -222.05, -27.7       left of the ring, 3.1 um from it   
 bail_buf   67.0, -2.4           right of the ring, its in plate level with out
 bail_bias  -22.25, -75.96       3 um under the ring
 =========  ===================  ==============================================
@@ -518,7 +518,7 @@ The V-to-I is placed so that its pass array lies in the row of the ring's
 slave array. Both arrays are PMOS fingers of 10 x 0.5 um with their gates
 on top, their centres are at the same height (y = 21.3 um) with their gate
 straps level, and the pass array's source and drain columns lie on the
-slaves' 0.88 um grid, its last column 27 pitches (23.76 um) left of the
+slaves' 0.88 um grid, its last column 30 pitches (26.4 um) left of the
 first slave column. The two arrays cannot share a diffusion or an n-well,
 because each leaf keeps its own n-well, its 8 um halo and its guard ring.
 Each array therefore ends in its own two dummy fingers on either side, and

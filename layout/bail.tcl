@@ -15,7 +15,7 @@ set gap 3.0
 set extent(bail_ring) {-32.1 -54.21 52.1 36.25}
 set extent(bail_buf) {-11.95 -25.75 34.85 25.75}
 set extent(bail_bias) {-9.85 -14.65 51.85 18.75}
-set extent(bail_vtoi) {-11.85 -31.55 183.85 64.45}
+set extent(bail_vtoi) {-11.85 -31.55 186.85 64.45}
 
 # The V-to-I goes left of the ring with its pass array in the row of the ring's slave array: same
 # height, gates up, and source and drain columns on the slaves' 0.88 um grid. The first column and
@@ -24,7 +24,7 @@ set slave {-22.56 21.3}
 set pass {120.29 49.0}
 set pitch 0.88
 set origin(bail_ring) {0.0 0.0}
-set steps [expr {int(ceil(([lindex $slave 0] - [lindex $pass 0] + 32.1 + $gap + 183.85) / $pitch - 1e-6))}]
+set steps [expr {int(ceil(([lindex $slave 0] - [lindex $pass 0] + 32.1 + $gap + 186.85) / $pitch - 1e-6))}]
 set origin(bail_vtoi) [list [expr {[lindex $slave 0] - [lindex $pass 0] - $pitch * $steps}] \
     [expr {[lindex $slave 1] - [lindex $pass 1]}]]
 # the buffer right of the ring, with its input plate level with the ring's out plate
@@ -217,7 +217,7 @@ foreach {name cell x y} {
     vtoi_nbias bail_vtoi 52.0 19.6
     vtoi_gate  bail_vtoi 145.81 58.2
     vtoi_vp    bail_vtoi 152.0 58.2
-    vtoi_vss   bail_vtoi 179.5 -2.0
+    vtoi_vss   bail_vtoi 181.0 -2.0
     vtoi_vdd1  bail_vtoi 70.0 58.0
     vtoi_vdd2  bail_vtoi 178.0 -28.0
 } {
@@ -251,9 +251,11 @@ route vp {*}$p(vtoi_gate) [pad_x ring_vp] [pad_y vtoi_gate] {*}$p(ring_vp)
 # their pads, over its supply fill rather than over bare substrate.
 set pbias_y -49.0
 set nbias_y -53.5
-route pbias {*}$p(bias_pbias) -47.0 [pad_y bias_pbias] -47.0 $pbias_y \
+set pbias_x [lindex [at bail_vtoi 172.41 0] 0]
+set nbias_x [lindex [at bail_vtoi 167.41 0] 0]
+route pbias {*}$p(bias_pbias) $pbias_x [pad_y bias_pbias] $pbias_x $pbias_y \
     [lindex [at bail_vtoi 58.0 0] 0] $pbias_y [lindex [at bail_vtoi 58.0 0] 0] [pad_y vtoi_pbias] {*}$p(vtoi_pbias)
-route nbias {*}$p(bias_nbias) -52.0 [pad_y bias_nbias] -52.0 $nbias_y [pad_x vtoi_nbias] $nbias_y {*}$p(vtoi_nbias)
+route nbias {*}$p(bias_nbias) $nbias_x [pad_y bias_nbias] $nbias_x $nbias_y [pad_x vtoi_nbias] $nbias_y {*}$p(vtoi_nbias)
 
 # control pins out through the top edge; en also down the left of the V-to-I to the bias and the buffer
 set bottom -85.0
@@ -283,9 +285,10 @@ lassign [at bail_vtoi 0 60.0] - d
 rect m6 $a $b -31.7 $d
 lassign [at bail_bias -4.0 -2.0] c b
 lassign [at bail_bias 0 12.0] - d
-rect m6 -56.0 $b $c $d
+set shield_x [expr {$nbias_x - 4.0}]
+rect m6 $shield_x $b $c $d
 lassign [at bail_vtoi 0 -30.0] - top
-rect m6 -56.0 $d -44.0 [expr {$top - 1.7}]
+rect m6 $shield_x $d [expr {$pbias_x + 3.0}] [expr {$top - 1.7}]
 
 # pins
 foreach net {en band1 band0 vctrl} { pin $net m7 [pad_x vtoi_$net] [expr {$gy2 - 1.0}] }

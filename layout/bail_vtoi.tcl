@@ -258,7 +258,7 @@ lassign $yR y1 y2 y3 y4 y5
 lassign [res rppd rdl1 -1.0 $y1 0.5 60] ena dl1a
 lassign [res rsil rs1 61.0 $y1 1 80] tap1 vss1
 lassign [res rppd rs 144.0 $y1 2 10] ss vss2
-lassign [res rppd rz 157.0 $y1 1 3] n1 cz
+lassign [res rppd rz 157.0 $y1 1 3.5] n1 cz
 lassign [res rsil rs2 61.0 $y2 1 63] tap1b tap2
 lassign [res rsil rs3 125.0 $y2 1 49] tap2b tap3
 lassign [res rsil rs4 -2.0 $y3 1 176] top tap3b
@@ -307,9 +307,9 @@ proc mim {name x y size} {
     keep {m5 m6} {*}$extent
     return $extent
 }
-lassign [mim cc 137.9 18.5 72] ccL ccB ccR ccT
+lassign [mim cc 139.4 17.0 75] ccL ccB ccR ccT
 lassign [mim cd 82.1 34.9 36] cdL cdB cdR cdT
-mim cdl2 9.5 -2.0 17
+mim cdl2 9.5 0.5 12
 mim cdl1 26.5 -2.0 10
 rect m5 $cdR $cdB $ccL $cdT
 
@@ -391,10 +391,10 @@ topvia 152.0 58.2
 pad 152.0 58.2
 
 # vss at the right end of the NMOS row's strap, vdd in the fill
-rect m1 [expr {$xR - 0.1}] [expr {$yVss - 0.2}] 179.7 [expr {$yVss + 0.2}]
-stack 1 5 179.5 $yVss
-topvia 179.5 $yVss
-pad 179.5 $yVss
+rect m1 [expr {$xR - 0.1}] [expr {$yVss - 0.2}] 181.2 [expr {$yVss + 0.2}]
+stack 1 5 181.0 $yVss
+topvia 181.0 $yVss
+pad 181.0 $yVss
 fill_pad 70 58
 fill_pad 178 -28
 

@@ -129,7 +129,9 @@ corner and with each coupling path opened in turn, `make phases` runs it at
 review. `make crossings` runs each block's shortest bench once at the
 crossings of process, supply, temperature and passives listed in
 `bench/crossings.toml` and writes what each printed to `doc/crossings.rst`.
-`make plots` draws the layout pictures in `doc/`.
+`make plots` draws the layout pictures in `doc/`, and `make curves` draws
+the datasheet's curves with gnuplot from the last sign-off run and the
+last `make ties`.
 
 ## Model
 
@@ -208,8 +210,8 @@ run in the table above, which is what `make study` does after its own fit).
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem) and the top netlist `bail.spice` |
-| bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl`, the crossings |
-| layout/ | Magic scripts of the drawn ring and buffer, their shared drawing procedures, the extraction that simulations use (`flatten.py`, `extract.tcl`), and `substrate.tcl`, which writes the substrate model from the drawn cells and the floorplan |
-| signoff/ | configurations (the whole VCO, and the drawn ring and buffer alone), locked limits and the pending list |
+| bench/ | ngspice decks, command benches in Tcl, the package and substrate model, `measure.tcl`, the crossings, the model bench and study, the curves (`plot.tcl`) |
+| layout/ | Magic scripts of the four leaves and the top, their shared drawing procedures, the extraction that simulations use (`flatten.py`, `extract.tcl`), and `substrate.tcl`, which writes the substrate model from the drawn top |
+| signoff/ | configurations (the whole VCO's rows, each drawn leaf alone, and the drawn top), locked limits and the pending list |
 | tests/ | tcltest tests of the measurement code, their cases, and planted faults |
-| doc/ | design review, layout, crossings, design failures, attempts and layout pictures |
+| doc/ | datasheet, design review, layout, crossings, design failures, attempts, layout pictures and curves |
