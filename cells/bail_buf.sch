@@ -84,13 +84,13 @@ C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=vss}
 T {taper x3 into 20f} 1260 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=x}
-C {lab_pin.sym} 1820 -30 0 1 {name=l56 lab=en}
+C {lab_pin.sym} 1820 -30 0 1 {name=l56 lab=m}
 C {lab_pin.sym} 1780 0 0 0 {name=l57 lab=o2}
 C {lab_pin.sym} 1820 0 0 1 {name=l58 lab=vdd}
-T {minimum, passes en only in the low phase} 1860 -40 0 0 0.2 0.2 {}
+T {minimum, passes m only in the low phase} 1860 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l59 lab=x}
-C {lab_pin.sym} 1820 280 0 1 {name=l60 lab=en}
+C {lab_pin.sym} 1820 280 0 1 {name=l60 lab=m}
 C {lab_pin.sym} 1780 250 0 0 {name=l61 lab=o1}
 C {lab_pin.sym} 1820 250 0 1 {name=l62 lab=vss}
 T {minimum, as mlp} 1860 210 0 0 0.2 0.2 {}
@@ -148,3 +148,51 @@ C {lab_pin.sym} 3820 280 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 3780 250 0 0 {name=l103 lab=runb}
 C {lab_pin.sym} 3820 250 0 1 {name=l104 lab=vss}
 T {minimum, holds g at vss while stopped, so the first stage draws nothing} 3860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MAEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 30 0 1 {name=l105 lab=pm}
+C {lab_pin.sym} 4220 -30 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 4180 0 0 0 {name=l107 lab=en}
+C {lab_pin.sym} 4220 0 0 1 {name=l108 lab=vdd}
+T {minimum, the head of the stack that lets m fall} 4260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=MAEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 280 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 4220 220 0 1 {name=l110 lab=mb}
+C {lab_pin.sym} 4180 250 0 0 {name=l111 lab=en}
+C {lab_pin.sym} 4220 250 0 1 {name=l112 lab=vss}
+T {minimum, en high sets m at once} 4260 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=MAMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 30 0 1 {name=l113 lab=mb}
+C {lab_pin.sym} 4620 -30 0 1 {name=l114 lab=pm}
+C {lab_pin.sym} 4580 0 0 0 {name=l115 lab=m}
+C {lab_pin.sym} 4620 0 0 1 {name=l116 lab=vdd}
+T {weak, only keeps m low} 4660 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 250 0 0 {name=MAMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 280 0 1 {name=l117 lab=nm}
+C {lab_pin.sym} 4620 220 0 1 {name=l118 lab=mb}
+C {lab_pin.sym} 4580 250 0 0 {name=l119 lab=m}
+C {lab_pin.sym} 4620 250 0 1 {name=l120 lab=vss}
+T {minimum, only keeps m high} 4660 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 0 0 0 {name=MAOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 30 0 1 {name=l121 lab=mb}
+C {lab_pin.sym} 5020 -30 0 1 {name=l122 lab=pm}
+C {lab_pin.sym} 4980 0 0 0 {name=l123 lab=o1}
+C {lab_pin.sym} 5020 0 0 1 {name=l124 lab=vdd}
+T {smallest, o1 is the fast node and m may fall late in the high phase} 5060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 250 0 0 {name=MAON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 280 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 5020 220 0 1 {name=l126 lab=nm}
+C {lab_pin.sym} 4980 250 0 0 {name=l127 lab=o1}
+C {lab_pin.sym} 5020 250 0 1 {name=l128 lab=vss}
+T {smallest, on the fast o1 and only holding a level} 5060 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=MMP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 30 0 1 {name=l129 lab=m}
+C {lab_pin.sym} 5420 -30 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 5380 0 0 0 {name=l131 lab=mb}
+C {lab_pin.sym} 5420 0 0 1 {name=l132 lab=vdd}
+T {minimum, balanced} 5460 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 250 0 0 {name=MMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 280 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 5420 220 0 1 {name=l134 lab=m}
+C {lab_pin.sym} 5380 250 0 0 {name=l135 lab=mb}
+C {lab_pin.sym} 5420 250 0 1 {name=l136 lab=vss}
+T {minimum} 5460 210 0 0 0.2 0.2 {}
