@@ -18,7 +18,7 @@ set slots {
     {{mgd 0.5 0.13 g runb vss}   {}}
     {{mn1 3 0.13 o1 g vss}       {mp1 6 0.13 o1 g vdd}}
     {{mfn 0.5 0.13 o1 run f}     {mfp 0.5 0.13 o1 runb f}}
-    {{mln 0.5 0.13 x o1 en}      {mlp 0.5 0.13 x o2 en}}
+    {{mln 0.5 0.13 x o1 m}       {mlp 0.5 0.13 x o2 m}}
     {{mkn 0.3 0.13 x o2 run}     {mkp 0.3 0.13 x o1 run}}
     {{mn2 2 0.13 o2 o1 vss}      {mp2 3 0.13 o2 o1 vdd}}
     {{mn3 2 0.13 o3 o2 n3}       {mp3 2 0.13 o3 o2 vdd}}
@@ -128,6 +128,83 @@ for {set i 0} {$i < [llength $slots]} {incr i} {
     }
 }
 
+# master latch: its NMOS in a second row under slots 1 to 4, its PMOS in a second row above them,
+# each group with two Metal3 tracks of its own (m, mb)
+proc column {x y1 y2} { rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}] }
+proc m4 {x1 y1 x2 y2} {
+    rect m4 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+proc hop {x y ytrack} {
+    strip $x $y $ytrack
+    rect via2 [expr {$x - 0.1}] [expr {$ytrack - 0.1}] [expr {$x + 0.1}] [expr {$ytrack + 0.1}]
+}
+proc local {x1 x2 y} { rect m3 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}] }
+
+set yNm -1.5
+set yPm 11.8
+set mN -2.9
+set mbN -3.5
+set mP 14.2
+set mbP 14.8
+
+# NMOS: name w x side of the gate via
+foreach {name w x side} {mmn 0.5 3.6 1 maon 0.3 5.4 1 mamn 0.5 8.355 -1 maen 0.5 9.5 1} {
+    device $name sg13_lv_nmos $x [expr {$yNm - $w / 2.0}] w $w l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    gate_out $x [expr {$yNm + 0.22}] $side
+    set bottom($name) [expr {$yNm - $w}]
+}
+set ygate [expr {$yNm + 0.22}]
+foreach {name x} {mmn 3.345 maon 5.145 maen 9.755} {
+    column $x $yVss [expr {$bottom($name) + 0.1}]
+}
+hop 3.855 [tap_out 3.855 $bottom(mmn) -1] $mN
+hop 7.455 -0.75 $mN
+local 3.855 7.455 $mN
+strip 6.3 0.22 $ygate
+hop 4.5 $ygate $mbN
+hop 8.61 [tap_out 8.61 $bottom(mamn) -1] $mbN
+local 4.5 8.61 $mbN
+column 9.245 [expr {$bottom(maen) + 0.1}] -2.45
+rect m1 8.48 -2.45 9.375 -2.19
+column 5.655 [expr {$bottom(maon) + 0.1}] -2.65
+column 8.1 [expr {$bottom(mamn) + 0.1}] -2.65
+rect m1 5.525 -2.65 8.23 -2.39
+stack 2 4 10.4 $ygate
+
+# PMOS
+foreach {name w x side} {mmp 1 3.6 1 maep 1 6.4 -1 mamp 0.5 8.355 -1 maop 0.3 9.6 1} {
+    device $name sg13_lv_pmos $x [expr {$yPm + $w / 2.0}] w $w l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+    gate_out $x [expr {$yPm - 0.22}] $side
+    set top($name) [expr {$yPm + $w}]
+}
+set ygate [expr {$yPm - 0.22}]
+foreach {name x} {mmp 3.345 maep 6.145} {
+    column $x [expr {$top($name) - 0.1}] $yVdd
+}
+hop 3.855 [tap_out 3.855 $top(mmp) 1] $mP
+hop 7.455 10.65 $mP
+local 3.855 7.455 $mP
+strip 10.5 9.68 $ygate
+hop 4.5 $ygate $mbP
+hop 8.61 [tap_out 8.61 $top(mamp) 1] $mbP
+local 4.5 8.61 $mbP
+column 9.345 [expr {$top(maop) - 0.1}] 12.75
+rect m1 8.48 12.49 9.475 12.75
+foreach {name x} {maep 6.655 mamp 8.1 maop 9.855} {
+    column $x [expr {$top($name) - 0.1}] 13.75
+}
+rect m1 6.525 13.49 9.985 13.75
+stack 2 4 5.5 $ygate
+
+# en from its pad to both groups, and mb between them, on Metal4
+m4 10.4 [expr {$yNm + 0.22}] 10.4 $track(en)
+m4 7.455 $track(en) 10.4 $track(en)
+m4 7.455 $track(en) 7.455 $ygate
+m4 5.5 $ygate 7.455 $ygate
+via 3 4.5 $mbN
+via 3 4.5 $mbP
+m4 4.5 $mbN 4.5 $mbP
+
 # n3: the series pair's middle, joined under the two diffusions
 set xa [expr {6 * $pitch + 0.255}]
 set xb [expr {7 * $pitch - 0.255}]
@@ -168,6 +245,7 @@ rect m6 -0.235 -10.235 4.235 -5.765
 
 # the tracks, each from its first drop to its last
 foreach net $nets {
+    if {![llength $span($net)]} { continue }
     set y $track($net)
     set lo [expr {[tcl::mathfunc::min {*}$span($net)] - 0.25}]
     set hi [expr {[tcl::mathfunc::max {*}$span($net)] + 0.25}]
