@@ -123,14 +123,15 @@ Buffer
 ------
 
 The buffer is 46.8 x 51.5 um (2410 um2), drawn from its schematic with the
-enable and the latched run signal.
+enable's two latches and the run signal.
 
 Its eleven NMOS and ten PMOS sit in slots 2.4 um apart, NMOS below and PMOS
-above, with nine Metal3 tracks 1 um apart between the rows (g, f, o1, en, x,
-o2, o3, run, runb). Every terminal that is not on a supply climbs on a
-Metal2 strip to its net's track. Where the NMOS and PMOS of a slot share a
-net, one strip joins them. NMOS sources run down to a p+ strap on vss, and
-PMOS sources run up to an n+ strap on vdd.
+above, with Metal3 tracks 1 um apart between the rows (g, f, o1, x, o2, o3,
+run and runb from the bottom, with the en pad in the place of a fourth
+track). Every terminal that is not on a supply climbs on a Metal2 strip to
+its net's track. Where the NMOS and PMOS of a slot share a net, one strip
+joins them. NMOS sources run down to a p+ strap on vss, and PMOS sources
+run up to an n+ strap on vdd.
 
 ============  ==================  ==================
 Slot          NMOS                PMOS
@@ -147,6 +148,18 @@ Slot          NMOS                PMOS
 9             MXN                 MXP
 10            MRN                 MRP
 ============  ==================  ==================
+
+The slots fill the outline, so the master latch that feeds MLN and MLP
+is drawn in two short rows of its own, both between x = 3.2 and 10.6 um.
+Its NMOS (MMN, MAON, MAMN, MAEN) have the top edge of their diffusions at
+y = -1.5 um, under the small NMOS of slots 2 to 4, and its PMOS (MMP, MAEP,
+MAMP, MAOP) the bottom edge at y = 11.8 um, over the small PMOS of the same
+slots (the slot rows' edges are at y = 0 and 9.9 um). Each group has two
+Metal3 tracks of its own for m and mb. The Metal2 strip of slot 3
+that joins MLN and MLP is m, carried on down and up to these tracks. o1
+reaches MAON and MAOP through the o1 gate strips of slots 3 and 4,
+lengthened by 1.5 and 1.9 um, so o1 gains little wire. en runs on Metal4
+from its pad to both groups, and mb crosses between them on Metal4.
 
 The slots are ordered so that the input node g and the first stage's output
 o1 stay short, because g is fed only through CC and o1 is the first stage's
