@@ -153,7 +153,7 @@ C {lab_pin.sym} 4220 30 0 1 {name=l105 lab=pm}
 C {lab_pin.sym} 4220 -30 0 1 {name=l106 lab=vdd}
 C {lab_pin.sym} 4180 0 0 0 {name=l107 lab=en}
 C {lab_pin.sym} 4220 0 0 1 {name=l108 lab=vdd}
-T {minimum, the head of the stack that lets m fall} 4260 -40 0 0 0.2 0.2 {}
+T {minimum, m has a whole high phase to fall} 4260 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=MAEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 280 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 4220 220 0 1 {name=l110 lab=mb}
@@ -177,13 +177,13 @@ C {lab_pin.sym} 5020 30 0 1 {name=l121 lab=mb}
 C {lab_pin.sym} 5020 -30 0 1 {name=l122 lab=pm}
 C {lab_pin.sym} 4980 0 0 0 {name=l123 lab=o1}
 C {lab_pin.sym} 5020 0 0 1 {name=l124 lab=vdd}
-T {smallest, o1 is the fast node and m may fall late in the high phase} 5060 -40 0 0 0.2 0.2 {}
+T {smallest, o1 is the fast node, and a slow fall of m stays clear of the closing latch} 5060 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 250 0 0 {name=MAON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 280 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 5020 220 0 1 {name=l126 lab=nm}
 C {lab_pin.sym} 4980 250 0 0 {name=l127 lab=o1}
 C {lab_pin.sym} 5020 250 0 1 {name=l128 lab=vss}
-T {smallest, on the fast o1 and only holding a level} 5060 210 0 0 0.2 0.2 {}
+T {smallest, on the fast o1 and only holds a level} 5060 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=MMP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 30 0 1 {name=l129 lab=m}
 C {lab_pin.sym} 5420 -30 0 1 {name=l130 lab=vdd}

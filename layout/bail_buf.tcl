@@ -128,8 +128,8 @@ for {set i 0} {$i < [llength $slots]} {incr i} {
     }
 }
 
-# master latch: its NMOS in a second row under slots 1 to 4, its PMOS in a second row above them,
-# each group with two Metal3 tracks of its own (m, mb)
+# master latch, its NMOS in a second row under slots 2 to 4 and its PMOS in one above them, each
+# group with two Metal3 tracks of its own (m, mb)
 proc column {x y1 y2} { rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}] }
 proc m4 {x1 y1 x2 y2} {
     rect m4 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
@@ -147,7 +147,7 @@ set mbN -3.5
 set mP 14.2
 set mbP 14.8
 
-# NMOS: name w x side of the gate via
+# NMOS, each with its name, width, x and the side of its gate via
 foreach {name w x side} {mmn 0.5 3.6 1 maon 0.3 5.4 1 mamn 0.5 8.355 -1 maen 0.5 9.5 1} {
     device $name sg13_lv_nmos $x [expr {$yNm - $w / 2.0}] w $w l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     gate_out $x [expr {$yNm + 0.22}] $side
