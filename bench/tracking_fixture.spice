@@ -19,13 +19,12 @@ xcfilter vctrl vss cap_cmim w=81.65u l=81.65u m=1
 vband1 band1 0 {band_high*vdd}
 vband0 band0 0 {band_low*vdd}
 
-* the ring and the buffer are held still, so the operating point converges; the ring takes
-* this enable directly and the buffer's latched copy (run) is left unused
+* the ring is held still, so the operating point converges, and takes this enable directly. The
+* buffer is left out: its two enable latches stalled the operating point at ss_cold in band 3 for
+* over 14 minutes, and with the ring still it adds nothing to vp.
 xbias vdd vss vsub en pbias nbias bail_bias
 xvtoi vdd vss vsub en band1 band0 vctrl pbias nbias vp vp bail_vtoi
 xring vdd vss vsub ring_en vp ring bail_ring
-xbuf vdd vss vsub ring_en ring clk run bail_buf
-xcload clk vss cap_cmim w=3.65u l=3.65u m=1
 vring_en ring_en 0 0
 
 .save v(vdd) v(vp)

@@ -147,8 +147,8 @@ circuit's enable and disable.
    * - 16
      - en is asynchronous to the ring, so forcing the buffer's input to a rail on disable can leave a runt or a full extra edge on clk.
      - a runt reaches the divider
-     - The buffer passes en through a latch that is open only while clk is low, and its third stage is a NAND with the latched copy (run), so clk can only be held low while it already is. The ring stops on run.
-     - ``signoff sim signoff/bail.toml disable`` at each corner on the schematics: narrowest pulse 47.49, 49.20 and 47.71 % of a period at tt, ss_cold and ff_hot, and clk ends low at all eight phases. On the drawn buffer at tt: 47.4 %, clk ends low.
+     - The buffer takes en in a master latch open during clk's high phase and passes it to a second latch open only while clk is low, whose output (run) drives a NAND in the third stage, so run can fall only at the start of a low phase and clk can only be held low while it already is. The ring stops on run. A single latch open in the low phase took its decision just before clk rose and cut one pulse to 13.4 % at ff_hot on the extracted circuit (Design failures).
+     - ``signoff sim signoff/bail.toml disable --corner tt``, ``ss_cold`` and ``ff_hot`` on the extracted circuit with the master latch: narrowest pulse 47.77, 46.72 and 47.58 % of a period, clk ends low at all eight phases. At ff_hot a scan in steps of 0.02 period reads 51.2 to 51.6 %, and a scan in steps of 0.0005 period round the new decision point shows no runt.
    * - 17
      - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
      - a time-out fails CI

@@ -365,3 +365,80 @@ signoff/bail.toml osc --corner tt``) and the model bench at tt read
 5.0 % against 3 (``signoff sim bench/model.toml model --corner tt``, the
 configuration that held the model bench until it joined
 ``signoff/bail.toml``).
+
+Enable latch deciding at the rising edge
+----------------------------------------
+
+The buffer's only enable latch was open during clk's low phase and took
+its decision as it closed, just before clk rose. With the V-to-I drawn,
+en falling at phase 4 of 8 at ff_hot let run fall just after that rising
+edge, and the high pulse was cut to 13.4 % of a period
+(``signoff run signoff/bail.toml``, disable bench), against 40. A phase
+scan in steps of 0.02 period found the window narrower than 0.04 period
+and no runt on the schematics, so eight phases had missed it before. A
+master latch (an AOI21 and an inverter, open while o1 is low) now takes
+en during clk's high phase, so run can only fall at the start of the low
+phase, with the whole low phase to stop the ring. The scan reads 51.2 to
+51.6 % at every fraction, and no runt appears in a scan in steps of
+0.0005 period round the new decision point (``signoff sim
+signoff/bail.toml disable --corner ff_hot`` on copies with the phases
+changed).
+
+Phase margin of the drawn V-to-I
+--------------------------------
+
+With the V-to-I drawn, the loop bench read 44.9 deg at ff_hot in band 0 at
+0.6 V against 45 (``signoff run signoff/bail.toml``), where the schematic
+with estimated wire loads had read 54.8. No single parasitic explains it.
+Taking the wiring capacitance off vp, off the Miller path or off the pass
+device's gate raised the margin by 1.1, 1.7 and 0.5 deg. The zero
+resistor alone could not recover it (21.7, 31.6, 44.9, 40.2 and 8.1 deg
+for 1.5, 2, 3, 5 and 8 um). The Miller capacitor is now the kit's largest
+MIM (75 um square, against 72) with a 3.5 um zero resistor, which gave
+51.0, 57.7 and 64.8 deg at ff_hot, tt and ss_cold on the extraction with
+those two devices changed (``signoff sim signoff/bail.toml loop``).
+
+Start-up slowed by the drawn V-to-I
+-----------------------------------
+
+The drawn V-to-I moved the start-up row at ss_cold from 48.1 to 57.1 ns
+(band 0, 0.3 V). The boost window's timer node carries 43 fF of wiring,
+about a tenth of its capacitor, and the boost ended at about 35 ns. Its end moves pbias by 30 to 38 mV
+and nbias by about 16 mV, and in band 0 at 0.3 V the loop then takes
+about 20 ns to bring vdd - vp back within the 1 mV that 5 % of frequency
+allows there. A shorter boost window (CDL2 12 um square, against 17)
+moves that disturbance earlier. The attempts are in the Start-up attempts
+document.
+
+Package resonance over its Q
+----------------------------
+
+With the V-to-I's n-well and isolation box drawn, the jitter bench's
+impedance run read a Q of 1.54 at ff_hot, against the 1.5 that the
+integration requirement states (``make ties``). The damping rppd of the
+on-chip decoupling, 0.35 um long, is now 0.45 um, and the same run reads
+1.0 to 1.2 at the three corners, with the resonance at 86 to 92 MHz.
+
+Start-up bench reading vp as en fell
+------------------------------------
+
+The start-up bench ended each enable where en crossed vdd/2. With the
+V-to-I drawn, its enable switches began to lift vp while en was still
+above that level, vp was 3 mV off at the last sample, and the bench
+stopped with "the signal is still outside the band" at ff_hot. An enable
+now ends where en falls below 90 % of vdd, and a test holds a record with
+a slow fall of en and vp lifting during it.
+
+Drawing the top
+---------------
+
+A supply pad of 2.6 um joined to the V-to-I's TopMetal1 fill left a notch
+against the fill's 2 um cells (TM1.b), so supply pads joined to a fill are
+4 um squares on the fill's grid. The ring's vp and the V-to-I's pass gate
+lay under their leaf's vdd Metal2 plate, so each plate is opened over one
+drain column for a via island. The first count of the guard ring's taps
+matched a band to the wrong guard strip, because both lay at the same x,
+so strips are now matched on the overlap of their extents too. The wider
+Miller capacitor later brought the V-to-I's vss pad within 1.64 um of its
+plate (TM1.b) and the bias lines within 2 um of a supply pad (TM2.b); the
+pad moved 1.5 um and the bias lines now follow the V-to-I's position.

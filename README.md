@@ -30,9 +30,9 @@ slaves feed one shared rail that supplies the five inverters of the ring,
 and a bleed resistor from the rail to vss keeps the frequency proportional
 to the control voltage. The buffer is AC coupled to one ring node and
 restores a full-swing clock into a 20 fF divider input. en reaches the ring
-through a latch in the buffer that is open only while clk is low, so a
-disable stops clk low without a runt, and a disabled VCO draws no bias
-current.
+through two latches in the buffer, the first open in clk's high phase and
+the second in its low phase, so a disable stops clk low at the start of a
+low phase without a runt, and a disabled VCO draws no bias current.
 
 ## Results
 
