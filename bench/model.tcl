@@ -15,9 +15,10 @@ namespace eval model {
     # the step whose response gives the lag, in band 1
     variable lag_from 3
 
-    # ring staircase over vdd - vp
+    # ring staircase over vdd - vp; the lowest level runs 40 ns from enable before its window,
+    # because at ss_cold the ring's rail settles slowly at that current
     variable ring_levels 8
-    variable ring_start 4e-9
+    variable ring_start 40e-9
     variable ring_hold 16e-9
     variable ring_window 12e-9
     variable ring_margin 0.005

@@ -395,7 +395,7 @@ C {lab_pin.sym} 1920 1520 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 1850 0 0 {name=RDL2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1820 0 0 {name=l295 lab=endl}
 C {lab_pin.sym} 600 1880 0 0 {name=l296 lab=dl2a}
-C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1950 0 0 {name=CDL2 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1920 0 0 {name=l297 lab=dl2a}
 C {lab_pin.sym} 700 1980 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=MDL1R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -309,7 +309,7 @@ proc mim {name x y size} {
 }
 lassign [mim cc 139.4 17.0 75] ccL ccB ccR ccT
 lassign [mim cd 82.1 34.9 36] cdL cdB cdR cdT
-mim cdl2 9.5 0.5 12
+mim cdl2 9.5 0.25 12.5
 mim cdl1 26.5 -2.0 10
 rect m5 $cdR $cdB $ccL $cdT
 

@@ -161,7 +161,7 @@ low, but the start-up of the VCO is not modelled.
 |---|---|---|
 | level0 to level3, slope0 to slope3, curve0 to curve3, cubic0 to cubic3 | vdd - vp in each band as a cubic in (vctrl - control_mid), control_mid = 0.6 V | bail_bias and bail_vtoi with the slaves of bail_ring on vp, control held at 0.3 to 0.9 V in 0.1 V steps for 80 ns each |
 | tau | time constant of the lag on vdd - vp | the same run in band 1, the control step from 0.6 to 0.7 V |
-| drive_mid, frequency_mid, ring_slope, ring_curve, ring_cubic, ring_quartic | ln(f / frequency_mid) as a quartic in (vdd - vp - drive_mid) | bail_ring with bail_buf and the 20 fF load, vdd - vp held at eight levels for 16 ns each, spanning what the V-to-I gives with 5 mV to spare |
+| drive_mid, frequency_mid, ring_slope, ring_curve, ring_cubic, ring_quartic | ln(f / frequency_mid) as a quartic in (vdd - vp - drive_mid) | bail_ring with bail_buf and the 20 fF load, vdd - vp held at eight levels for 16 ns each (the lowest from enable to 56 ns), spanning what the V-to-I gives with 5 mV to spare |
 | supply_gain, supply_mid | relative change of frequency for each volt of supply about supply_mid | the same ring at a supply 5 % higher, three of the levels |
 | sharpness, logic_width | shape of clk and width of the logic thresholds | fixed |
 
@@ -176,7 +176,7 @@ after 55 ns, as in the mismatch bench. Below about 550 MHz fewer periods
 fit before 66 ns, and at least one is used. The bench prints each point's
 two frequencies and its error as `f_err_pct`, which the model row holds
 to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600 ns
-without oscillation, two ring runs of 132 and 52 ns, and one model run,
+without oscillation, two ring runs of 168 and 88 ns, and one model run,
 7.6 CPU minutes at tt (`signoff sim signoff/bail.toml model --corner tt`
 before the bench joined that configuration, 2.5 minutes on four cores).
 Its figures are in the table of results.
