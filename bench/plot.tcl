@@ -33,11 +33,17 @@ proc frequency_points {log} {
     return $points
 }
 
-# corner tie jitter, from the lines of make ties
+# corner tie jitter, from the lines of make ties; a run that failed is plotted as missing
 proc tie_points {path} {
     set points {}
     foreach line [split [slurp $path] \n] {
-        if {[regexp {^(\w+) tie=(\w+): .* jitter_pp_ps=(\S+)} $line - corner tie jitter]} {
+        if {[regexp {^(\w+) tie=(\w+): (.*)$} $line - corner tie rest]} {
+            if {![regexp {jitter_pp_ps=(\S+)} $rest - jitter]} {
+                if {![string match "*: failed:*" $rest]} {
+                    fail "unreadable tie line: $line"
+                }
+                set jitter ?
+            }
             lappend points [list $corner $tie $jitter]
         }
     }
@@ -113,5 +119,5 @@ set grid ytics
 set ylabel 'jitter, peak to peak (ps)'
 set yrange \[0:*\]
 set key top left
-plot '$data' using 2:xtic(1) title 'tt', '' using 3 title 'ss_cold', '' using 4 title 'ff_hot'
+plot '$data' using 2 title 'tt', '' using 3:xtic(1) title 'ss_cold', '' using 4 title 'ff_hot'
 "

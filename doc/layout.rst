@@ -554,10 +554,10 @@ along the closed ring takes that stretch into its own width, so no stretch
 is counted twice. ``layout/substrate.tcl`` treats each tap as a line contact
 of length L and width w, reaching out to s, half the mean distance between
 taps (the outline's area over twice the whole tap length), and sums the
-conductances pi L / (rho ln(4 s / w)). The 44 taps are 2182 um long in all
-and 21.6 um apart on average, which gives a guard ring resistance of
-224.0 Ohm (the planned floorplan gave 198.9 Ohm). The n-wells and the
-isolation boxes are those of the placed leaves, with 769.1 fF of n-well
+conductances pi L / (rho ln(4 s / w)). The 44 taps are 2190 um long in all
+and 21.7 um apart on average, which gives a guard ring resistance of
+223.9 Ohm (the planned floorplan gave 198.9 Ohm). The n-wells and the
+isolation boxes are those of the placed leaves, with 775.5 fF of n-well
 junction at 1.2 V. ``make`` writes the model to ``build/substrate.spice``,
 which must equal the committed ``bench/substrate.spice``.
 
@@ -659,6 +659,11 @@ Row                            tt           ss_cold      ff_hot
 top_osc_f (630 to 823 MHz)     704.1 MHz    639.4 MHz    789.5 MHz
 osc on the leaves' extraction  713.3 MHz    649.6 MHz    799.4 MHz
 =============================  ===========  ===========  ===========
+
+With the wider Miller capacitor and the buffer's master latch, the CI
+run of commit 76c668f read top_osc_f at 703.3 MHz at tt, 636.9 MHz at
+ss_cold and 789.2 MHz at ff_hot, with 3780 fF of wiring in the top's
+extraction.
 
 A net whose TopMetal2 passes within 8 um of bare substrate (the gaps
 between the leaves' wells and the corners of the outline) picks up

@@ -292,6 +292,101 @@ committed, the row read 1.39 to 2.63 ps at tt, 1.68 to 2.71 ps at ss_cold
 and 0.54 to 1.87 ps at ff_hot, with quiet floors of 0.106, 0.082 and
 0.160 ps.
 
+Drawn V-to-I and top
+--------------------
+
+With every leaf drawn and the substrate model taken from the drawn top
+(223.9 Ohm of guard ring resistance, 775.5 fF of n-well junction, four
+isolation boxes), ``make ties`` on commit 3c086ca gave the figures below
+(``BAIL_TIE=N signoff sim signoff/bail.toml jitter --corner C``, the worst
+of the four aggressor delays, lines the worst of the five windows). The
+dirty tie at tt stopped with "timestep too small" at 642.6 ns (node
+vdd_wire) and gave no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tie
+     - jitter_pp_ps
+     - jitter_floor_ps
+     - vdd - vp (mV)
+     - vdd - vss (mV)
+     - vsub - vss peak to peak (mV)
+   * - tt
+     - separate (2)
+     - 4.169
+     - 0.158
+     - 0.077
+     - 2.146
+     - 655
+   * - tt
+     - clean (0)
+     - 4.121
+     - 0.158
+     - 0.163
+     - 2.897
+     - 618
+   * - tt
+     - dirty (1)
+     - failed
+     -
+     -
+     -
+     -
+   * - ss_cold
+     - separate (2)
+     - 5.187
+     - 0.139
+     - 0.064
+     - 1.792
+     - 571
+   * - ss_cold
+     - clean (0)
+     - 6.679
+     - 0.138
+     - 0.142
+     - 2.740
+     - 536
+   * - ss_cold
+     - dirty (1)
+     - 5.666
+     - 0.138
+     - 0.074
+     - 1.963
+     - 666
+   * - ff_hot
+     - separate (2)
+     - 3.126
+     - 0.234
+     - 0.082
+     - 2.212
+     - 706
+   * - ff_hot
+     - clean (0)
+     - 4.629
+     - 0.228
+     - 0.153
+     - 2.387
+     - 668
+   * - ff_hot
+     - dirty (1)
+     - 3.572
+     - 0.231
+     - 0.095
+     - 2.539
+     - 835
+
+The separate tie gives the lowest jitter at ss_cold and ff_hot and is
+within 0.05 ps of the clean tie at tt, so it stays adopted. With one path
+opened at a time at tt on the separate tie, the jitter read 2.00 ps with
+no ring resistance, 4.47 ps at 1 kOhm, 2.85 ps without the well
+capacitance, 0.09 ps without the substrate injection and 3.09 ps without
+the bond wires' inductance. The jitter is higher than in the ties on the schematics, because the
+V-to-I's n-well and box more than double the junction onto vdd and the
+vdd - vss line rises from 0.65 to 2.1 mV at tt, but it keeps a factor of
+about three to the row.
+
 First circuit, NMOS bodies on the substrate
 -------------------------------------------
 

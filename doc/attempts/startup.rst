@@ -66,3 +66,49 @@ ss_cold, from the same command.
 The re-enables now take within 3.5 ns of the first enable, except in
 band 3 at 0.9 V, where the first enable settles at 15.6 ns and the
 re-enables at 31.9 and 25.5 ns.
+
+Drawn V-to-I
+------------
+
+Drawing the V-to-I took the worst point at ss_cold from 48.1 to 57.1 ns
+(band 0, 0.3 V, ``signoff run signoff/bail.toml``). The boost window's end
+moves pbias by 30 to 38 mV, and in band 0 at 0.3 V the loop then needs
+about 20 ns to bring vdd - vp back within the 1 mV that 5 % of frequency
+allows there (Design failures). The boost capacitor CDL2 sets the window,
+and the rows below come from ``signoff sim signoff/bail.toml startup
+--corner ss_cold`` on copies whose V-to-I extraction and schematic had the
+capacitor changed. The first four rows precede the buffer's master latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CDL2
+     - Worst t_osc_ns at ss_cold
+     - Where
+   * - 17 um, Miller capacitor 72 um
+     - 57.06
+     - band 0, 0.3 V, first enable
+   * - 17 um, Miller capacitor 75 um
+     - 56.55
+     - band 0, 0.3 V, after 5 ns low
+   * - 14 um
+     - 51.54
+     - band 0, 0.3 V, after 5 ns low
+   * - 13 um
+     - 51.32
+     - band 0, 0.3 V, after 5 ns low
+   * - 12 um
+     - 51.04
+     - band 0, 0.3 V, after 5 ns low
+   * - 12 um, with the master latch
+     - 50.06
+     - band 3, 0.9 V, after 5 ns low (``signoff run signoff/bail.toml``)
+   * - 12.5 um, with the master latch
+     - 49.02
+     - band 0, 0.3 V, after 5 ns low
+
+A shorter window moves the disturbance earlier for the low control
+points but leaves the high ones short of boost, so the 12.5 um capacitor
+balances the two with about 1 ns to spare. A wider margin needs the
+boost's end to leave the reference alone, for example by switching the
+boost mirrors' gates off pbias and nbias instead of opening their drains.

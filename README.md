@@ -36,60 +36,58 @@ low phase without a runt, and a disabled VCO draws no bias current.
 
 ## Results
 
-The ring, the buffer and the bias are drawn, and every row simulates the
-project's own extraction of them (Layout). The V-to-I is still a
-schematic with estimated wire loads, which is why sign-off reports the
-rows as met on the schematic. Every figure below comes from one run:
-`.ci/run` on a fresh clone of commit 1a164a4 with an empty HOME, which took
-1072 s on 8 cores (the whole sign-off of the VCO 997 s of it). Corners are
-tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V,
-85 C). The range rows run at both temperature ends of every corner and
-show the worse end, and rows with several points show their span.
+The whole VCO is drawn: the four leaves and the top with its guard ring
+(`layout/`). Every row below simulates the leaves from the project's own
+extraction of their layout, and the model row compares the Verilog-A
+model with that circuit. Every figure comes from one run: `.ci/run` on a
+fresh clone of commit 76c668f with an empty HOME, which took 1721 s on 8
+cores and ended SIGNOFF PASS for the whole VCO (`signoff/bail.toml`),
+each drawn leaf and the top. Corners are tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows run at both
+temperature ends of every corner and show the worse end, and rows with
+several points show their worst value or their span.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.1 |  |  | yes |
-| swing at clk | at least 90 % | 105.2 | 108.2 | 103.7 | yes |
-| range_low, f(0.3 V) in the covering band | at most 500 MHz | 389.9 | 404.8 | 379.5 | yes |
-| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1197.2 | 1222.9 | 1183.6 | yes |
-| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.294 to 1.482 | 1.293 to 1.498 | 1.275 to 1.505 | yes |
-| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.47 | 0.90 | 1.74 | yes |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.68 to 2.96 | 1.62 to 4.11 | 0.35 to 1.87 | yes |
-| jitter_stretch | at most 8 ps | 2.96 | 4.11 | 1.87 | yes (stretch) |
-| jitter_floor (own row) | at most 1.5 ps | 0.106 | 0.090 | 0.157 | yes |
-| jitter_drift (own row) | at most 0.3 ps | 0.091 | 0.074 | 0.126 | yes |
-| ring_symmetry | at most 5 % | 4.33 | 3.22 | 4.58 | yes |
-| startup, re-enables included | at most 50 ns | 34.06 | 48.07 | 29.07 | yes |
-| ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | yes |
-| loop_pm | at least 45 deg | 60.07 | 64.49 | 54.81 | yes |
-| power at 800 MHz | at most 1.6 mW | 1.387 |  |  | yes |
-| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 782.3 to 814.6 |  |  | yes |
-| disable_pulse (own row) | at least 40 % | 47.52 | 46.61 | 47.25 | yes |
-| disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | yes |
-| disable_current (own row) | at most 3 uA | 0.613 | 0.483 | 1.625 | yes |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0014 | 0.0012 | 0.0015 | yes |
-| model | at most 3 % | | | | pending, not in CI |
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.5 |  |  | extracted |
+| swing at clk | at least 90 % | 105.1 | 108.1 | 103.6 | extracted |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 391.0 | 406.9 | 380.3 | extracted |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1198.5 | 1227.6 | 1184.3 | extracted |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.297 to 1.483 | 1.298 to 1.505 | 1.277 to 1.505 | extracted |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.59 | 1.02 | 1.73 | extracted |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.41 to 3.43 | 3.20 to 4.91 | 3.04 to 3.11 | extracted |
+| jitter_stretch | at most 8 ps | 3.43 | 4.91 | 3.11 | extracted |
+| jitter_floor (own row) | at most 1.5 ps | 0.157 | 0.140 | 0.234 | extracted |
+| jitter_drift (own row) | at most 0.3 ps | 0.140 | 0.123 | 0.194 | extracted |
+| ring_symmetry | at most 5 % | 4.27 | 3.17 | 4.54 | extracted |
+| startup, re-enables included | at most 50 ns | 39.11 | 49.02 | 36.25 | extracted |
+| ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted |
+| loop_pm | at least 45 deg | 57.31 | 64.43 | 50.69 | extracted |
+| power at 800 MHz | at most 1.6 mW | 1.388 |  |  | extracted |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 783.2 to 817.6 |  |  | extracted |
+| model, worst of 20 points | at most 3 % | 0.855 | 0.621 | 0.686 | model against extracted |
+| disable_pulse (own row) | at least 40 % | 47.78 | 46.77 | 47.59 | extracted |
+| disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | extracted |
+| disable_current (own row) | at most 3 uA | 1.223 | 0.910 | 2.439 | extracted |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0032 | 0.0030 | 0.0034 | extracted |
 
+The drawn cells pass their own configurations in the same run
+(`signoff run signoff/bail_ring.toml`, `bail_buf`, `bail_bias`,
+`bail_vtoi` and `bail_top`): DRC in the kit's KLayout deck, LVS, and a
+row on the extracted block. The top reads 703.3 MHz at 0.6 V in band 1 at
+tt, 636.9 MHz at ss_cold and 789.2 MHz at ff_hot (top_osc_f, 630 to
+823 MHz), about 1.3 % below the VCO built from the leaves' own
+extractions. The VCO covers 47998 um2 with its guard ring.
 
-The drawn cells also pass their own configurations in the same run
-(`signoff run signoff/bail_ring.toml`, `signoff/bail_buf.toml` and
-`signoff/bail_bias.toml`): DRC
-in the kit's KLayout deck, LVS, and their rows on the extracted block.
-The ring alone at 70 uA reads its frequency (ring_alone_f, 550 to
-1000 MHz) and the spread of its five stage delays (ring_alone_spread,
-at most 5 %), and the buffer alone its output swing. The ring covers
-7617 um2 and the buffer 2410 um2.
+The jitter row binds the guard ring on a pin of its own, the tie that
+gave the least jitter at ss_cold and ff_hot in `make ties` on the drawn
+design (Jitter attempts, Drawn V-to-I and top). In the same run the 800
+MHz point lay at 0.671 V in band 1 at tt, 0.731 V at ss_cold and 0.601 V
+at ff_hot. The startup row at ss_cold (49.02 ns against 50) has the least
+margin (Start-up attempts, Drawn V-to-I).
 
-The jitter row binds the guard ring on a pin of its own, the tie that gave
-the least jitter at every corner in ``make ties`` (Jitter attempts,
-Isolated wells). In the same run the 800 MHz point lay at 0.672 V in band 1 at tt,
-0.732 V at ss_cold and 0.601 V at ff_hot. The startup row at ss_cold
-(48.07 ns) has the least margin. The vpstep bench measures 19.4 to 22.6 ps of period for
-each mV held on vdd - vp (``signoff sim signoff/bail.toml vpstep --corner
-tt,ss_cold,ff_hot``).
-
-Parts not built yet and rows not met stand in `signoff/pending` with their
-reason, and `doc/attempts/` records what was tried.
+`signoff/pending`, the list of what is still open, is empty, and
+`doc/attempts/` records what was tried.
 
 ## Pins
 
@@ -176,17 +174,19 @@ after 55 ns, as in the mismatch bench. Below about 550 MHz fewer periods
 fit before 66 ns, and at least one is used. The bench prints each point's
 two frequencies and its error as `f_err_pct`, which the model row holds
 to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600 ns
-without oscillation, two ring runs of 168 and 88 ns, and one model run,
-7.6 CPU minutes at tt (`signoff sim signoff/bail.toml model --corner tt`
-before the bench joined that configuration, 2.5 minutes on four cores).
-Its figures are in the table of results.
+without oscillation, two ring runs of 168 and 88 ns, and one model run.
+Its figures are in the table of results, and its planted fault reruns it
+at every corner, which takes most of the 296 s of the faults check.
 
 The planted fault `tests/faults/tap2_gate_vctrl.patch` wires the gate of
 the tap2 switch to vctrl, in the schematic and in the drawn V-to-I, so the
 current of bands 0 to 2 steps between two strings partway through the
 control span. The model row catches it, because a smooth curve of vdd - vp
-against vctrl no longer follows those bands. On a patched copy the model
-bench at tt read 5.0 %, with three points above 3 %.
+against vctrl no longer follows those bands. In the faults check of the
+CI run named under Results, the patched copy read 4.55 % at tt, 3.45 % at
+ss_cold and 1.71 % at ff_hot. The first planted fault,
+`tests/faults/decode_t1_and.patch`, runs band 1 on band 0's string, and
+osc_tt read 562.7 MHz on its copy in the same run.
 
 `make study` fits the model at tt through the model bench and runs a
 charge-pump PLL around it in every band, with a 50 MHz reference, a divider
@@ -194,16 +194,16 @@ of 16, a 50 uA pump and a second-order loop filter. It writes the control
 voltage at lock and the lock time (the last time vctrl lies more than 2 mV
 from its final value) to `build/study/study.md`.
 
-With the model fitted at tt, the study read as below (`tclsh
-bench/model_study.tcl build/model_tt build/study` on the folder of the tt
-run in the table above, which is what `make study` does after its own fit).
+With the model fitted at tt in the CI run named under Results, the study
+read as below (`tclsh bench/model_study.tcl` on that run's tt folder of
+the model bench, which is what `make study` does after its own fit).
 
 | Band | Target | Control at lock | Lock time |
 |---|---|---|---|
-| 0 | 800 MHz | 0.8296 V | 1.62 us |
-| 1 | 800 MHz | 0.6720 V | 0.89 us |
-| 2 | 800 MHz | 0.5333 V | 0.92 us |
-| 3 | 800 MHz | 0.4217 V | 1.50 us |
+| 0 | 800 MHz | 0.8292 V | 1.62 us |
+| 1 | 800 MHz | 0.6717 V | 0.89 us |
+| 2 | 800 MHz | 0.5330 V | 0.92 us |
+| 3 | 800 MHz | 0.4215 V | 1.50 us |
 
 ## Files
 
