@@ -108,6 +108,7 @@ review: all
 	signoff sim $(CONFIG) vpstep --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) finger --corner tt
 	signoff sim $(CONFIG) pmos_cost --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) poweron --corner tt,ss_cold,ff_hot
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI
 crossings: all

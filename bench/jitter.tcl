@@ -20,21 +20,26 @@ set delays [option BAIL_DELAYS {0 0.3125e-9 0.625e-9 0.9375e-9}]
 # extra bench parameters, such as ring_ohms 0, for the runs that open one path at a time
 set extra [option BAIL_JITTER_PARAMETERS {}]
 
-# the pdn analysis and the record simulated at once, each ngspice on one thread
-set jobs [option BAIL_JOBS 2]
+# the pdn analysis and the two records simulated at once, each ngspice on one thread
+set jobs [option BAIL_JOBS 3]
 
-# one record holds every window: the VCO runs on its own from enable, the quiet window opens at
-# settle, then the aggressor starts and runs 40 ns before the first aggressor window; vctrl recovers
-# from a kick at enable through the pin's 10 kOhm and 10 pF, so 200 ns keeps the quiet drift near 0.15 ps
+# two records: in each the VCO runs on its own from enable and the aggressor runs 40 ns before its
+# first window. The first holds the quiet window, which opens at settle, and the first half of the
+# delays after it; the second holds the other half from settle on, so the bench's longest run is
+# about 550 ns and not the 790 ns of one record of all four. vctrl recovers from a kick at enable
+# through the pin's 10 kOhm and 10 pF, so 200 ns keeps the quiet drift near 0.15 ps
 set settle [option BAIL_SETTLE 200e-9]
 set lead 40e-9
 set gap 20e-9
 set periods 64
 set span [expr {1.1 * $periods / 800e6}]
 
+set half [expr {([llength $delays] + 1) / 2}]
 set aggressor_start [expr {$settle + $span + 2e-9}]
-set segments [aggressor::plan $aggressor_start $delays $lead $gap $span]
-set stop [expr {[aggressor::end $segments] + 2e-9}]
+set records [list [list record_1 [aggressor::plan $aggressor_start [lrange $delays 0 $half-1] $lead $gap $span]]]
+if {$half < [llength $delays]} {
+    lappend records [list record_2 [aggressor::plan [expr {$settle + 2e-9}] [lrange $delays $half end] $lead $gap $span]]
+}
 set still {"vdrive drive_source 0 0"}
 
 # jitter, drift and the one-period averages of the 64 periods from opens on
@@ -82,13 +87,18 @@ if {[info exists ::env(BAIL_CONTROL)] && $::env(BAIL_CONTROL) ne ""} {
 puts [format "control_v = %.4f" $control]
 lappend base control $control
 
-# impedance of the die's vdd to vss in its package, and the record
+# impedance of the die's vdd to vss in its package, and the records
 set decks [list [vco::deck pdn package.spice [concat $base {pdn_ac 1}] \
     "op\nac dec 100 1meg 3g\nlet impedance = mag(v(vdd) - v(vss))\nwrdata pdn.txt impedance" $still]]
-lappend decks [vco::deck record package.spice $base \
-    "tran 5p $stop\nwrdata record.txt v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub) v(vctrl)" [aggressor::drive_lines $segments]]
-puts [format "tie %d; enable at 2 ns, quiet window from %.1f ns, aggressor from %.1f ns, first aggressor window %.0f ns after it, record to %.1f ns" \
-    $tie [expr {$settle * 1e9}] [expr {$aggressor_start * 1e9}] [expr {$lead * 1e9}] [expr {$stop * 1e9}]]
+foreach record $records {
+    lassign $record name segments
+    set stop [expr {[aggressor::end $segments] + 2e-9}]
+    lappend decks [vco::deck $name package.spice $base \
+        "tran 5p $stop\nwrdata $name.txt v(clk) v(vss) v(vdd) v(xvco.vp) v(vsub) v(vctrl)" [aggressor::drive_lines $segments]]
+    puts [format "tie %d; %s: enable at 2 ns, aggressor from %.1f ns, first aggressor window %.0f ns after it, record to %.1f ns" \
+        $tie $name [expr {[lindex $segments 0 0] * 1e9}] [expr {$lead * 1e9}] [expr {$stop * 1e9}]]
+}
+puts [format "quiet window from %.1f ns in record_1" [expr {$settle * 1e9}]]
 vco::run_all $decks $jobs
 
 set rows [measure::read_table [file join [vco::setting DIR] pdn.txt] 2]
@@ -96,45 +106,54 @@ lassign [measure::resonance [measure::column $rows 0] [measure::column $rows 1]]
 puts [format "pdn_resonance_mhz = %.1f" [expr {$centre / 1e6}]]
 puts [format "pdn_q = %.2f" $quality]
 
-set rows [measure::read_table [file join [vco::setting DIR] record.txt] 7]
-set times {}
-set clock {}
-set supply {}
-set control_line {}
-set pin {}
-set substrate {}
-foreach row $rows {
-    lassign $row time clk vss vdd vp vsub vctrl
-    lappend times $time
-    lappend clock [expr {$clk - $vss}]
-    lappend supply [expr {$vdd - $vss}]
-    lappend control_line [expr {$vdd - $vp}]
-    lappend pin [expr {$vctrl - $vss}]
-    lappend substrate [expr {$vsub - $vss}]
+# the columns of a record as differences to the die's vss
+proc read_record {name} {
+    set rows [measure::read_table [file join [vco::setting DIR] $name.txt] 7]
+    set columns [dict create]
+    foreach row $rows {
+        lassign $row time clk vss vdd vp vsub vctrl
+        dict lappend columns times $time
+        dict lappend columns clock [expr {$clk - $vss}]
+        dict lappend columns supply [expr {$vdd - $vss}]
+        dict lappend columns control [expr {$vdd - $vp}]
+        dict lappend columns pin [expr {$vctrl - $vss}]
+        dict lappend columns substrate [expr {$vsub - $vss}]
+    }
+    return $columns
 }
-unset rows
 
-set quiet [measure_window $times $clock $supply $control_line $pin $substrate $settle]
-if {[dict get $quiet last] >= $aggressor_start} {
-    error "jitter: the quiet window runs to [dict get $quiet last] s, past the aggressor's start"
+proc window {columns opens} {
+    return [measure_window [dict get $columns times] [dict get $columns clock] [dict get $columns supply] \
+        [dict get $columns control] [dict get $columns pin] [dict get $columns substrate] $opens]
 }
-puts [format "quiet window, aggressor still: 64 periods from %.3f to %.3f ns at %.2f MHz" \
-    [expr {[dict get $quiet first] * 1e9}] [expr {[dict get $quiet last] * 1e9}] [expr {[dict get $quiet frequency] / 1e6}]]
-puts [format "jitter_floor_ps = %.3f" [expr {[dict get $quiet jitter] * 1e12}]]
-puts [format "drift_ps = %.3f" [expr {[dict get $quiet drift] * 1e12}]]
-report_lines $quiet
 
 set index 0
-foreach segment $segments {
-    lassign $segment start delay opens count
-    set result [measure_window $times $clock $supply $control_line $pin $substrate $opens]
-    set ends [expr {$start + $count * 20e-9}]
-    if {[dict get $result last] >= $ends} {
-        error "jitter: window $index runs to [dict get $result last] s, past its train's end at $ends s"
+foreach record $records {
+    lassign $record name segments
+    set columns [read_record $name]
+    if {$name eq "record_1"} {
+        set quiet [window $columns $settle]
+        if {[dict get $quiet last] >= $aggressor_start} {
+            error "jitter: the quiet window runs to [dict get $quiet last] s, past the aggressor's start"
+        }
+        puts [format "quiet window, aggressor still: 64 periods from %.3f to %.3f ns at %.2f MHz" \
+            [expr {[dict get $quiet first] * 1e9}] [expr {[dict get $quiet last] * 1e9}] [expr {[dict get $quiet frequency] / 1e6}]]
+        puts [format "jitter_floor_ps = %.3f" [expr {[dict get $quiet jitter] * 1e12}]]
+        puts [format "drift_ps = %.3f" [expr {[dict get $quiet drift] * 1e12}]]
+        report_lines $quiet
     }
-    puts [format "aggressor delay %.4f ns: 64 periods from %.3f to %.3f ns at %.2f MHz" [expr {$delay * 1e9}] \
-        [expr {[dict get $result first] * 1e9}] [expr {[dict get $result last] * 1e9}] [expr {[dict get $result frequency] / 1e6}]]
-    puts [format "jitter_pp_ps = %.3f" [expr {[dict get $result jitter] * 1e12}]]
-    report_lines $result
-    incr index
+    foreach segment $segments {
+        lassign $segment start delay opens count
+        set result [window $columns $opens]
+        set ends [expr {$start + $count * 20e-9}]
+        if {[dict get $result last] >= $ends} {
+            error "jitter: window $index runs to [dict get $result last] s, past its train's end at $ends s"
+        }
+        puts [format "aggressor delay %.4f ns (%s): 64 periods from %.3f to %.3f ns at %.2f MHz" [expr {$delay * 1e9}] \
+            $name [expr {[dict get $result first] * 1e9}] [expr {[dict get $result last] * 1e9}] [expr {[dict get $result frequency] / 1e6}]]
+        puts [format "jitter_pp_ps = %.3f" [expr {[dict get $result jitter] * 1e12}]]
+        report_lines $result
+        incr index
+    }
+    unset columns
 }

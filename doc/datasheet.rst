@@ -44,6 +44,13 @@ Devices               sg13_lv MOS, rppd and rsil resistors, MIM capacitors
 Each band covers 500 MHz to 1 GHz with margin at every corner. With en
 low the ring stops, clk is held low and the bias is off.
 
+After power-up with en low, the buffer's master latch can start set.
+clk is then still held low, but the buffer rests at its trip point and
+draws 124.65 uA at tt, 16.35 uA at ss_cold and 383.7 uA at ff_hot until en
+has been high once (``signoff sim signoff/bail.toml poweron --corner
+tt,ss_cold,ff_hot``, Design review, case 20). A chip that needs the
+disabled current from power-up must pulse en once.
+
 Integration
 -----------
 
@@ -102,11 +109,11 @@ The pass device and the slaves share L = 0.5 um, so each must stay in
 saturation with little voltage across it. At 0.9 V control on a 1.08 V
 supply the pass device has 0.18 V across it. At ss_cold in band 3, the
 highest current, the headroom bench reads 0.180 V across the pass device
-with a VSG of 0.548 V, and 0.119 V across the slaves, whose shared rail
-rises to 0.961 V. In band 0 at the same control the slaves keep 0.240 V
-(``signoff sim signoff/bail.toml headroom --corner ss_cold --schematic``,
-on the schematics, because the bench probes the string's top node, which
-the drawn V-to-I's extraction does not name). The slaves are then close
+with a VSG of 0.548 V, and 0.118 V across the slaves, whose shared rail
+rises to 0.962 V. In band 0 at the same control the slaves keep 0.239 V
+(``signoff sim signoff/bail.toml headroom --corner ss_cold``, on the
+extracted V-to-I, whose layout names the string's top node for this
+bench). The slaves are then close
 to the edge of saturation, so the mirror ratio moves with vctrl, and the
 model is joined at vp, which carries no DC current, to keep that movement
 out of its error.
@@ -148,14 +155,13 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench once at the
 crossings of process, supply, temperature and passives that the
-specification's ranges allow, and writes what each printed to the
-Crossings document. It was last run before the bias and the V-to-I were
-drawn, on their schematics and the extracted ring and buffer, and every
-block worked at every crossing: the
-reference starts with a current ratio of 1.000, the V-to-I loop keeps at
-least 58.7 degrees of phase margin (ss at 1.32 V and -20 C), the string
-top follows vctrl within 0.6 mV, the ring oscillates from 30 uA per slave
-at every crossing, and clk swings at least 103.5 % of the supply.
+specification's ranges allow, on the extraction of every drawn leaf, and
+writes what each printed to the Crossings document. Every block worked at
+every crossing: the reference starts with a current ratio of 1.000, the
+V-to-I loop keeps at least 53.2 degrees of phase margin (ss at 1.32 V and
+-20 C), the string top follows vctrl within 0.51 mV, the ring oscillates
+from 30 uA per slave at every crossing (20 uA starts it only at the fast
+ones and sf), and clk swings at least 103.5 % of the supply.
 
 Layout
 ------

@@ -35,7 +35,7 @@ First review
      - The amplifier output stopped at vdd - 0.4 V, so at ff, 85 C, band 0, 0.3 V the loop railed.
      - blocks range_low, kvco, loop_pm
      - The second stage is a PMOS common source with a degenerated NMOS sink, and reaches within 0.28 V of vdd.
-     - ``signoff sim signoff/bail.toml headroom --corner ff_hot``: string top within 0.22 mV of vctrl, vdd - vp 0.277 V at band 0, 0.3 V. At ss_cold vdd - vp is at most 0.548 V.
+     - ``signoff sim signoff/bail.toml headroom --corner ff_hot`` on the extracted V-to-I: string top within 0.22 mV of vctrl, vdd - vp 0.277 V at band 0, 0.3 V. At ss_cold vdd - vp is at most 0.548 V.
    * - 4
      - The mirror's gate charge could not be slewed in time, and start-up and phase margin could not both hold.
      - blocks startup or loop_pm
@@ -152,7 +152,7 @@ circuit's enable and disable.
    * - 17
      - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
      - a time-out fails CI
-     - Every bench runs its independent points as one-thread simulations side by side. The jitter bench takes its quiet window and its four aggressor windows from one record, so its first 200 ns are simulated once. ``.ci/run`` prints its time at every landing.
+     - Every bench runs its independent points as one-thread simulations side by side. The jitter bench takes its quiet window and two aggressor windows from one record and the other two from a second record simulated beside it, so that its longest run is 552 ns and not 792 ns. ``.ci/run`` prints its time at every landing.
      - ``.ci/run`` on a fresh clone of commit 76c668f with an empty HOME, with every leaf drawn, the model bench and both planted circuit faults in the whole VCO's sign-off,: 1721 s on 8 cores, of which the whole VCO's rows took 1287 s and its faults 296 s. Running the six configurations side by side (on commit ee128d5) took 1799 s, because the leaves' runs slowed the whole VCO's rows by more than they saved, so they run one after another. The same serial run on commit b64e125 then took 1860 s (the whole VCO's rows 1455 s), so the run time varies by about 8 % between runs on this machine and sits at the 30 minute mark. On commit 1a164a4, before the V-to-I, the top and the model joined: 1072 s, the whole VCO's sign-off 997 s of it. Before the merged extraction, on commit 1f45bac: 1692 s on 8 cores, of which the whole VCO's sign-off took 1617 s and its planted fault 29 s. The jitter bench is the longest serial job (about 1070 s of the run at each corner, with every core shared).
    * - 18
      - The start pulse and the boost window are RC timers that nothing discharged while en was low. At ss_cold, band 0, 0.3 V, en low for 10 ns gave a second start of 71.1 ns with no boost.
@@ -164,3 +164,8 @@ circuit's enable and disable.
      - a false edge and a disabled current
      - While run is low the buffer's self-bias path is opened by a transmission gate and its input is held at vss. The disable bench drops en at eight phases of one period.
      - The disable bench reads 0.634, 0.509 and 1.636 uA at tt, ss_cold and ff_hot from 90 to 100 ns after en falls (the project's own row, at most 3 uA), and 0.61 uA on the drawn buffer at tt. The first buffer drew 23.4 uA on the same bench at tt.
+   * - 20
+     - At power-up with en low, the buffer's master latch may start set. m = en + m.o1 then holds, run stays high, the buffer rests self-biased at its trip point with o1 at mid level, and nothing clears m until en has been high once.
+     - a disabled current from power-up; open
+     - Not built. A PMOS leaker from vdd to mb, gated by en (0.3 um by 0.3 um), makes holding m need o1 above about 0.7 of vdd, so that m clears from the mid level at every corner; on the extracted circuit it kept the disable bench's narrowest pulse at 46.72 % or more in scans of 50 phases at ss_cold and ff_hot. It also made the start-up at ss_cold, band 0, 0.3 V, enabled again after 5 ns low, take 51.39 ns against 49.02 ns (``signoff sim signoff/bail.toml startup --corner ss_cold``), over the 50 ns row, because the buffer then restarts from its grounded input, so it waits on a faster start-up.
+     - ``signoff sim signoff/bail.toml poweron --corner tt,ss_cold,ff_hot`` (``make review``) on the extracted circuit, latch started set: 124.65, 16.35 and 383.7 uA with en low; started clear: 1.25, 0.90 and 2.48 uA. With the leaker: 1.25, 0.90 and 2.48 uA in both states.

@@ -442,3 +442,17 @@ so strips are now matched on the overlap of their extents too. The wider
 Miller capacitor later brought the V-to-I's vss pad within 1.64 um of its
 plate (TM1.b) and the bias lines within 2 um of a supply pad (TM2.b); the
 pad moved 1.5 um and the bias lines now follow the V-to-I's position.
+
+Master latch at power-up
+------------------------
+
+A power-up bench (``bench/poweron.spice``) starts the whole VCO with en
+low and the buffer's master latch set. The latch holds while o1 is high,
+the buffer then rests at its own trip point with o1 at mid level, and the
+hold does not release: the disabled VCO drew 124.65, 16.35 and 383.7 uA
+at tt, ss_cold and ff_hot until en is raised once (``signoff sim
+signoff/bail.toml poweron --corner tt,ss_cold,ff_hot``). The cause is that
+the latch's o1 input trips below the buffer's own trip point at every
+corner. A PMOS leaker on mb, gated by en, clears it at every corner, but
+it lengthens the start-up at ss_cold past the 50 ns row, so it is not yet
+built (Design review, case 20).

@@ -71,15 +71,6 @@ proc drop {net x y} {
     rect via2 [expr {$x - 0.1}] [expr {$track($net) - 0.1}] [expr {$x + 0.1}] [expr {$track($net) + 0.1}]
     lappend span($net) $x
 }
-# via1 on a contact column, led 0.45 um out of the diffusion on the side away from the gate contacts
-proc tap_out {x yedge dir} {
-    set y [expr {$yedge + 0.25 * $dir}]
-    set y1 [expr {$yedge - 0.1 * $dir}]
-    set y2 [expr {$yedge + 0.45 * $dir}]
-    rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    return $y
-}
 # the gate pad's via1: on the pad of a long gate, side from its centre, else led sideways to x + side * 0.9
 proc gate_out {x ypad l side} {
     if {$l >= 1} {
@@ -205,18 +196,10 @@ fill_pad 46 14
 
 # supply fill on Metal1 to TopMetal1 over the wells, tied to the vss strap at its right end and
 # through the layers at the four corners
-set ties [list [expr {$wL + 3}] [expr {$wB + 3}] [expr {$wR - 3}] [expr {$wB + 3}] \
-    [expr {$wL + 3}] [expr {$wT - 3}] [expr {$wR - 3}] [expr {$wT - 3}]]
-foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
-fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
-restore
+supply_fill $wL $wB $wR $wT [corner_ties $wL $wB $wR $wT]
 joined {
     stack 1 5 34.0 $yVss
     topvia 34.0 $yVss
-}
-foreach {x y} $ties {
-    stack 1 5 $x $y
-    topvia $x $y
 }
 
 # labels

@@ -198,15 +198,7 @@ joined { rect m6 -8.0 -17.34 28.0 -15.7 }
 
 # supply fill on Metal1 to TopMetal1 over the wells, joined to the vss plate on Metal5 and tied
 # through the layers at the four corners
-set ties [list [expr {$wL + 3}] [expr {$wB + 3}] [expr {$wR - 3}] [expr {$wB + 3}] \
-    [expr {$wL + 3}] [expr {$wT - 3}] [expr {$wR - 3}] [expr {$wT - 3}]]
-foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
-fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
-restore
-foreach {x y} $ties {
-    stack 1 5 $x $y
-    topvia $x $y
-}
+supply_fill $wL $wB $wR $wT [corner_ties $wL $wB $wR $wT]
 
 # labels
 foreach s {1 2 3 4 5} { pin [lindex $node $s] m2 $xc($s) -5.9 }

@@ -313,42 +313,29 @@ mim cdl2 9.5 0.25 12.5
 mim cdl1 26.5 -2.0 10
 rect m5 $cdR $cdB $ccL $cdT
 
-# a via stack from a track up to a MIM's TopMetal1 through a Metal5 island off its plate
-proc topplate {net x ymim} {
+# a via stack from a net's Metal3 track up to Metal5 at x, and on to TopMetal1 through a Metal5
+# island off the MIMs' plates unless told to stop there; returns the track's y
+proc track_up {net x {topmetal 1}} {
     global track span
     set t $track($net)
     cut via3 $x $t
     wire m3 $net [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
     wire m4 $net [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
     cut via4 $x $t
-    topvia $x $t
+    if {$topmetal} { topvia $x $t }
+    lappend span($net) $x
+    return $t
+}
+# the timer capacitors' plates from above or below, CZ's from its left side
+foreach {net x ymim} {dl2a 9.5 5.0 dl1a 26.5 1.5} {
+    set t [track_up $net $x]
     rect m6 [expr {$x - 0.82}] [expr {min($t, $ymim) - 0.82}] [expr {$x + 0.82}] [expr {max($t, $ymim) + 0.82}]
-    lappend span($net) $x
 }
-topplate dl2a 9.5 5.0
-topplate dl1a 26.5 1.5
-proc sideplate {net x xmim} {
-    global track span
-    set t $track($net)
-    cut via3 $x $t
-    wire m3 $net [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
-    wire m4 $net [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
-    cut via4 $x $t
-    topvia $x $t
-    rect m6 [expr {$x - 0.65}] [expr {$t - 0.82}] $xmim [expr {$t + 0.82}]
-    lappend span($net) $x
-}
-sideplate cz 96.5 [expr {$ccL + 2.0}]
+set t [track_up cz 96.5]
+rect m6 [expr {96.5 - 0.65}] [expr {$t - 0.82}] [expr {$ccL + 2.0}] [expr {$t + 0.82}]
 
 # vp up into its plate
-foreach x {111.5 131.5} {
-    set t $track(vp)
-    cut via3 $x $t
-    wire m3 vp [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
-    wire m4 vp [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
-    cut via4 $x $t
-    lappend span(vp) $x
-}
+foreach x {111.5 131.5} { track_up vp $x 0 }
 
 # vss up into the timer MIMs' plate, vdd from the n+ strap down onto CD's TopMetal1
 foreach x {9.5 26.5} { stack 1 4 $x $yVss ; cut via4 $x $yVss ; rect m5 [expr {$x - 0.2}] [expr {$yVss - 0.2}] [expr {$x + 0.2}] [expr {$yVss + 0.2}] }
@@ -422,12 +409,8 @@ set ties {}
 foreach x {5 45 90 140 172} { lappend ties $x 59.5 }
 set yTie [expr {2.0 * floor(($wB + 3.0) / 2.0) + 1.0}]
 foreach x {5 50 95 135 175} { lappend ties $x $yTie }
-foreach layer {m1 m2 m3 m4 m5} { fill $layer $wL $wB $wR $wT 1.5 0.5 $ties }
-fill m6 $wL $wB $wR $wT 1.7 2.0 $ties
-restore
+supply_fill $wL $wB $wR $wT $ties
 foreach {x y} $ties {
-    stack 1 5 $x $y
-    topvia $x $y
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
 foreach x {5 50 95 135 175} { rect m1 [expr {$x - 0.5}] [expr {$wB + 0.31}] [expr {$x + 0.5}] $yTie }
@@ -440,6 +423,8 @@ pin gate m1 $pc [expr {$yP + 0.35}]
 foreach net {vp en band1 band0 vctrl pbias nbias} {
     pin $net m3 [expr {[tcl::mathfunc::min {*}$span($net)]}] $track($net)
 }
+# the string's top is no pin, but named for the headroom bench, which probes it
+pin top m3 [expr {[tcl::mathfunc::min {*}$span(top)]}] $track(top)
 
 # spacing of the signal wires on Metal2 to Metal4, which no general check here sees before LVS
 set bad 0

@@ -159,6 +159,33 @@ proc restore {} {
     }
 }
 
+# via1 on a contact column, led 0.45 um out of the diffusion on the side away from the gate contacts
+proc tap_out {x yedge dir} {
+    set y [expr {$yedge + 0.25 * $dir}]
+    set y1 [expr {$yedge - 0.1 * $dir}]
+    set y2 [expr {$yedge + 0.45 * $dir}]
+    rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    return $y
+}
+
+# the four corners of a box, 3 um inside it, as the ties of a supply fill
+proc corner_ties {x1 y1 x2 y2} {
+    return [list [expr {$x1 + 3}] [expr {$y1 + 3}] [expr {$x2 - 3}] [expr {$y1 + 3}] \
+        [expr {$x1 + 3}] [expr {$y2 - 3}] [expr {$x2 - 3}] [expr {$y2 - 3}]]
+}
+
+# supply fill on Metal1 to TopMetal1 over a box, tied through the layers at each point of ties
+proc supply_fill {x1 y1 x2 y2 ties} {
+    foreach layer {m1 m2 m3 m4 m5} { fill $layer $x1 $y1 $x2 $y2 1.5 0.5 $ties }
+    fill m6 $x1 $y1 $x2 $y2 1.7 2.0 $ties
+    restore
+    foreach {x y} $ties {
+        stack 1 5 $x $y
+        topvia $x $y
+    }
+}
+
 # a via of type via1 .. via4 (0.2 um square) centred on x y, with a 0.4 um pad of the metal below and
 # above (0.16 um2, over the 0.144 um2 minimum area of a stacked via's lone pads)
 proc via {n x y} {

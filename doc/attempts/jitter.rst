@@ -3,15 +3,20 @@ Jitter attempts
 
 The row asks for 15 ps peak to peak over 64 periods at 800 MHz with the
 pad drivers switching. The jitter bench finds the 800 MHz control and
-simulates one record. The VCO runs on its own from enable, and its quiet
-window (aggressor held still) opens at ``BAIL_SETTLE`` (200 ns) and gives
-the floor and the drift. The aggressor then starts and runs 40 ns before
-the first aggressor window. Each of the four aggressor delays has a
-segment of whole 20 ns drive periods with its own pulse train, shifted by
-that delay, and its window opens 20 ns plus the largest delay into the
-segment (the first 40 ns). Every window gives the spread of one-period
-averages of vdd - vp, vdd - vss and vctrl - vss, the lines of the jitter
-budget.
+simulates two records at once. In each the VCO runs on its own from
+enable. The first record's quiet window (aggressor held still) opens at
+``BAIL_SETTLE`` (200 ns) and gives the floor and the drift; the aggressor
+then starts and runs 40 ns before the first aggressor window. The second
+record starts its aggressor at ``BAIL_SETTLE``. Each record holds half of
+the four aggressor delays, each with a segment of whole 20 ns drive
+periods and its own pulse train, shifted by that delay, and its window
+opens 20 ns plus the record's largest delay into the segment (the first
+40 ns). Every window gives the spread of one-period averages of vdd - vp,
+vdd - vss and vctrl - vss, the lines of the jitter budget. The ties in
+the section Drawn V-to-I and top were run with all four delays
+in one record of 790 ns; the bench was split for the sign-off's time,
+and at ss_cold the worst delay reads the same 4.909 ps either way
+(``signoff sim signoff/bail.toml jitter --corner ss_cold``).
 
 The runs in the sections below were made before the bench took every
 window from one record. They simulated one record for the quiet run and
