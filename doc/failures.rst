@@ -327,6 +327,18 @@ every corner (159 s for both faults), to the ring's own configuration,
 where the ring alone shows it in 40 ns. ``.ci/run`` on a fresh clone of
 commit 1f45bac then took 1692 s.
 
+With every leaf drawn and the model bench in the sign-off, ``.ci/run``
+took 1721 s on commit 76c668f and 1860 s on commit b64e125, at the 30
+minute mark. The jitter bench then ran its quiet window and four aggressor
+windows in one record of 792 ns at 5 ps steps, the longest serial
+simulation of the run, which shared the cores with every other bench for
+most of its time (about 1070 s at each corner). The bench now splits its
+windows between two records simulated at once, the second starting its
+aggressor at the end of the settle: at ss_cold alone it took 343 s
+against 469 s, for 98 s more CPU, with the worst delay at the same
+4.909 ps (``signoff sim signoff/bail.toml jitter --corner ss_cold``), and
+``.ci/run`` on commit 4d32378 took 1544 s.
+
 Each whole-VCO run still cost about half as much again as on the
 schematics, because sign-off's extraction gives the ring's slave array
 as 74 devices of one finger each and the kit's PSP model is evaluated for
