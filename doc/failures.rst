@@ -468,3 +468,17 @@ the latch's o1 input trips below the buffer's own trip point at every
 corner. A PMOS leaker on mb, gated by en, clears it at every corner, but
 it lengthens the start-up at ss_cold past the 50 ns row, so it is not yet
 built (Design review, case 20).
+
+Figures that moved between builds
+---------------------------------
+
+Two ``.ci/run`` runs of the same design (commits 4d32378 and 44d0af5,
+which differ only in documents) read the jitter row at ff_hot as 2.97 to
+3.12 ps and as 1.11 to 2.16 ps, and other rows in their last digit. Their
+extractions held the same devices and capacitors, but Magic wrote the
+coupling capacitors in a different order in each build, and the
+simulations' results moved with the order; the jitter row, the worst of
+four windows whose phase against the aggressor shifts with any change,
+moved most. ``layout/extract.tcl`` now writes every capacitor with its
+nodes in sorted order, sorts the list and renumbers it, so that one layout
+gives the same netlist byte for byte; two builds from scratch were compared.

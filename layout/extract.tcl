@@ -41,6 +41,30 @@ set text [string map {# {}} [read $handle]]
 close $handle
 # the kit's MOS subcircuits add estimated junctions unless told the layout gives them
 regsub -all -line {^(X\S* .* sg13_(lv|hv)_(n|p)mos .*)$} $text {\1 pre_layout=0} text
+# Magic writes the coupling capacitors in an order that changes from one build to the next, and what
+# the simulations read moves with it; each is written with its nodes in sorted order, the list
+# sorted and renumbered, so that one layout always gives the same netlist
+set caps {}
+set kept {}
+foreach line [split $text \n] {
+    if {[regexp {^C\S* (\S+) (\S+) (\S+)(.*)$} $line - a b value rest]} {
+        lappend caps [string trimright "[join [lsort [list $a $b]] { }] $value$rest"]
+    } else {
+        lappend kept $line
+    }
+}
+set index 0
+set sorted {}
+foreach cap [lsort -dictionary $caps] {
+    lappend sorted "C$index $cap"
+    incr index
+}
+set end [lsearch -exact $kept .ends]
+if {$end < 0} {
+    puts "extract: no .ends in build/pex/${cell}_magic.spice"
+    exit 1
+}
+set text [join [linsert $kept $end {*}$sorted] \n]
 if {![regsub -line "^\\.subckt $cell\\M.*\$" $text ".subckt $cell [string trim $ports]" text]} {
     puts "extract: no subcircuit $cell in build/pex/${cell}_magic.spice"
     exit 1
