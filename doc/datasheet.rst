@@ -123,7 +123,7 @@ substrate, with only the control path in PMOS. Its jitter read 221 ps at
 tt, 288 ps at ss_cold and 196 ps at ff_hot against the 15 ps row, because
 the substrate followed the pad drivers' ground by about 0.7 V and reached
 every NMOS body and resistor body. With the isolated wells and the whole
-VCO drawn, the same row reads 1.30 to 4.91 ps (Performance).
+VCO drawn, the same row reads 1.11 to 4.91 ps (Performance).
 
 Ties
 ----
@@ -230,7 +230,7 @@ Performance
 -----------
 
 The figures below come from one run, ``.ci/run`` on a fresh clone of
-commit 4d32378 with an empty HOME, which took 1544 s on 8 cores and ended
+commit 2ba3442 with an empty HOME, which took 2089 s on 8 cores and ended
 SIGNOFF PASS for the whole VCO, every leaf and the top. Every row
 simulates the four leaves from their extracted layout; the fixtures'
 kit inverters are schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss,
@@ -255,7 +255,7 @@ their worst value or their span.
      - extracted
    * - swing at clk
      - at least 90 %
-     - 105.2
+     - 105.1
      - 108.1
      - 103.6
      - extracted
@@ -285,27 +285,27 @@ their worst value or their span.
      - extracted
    * - jitter, 64 periods, aggressor running, own-pin tie
      - at most 15 ps
-     - 1.30 to 2.94
-     - 1.37 to 4.91
-     - 2.97 to 3.12
+     - 1.29 to 2.94
+     - 1.38 to 4.91
+     - 1.11 to 2.16
      - extracted
    * - jitter_stretch
      - at most 8 ps
      - 2.94
      - 4.91
-     - 3.12
+     - 2.16
      - extracted
    * - jitter_floor (own row)
      - at most 1.5 ps
      - 0.156
      - 0.140
-     - 0.234
+     - 0.236
      - extracted
    * - jitter_drift (own row)
      - at most 0.3 ps
      - 0.140
      - 0.123
-     - 0.194
+     - 0.196
      - extracted
    * - ring_symmetry
      - at most 5 %
@@ -328,7 +328,7 @@ their worst value or their span.
    * - loop_pm
      - at least 45 deg
      - 57.31
-     - 64.42
+     - 64.43
      - 50.69
      - extracted
    * - power at 800 MHz
@@ -347,7 +347,7 @@ their worst value or their span.
      - at most 3 %
      - 0.855
      - 0.621
-     - 0.686
+     - 0.687
      - model against extracted
    * - disable_pulse (own row)
      - at least 40 %

@@ -153,7 +153,7 @@ circuit's enable and disable.
      - The first circuit took 116 CPU minutes, 15 minutes on 8 cores, with the jitter bench's search, quiet run and four delays in one serial job, before extraction and the longer window were added.
      - a time-out fails CI
      - Every bench runs its independent points as one-thread simulations side by side. The jitter bench takes its quiet window and two aggressor windows from one record and the other two from a second record simulated beside it, so that its longest run is 552 ns and not 792 ns. ``.ci/run`` prints its time at every landing.
-     - ``.ci/run`` on a fresh clone of commit 4d32378 with an empty HOME, with the jitter bench in two records: 1544 s on 8 cores, of which the whole VCO's rows took 1183 s and its faults 242 s; the jitter bench took about 615 s at each corner and ended about 330 s before the last row. Before, on a fresh clone of commit 76c668f with an empty HOME, with every leaf drawn, the model bench and both planted circuit faults in the whole VCO's sign-off,: 1721 s on 8 cores, of which the whole VCO's rows took 1287 s and its faults 296 s. Running the six configurations side by side (on commit ee128d5) took 1799 s, because the leaves' runs slowed the whole VCO's rows by more than they saved, so they run one after another. The same serial run on commit b64e125 then took 1860 s (the whole VCO's rows 1455 s), so the run time varies by about 8 % between runs on this machine and sits at the 30 minute mark. On commit 1a164a4, before the V-to-I, the top and the model joined: 1072 s, the whole VCO's sign-off 997 s of it. Before the merged extraction, on commit 1f45bac: 1692 s on 8 cores, of which the whole VCO's sign-off took 1617 s and its planted fault 29 s. With one record, the jitter bench was the longest serial job (about 1070 s of the run at each corner, with every core shared).
+     - ``.ci/run`` on fresh clones with an empty HOME of the same design: 2089 s on commit 2ba3442 (the whole VCO's rows 1645 s, its faults 302 s) and 1759 s on commit 44d0af5 (rows 1364 s, faults 273 s), so the host's speed moves the time across the 30 minute mark; a whole-VCO deck run alone took 26 to 38 s within minutes. On commit 4d32378, with the jitter bench in two records: 1544 s on 8 cores, of which the whole VCO's rows took 1183 s and its faults 242 s; the jitter bench took about 615 s at each corner and ended about 330 s before the last row. Before, on a fresh clone of commit 76c668f with an empty HOME, with every leaf drawn, the model bench and both planted circuit faults in the whole VCO's sign-off,: 1721 s on 8 cores, of which the whole VCO's rows took 1287 s and its faults 296 s. Running the six configurations side by side (on commit ee128d5) took 1799 s, because the leaves' runs slowed the whole VCO's rows by more than they saved, so they run one after another. The same serial run on commit b64e125 then took 1860 s (the whole VCO's rows 1455 s), so the run time varies by about 8 % between runs on this machine and sits at the 30 minute mark. On commit 1a164a4, before the V-to-I, the top and the model joined: 1072 s, the whole VCO's sign-off 997 s of it. Before the merged extraction, on commit 1f45bac: 1692 s on 8 cores, of which the whole VCO's sign-off took 1617 s and its planted fault 29 s. With one record, the jitter bench was the longest serial job (about 1070 s of the run at each corner, with every core shared).
    * - 18
      - The start pulse and the boost window are RC timers that nothing discharged while en was low. At ss_cold, band 0, 0.3 V, en low for 10 ns gave a second start of 71.1 ns with no boost.
      - blocks startup after a short disable

@@ -337,7 +337,11 @@ windows between two records simulated at once, the second starting its
 aggressor at the end of the settle: at ss_cold alone it took 343 s
 against 469 s, for 98 s more CPU, with the worst delay at the same
 4.909 ps (``signoff sim signoff/bail.toml jitter --corner ss_cold``), and
-``.ci/run`` on commit 4d32378 took 1544 s.
+``.ci/run`` on commit 4d32378 took 1544 s. The same work took 1759 s and
+2089 s in two later runs (commits 44d0af5 and 2ba3442), with every bench
+slower alike, so the run time still depends on the host and is not yet
+held below 30 minutes; that needs the whole-VCO runs themselves to be
+cheaper, and most of each is the 55 ns that start-up is given.
 
 Each whole-VCO run still cost about half as much again as on the
 schematics, because sign-off's extraction gives the ring's slave array

@@ -40,8 +40,8 @@ The whole VCO is drawn: the four leaves and the top with its guard ring
 (`layout/`). Every row below simulates the leaves from the project's own
 extraction of their layout, and the model row compares the Verilog-A
 model with that circuit. Every figure comes from one run: `.ci/run` on a
-fresh clone of commit 4d32378 with an empty HOME, which took 1544 s on 8
-cores and ended SIGNOFF PASS for the whole VCO (`signoff/bail.toml`),
+fresh clone of commit 2ba3442 with an empty HOME, which took 2089 s on 8
+cores (Run time, below) and ended SIGNOFF PASS for the whole VCO (`signoff/bail.toml`),
 each drawn leaf and the top. Corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows run at both
 temperature ends of every corner and show the worse end, and rows with
@@ -50,22 +50,22 @@ several points show their worst value or their span.
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.5 |  |  | extracted |
-| swing at clk | at least 90 % | 105.2 | 108.1 | 103.6 | extracted |
+| swing at clk | at least 90 % | 105.1 | 108.1 | 103.6 | extracted |
 | range_low, f(0.3 V) in the covering band | at most 500 MHz | 391.0 | 406.9 | 380.3 | extracted |
 | range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1198.5 | 1227.6 | 1184.3 | extracted |
 | kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.297 to 1.483 | 1.298 to 1.505 | 1.277 to 1.505 | extracted |
 | supply, 1.08 to 1.32 V, every band | at most 15 % | 1.59 | 1.02 | 1.73 | extracted |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 1.30 to 2.94 | 1.37 to 4.91 | 2.97 to 3.12 | extracted |
-| jitter_stretch | at most 8 ps | 2.94 | 4.91 | 3.12 | extracted |
-| jitter_floor (own row) | at most 1.5 ps | 0.156 | 0.140 | 0.234 | extracted |
-| jitter_drift (own row) | at most 0.3 ps | 0.140 | 0.123 | 0.194 | extracted |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 1.29 to 2.94 | 1.38 to 4.91 | 1.11 to 2.16 | extracted |
+| jitter_stretch | at most 8 ps | 2.94 | 4.91 | 2.16 | extracted |
+| jitter_floor (own row) | at most 1.5 ps | 0.156 | 0.140 | 0.236 | extracted |
+| jitter_drift (own row) | at most 0.3 ps | 0.140 | 0.123 | 0.196 | extracted |
 | ring_symmetry | at most 5 % | 4.27 | 3.17 | 4.54 | extracted |
 | startup, re-enables included | at most 50 ns | 39.11 | 49.02 | 36.25 | extracted |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted |
-| loop_pm | at least 45 deg | 57.31 | 64.42 | 50.69 | extracted |
+| loop_pm | at least 45 deg | 57.31 | 64.43 | 50.69 | extracted |
 | power at 800 MHz | at most 1.6 mW | 1.388 |  |  | extracted |
 | f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 783.2 to 817.6 |  |  | extracted |
-| model, worst of 20 points | at most 3 % | 0.855 | 0.621 | 0.686 | model against extracted |
+| model, worst of 20 points | at most 3 % | 0.855 | 0.621 | 0.687 | model against extracted |
 | disable_pulse (own row) | at least 40 % | 47.78 | 46.77 | 47.59 | extracted |
 | disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | extracted |
 | disable_current (own row) | at most 3 uA | 1.223 | 0.910 | 2.439 | extracted |
@@ -88,6 +88,14 @@ margin (Start-up attempts, Drawn V-to-I).
 
 `signoff/pending`, the list of what is still open, is empty, and
 `doc/attempts/` records what was tried.
+
+Run time: `.ci/run` on fresh clones of the same design took 1544 s
+(commit 4d32378), 1759 s (44d0af5, documents only) and 2089 s (2ba3442,
+the extraction's capacitors sorted, which moves no simulation's cost: one
+whole-VCO deck took 26 to 38 s alone on this machine with either order,
+minutes apart). The work is the same in each, and the host's speed sets
+the time, which therefore lies on both sides of 30 minutes (Design review,
+case 17).
 
 ## Pins
 
