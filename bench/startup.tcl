@@ -43,8 +43,9 @@ proc startup_time {path {which 0}} {
 }
 
 proc startup_run {} {
-    # en rises at 2 ns, is low from 102 to 107 ns and again from 207 to 227 ns
-    set timing {off_at 102e-9 on_at 107e-9 off2_at 207e-9 on2_at 227e-9}
+    # en rises at 2 ns, is low from 162 to 167 ns and again from 327 to 347 ns; each enable lasts
+    # 160 ns, so that band 0 at 0.3 V, near 150 MHz at ss and 85 C, holds enough settled periods
+    set timing {off_at 162e-9 on_at 167e-9 off2_at 327e-9 on2_at 347e-9}
     set names {}
     set decks {}
     foreach band {0 3} {
@@ -53,7 +54,7 @@ proc startup_run {} {
             set parameters [concat [list control $point band_high [expr {$band / 2}] band_low [expr {$band % 2}]] $timing]
             lappend names $name
             lappend decks [vco::deck $name fixture.spice $parameters \
-                "tran 10p 327n\nwrdata $name.txt v(clk) v(en) v(vdd) v(xvco.vp)"]
+                "tran 10p 507n\nwrdata $name.txt v(clk) v(en) v(vdd) v(xvco.vp)"]
         }
     }
     vco::run_all $decks
