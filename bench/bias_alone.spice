@@ -10,12 +10,12 @@ xdrivern en en_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 xbias vdd vss vsub en pbias nbias bail_bias
 
-* six 2u/2u PMOS on pbias and four 1u/2u NMOS on nbias, as in bail_vtoi; one PMOS drives mid supply
+* four 1u/1u PMOS on pbias and two 0.5u/1u NMOS on nbias, as in bail_vtoi; one PMOS drives mid supply
 emid mid 0 vdd 0 0.5
 vitail tail mid 0
-xtail tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xptails vdd pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=5
-xntails vss nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
+xtail tail pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xptails vdd pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=3
+xntails vss nbias vss vss sg13_lv_nmos w=1u l=1u ng=2
 
 .save i(vitail) v(pbias) v(nbias)
 .control

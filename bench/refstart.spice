@@ -1,7 +1,7 @@
 bail refstart: reference current after supply ramps against an enable step
 .param vdd=1.2
 
-* the reference is loaded as in the VCO: ten amplifier tails on pbias and ten on nbias
+* the reference is loaded as in the VCO: four 1u/1u PMOS bias units on pbias and two 0.5u/1u NMOS on nbias
 
 * three copies: supply ramps of 10 us and 100 ns with en tied high, and an en step on a settled supply
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
@@ -21,15 +21,15 @@ estep drain_step 0 vdd_step 0 0.5
 vislow load_slow drain_slow 0
 vifast load_fast drain_fast 0
 vistep load_step drain_step 0
-xloadslow load_slow pbias_slow vdd_slow vdd_slow sg13_lv_pmos w=2u l=2u ng=1
-xloadfast load_fast pbias_fast vdd_fast vdd_fast sg13_lv_pmos w=2u l=2u ng=1
-xloadstep load_step pbias_step vdd_step vdd_step sg13_lv_pmos w=2u l=2u ng=1
-xptailslow drain_slow pbias_slow vdd_slow vdd_slow sg13_lv_pmos w=18u l=2u ng=9
-xptailfast drain_fast pbias_fast vdd_fast vdd_fast sg13_lv_pmos w=18u l=2u ng=9
-xptailstep drain_step pbias_step vdd_step vdd_step sg13_lv_pmos w=18u l=2u ng=9
-xntailslow drain_slow nbias_slow 0 0 sg13_lv_nmos w=10u l=2u ng=10
-xntailfast drain_fast nbias_fast 0 0 sg13_lv_nmos w=10u l=2u ng=10
-xntailstep drain_step nbias_step 0 0 sg13_lv_nmos w=10u l=2u ng=10
+xloadslow load_slow pbias_slow vdd_slow vdd_slow sg13_lv_pmos w=1u l=1u ng=1
+xloadfast load_fast pbias_fast vdd_fast vdd_fast sg13_lv_pmos w=1u l=1u ng=1
+xloadstep load_step pbias_step vdd_step vdd_step sg13_lv_pmos w=1u l=1u ng=1
+xptailslow drain_slow pbias_slow vdd_slow vdd_slow sg13_lv_pmos w=3u l=1u ng=3
+xptailfast drain_fast pbias_fast vdd_fast vdd_fast sg13_lv_pmos w=3u l=1u ng=3
+xptailstep drain_step pbias_step vdd_step vdd_step sg13_lv_pmos w=3u l=1u ng=3
+xntailslow drain_slow nbias_slow 0 0 sg13_lv_nmos w=1u l=1u ng=2
+xntailfast drain_fast nbias_fast 0 0 sg13_lv_nmos w=1u l=1u ng=2
+xntailstep drain_step nbias_step 0 0 sg13_lv_nmos w=1u l=1u ng=2
 
 .save i(vislow) i(vifast) i(vistep)
 .control

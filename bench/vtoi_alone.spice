@@ -9,9 +9,9 @@ vband0 band0 0 {vdd}
 
 * bias units as bail_bias mirrors them, 10 uA each
 ipbias pbias 0 10u
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 inbias 0 nbias 10u
-xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+xnbias nbias nbias vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 
 xvtoi vdd vss vsub en band1 band0 vctrl pbias nbias vp vp bail_vtoi
 

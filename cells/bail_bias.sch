@@ -14,58 +14,58 @@ C {ipin.sym} -400 -300 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -260 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -230 0 0 {name=p6 lab=nbias}
 T {beta multiplier} 0 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mdiode1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mdiode1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=pbias}
 C {lab_pin.sym} 20 -570 0 1 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {pbias diode, three copies of the 2u/2u amplifier tail at 30 ua} 200 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=Mdiode2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pbias diode, three copies of the 1u/1u amplifier tail at 30 ua; small units keep the loop fast} 200 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=Mdiode2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -450 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 20 -420 0 1 {name=l6 lab=pbias}
 C {lab_pin.sym} 20 -480 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=vdd}
 T {as mdiode1} 200 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mdiode3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mdiode3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 20 -270 0 1 {name=l10 lab=pbias}
 C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdd}
 T {as mdiode1} 200 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -90 0 0 {name=Rdegen w=0.5e-6 l=37.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -90 0 0 {name=Rdegen w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -120 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 -60 0 0 {name=l14 lab=degen}
-T {about 19 kohm, iu = 10 ua at tt} 200 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 90 0 0 {name=Mdegen l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 17 kohm, iu = 10 ua at tt} 200 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 90 0 0 {name=Mdegen l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 90 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} 20 120 0 1 {name=l16 lab=nbias}
 C {lab_pin.sym} 20 60 0 1 {name=l17 lab=degen}
 C {lab_pin.sym} 20 90 0 1 {name=l18 lab=vdd}
-T {w/l four times a diode unit, half its overdrive; l=1u keeps pbias light} 200 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Msink1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w/l four times a diode unit, half its overdrive} 200 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Msink1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=pbias}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=vss}
 T {copies of mndiode, 3:1 into the pbias diode} 200 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Msink2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Msink2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l23 lab=nbias}
 C {lab_pin.sym} 20 420 0 1 {name=l24 lab=pbias}
 C {lab_pin.sym} 20 480 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l26 lab=vss}
 T {as msink1} 200 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msink3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msink3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l27 lab=nbias}
 C {lab_pin.sym} 20 570 0 1 {name=l28 lab=pbias}
 C {lab_pin.sym} 20 630 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vss}
 T {as msink1} 200 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=Mndiode l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=Mndiode l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l31 lab=nbias}
 C {lab_pin.sym} 20 720 0 1 {name=l32 lab=nbias}
 C {lab_pin.sym} 20 780 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l34 lab=vss}
-T {nbias diode, the 1u/2u amplifier tail at iu} 200 740 0 0 0.2 0.2 {}
+T {nbias diode, the 0.5u/1u amplifier tail at iu} 200 740 0 0 0.2 0.2 {}
 T {enable} 1200 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=Minvp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -600 0 0 {name=l35 lab=en}

@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l9 lab=tn}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 220 230 0 1 {name=l11 lab=tnx}
 C {lab_pin.sym} 220 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=MTN1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 350 0 0 {name=MTN1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 320 0 1 {name=l13 lab=tnx}
 C {lab_pin.sym} 180 350 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 220 380 0 1 {name=l15 lab=vss}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -170 0 1 {name=l25 lab=tp}
 C {lab_pin.sym} 780 -200 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 820 -230 0 1 {name=l27 lab=tpx}
 C {lab_pin.sym} 820 -200 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MTP1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MTP1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -320 0 1 {name=l29 lab=tpx}
 C {lab_pin.sym} 780 -350 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 820 -380 0 1 {name=l31 lab=vdd}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 2020 0 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RS w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l103 lab=ss}
 C {lab_pin.sym} 2000 230 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -350 0 0 {name=MTR1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -350 0 0 {name=MTR1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -320 0 1 {name=l105 lab=gx}
 C {lab_pin.sym} 2280 -350 0 0 {name=l106 lab=pbias}
 C {lab_pin.sym} 2320 -380 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2320 -350 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -350 0 0 {name=MTR2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -350 0 0 {name=MTR2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 -320 0 1 {name=l109 lab=gx}
 C {lab_pin.sym} 2430 -350 0 0 {name=l110 lab=pbias}
 C {lab_pin.sym} 2470 -380 0 1 {name=l111 lab=vdd}
@@ -468,44 +468,44 @@ C {lab_pin.sym} 2520 1430 0 1 {name=l343 lab=vp}
 C {lab_pin.sym} 2480 1400 0 0 {name=l344 lab=startb}
 C {lab_pin.sym} 2520 1370 0 1 {name=l345 lab=top}
 C {lab_pin.sym} 2520 1400 0 1 {name=l346 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1900 0 0 {name=MTNB1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1900 0 0 {name=MTNB1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1870 0 1 {name=l347 lab=tnb}
-C {lab_pin.sym} 2280 1900 0 0 {name=l348 lab=nbias}
+C {lab_pin.sym} 2280 1900 0 0 {name=l348 lab=nbb}
 C {lab_pin.sym} 2320 1930 0 1 {name=l349 lab=vss}
 C {lab_pin.sym} 2320 1900 0 1 {name=l350 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2200 0 0 {name=MTPB1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2200 0 0 {name=MTPB1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 2230 0 1 {name=l351 lab=tpb}
-C {lab_pin.sym} 2280 2200 0 0 {name=l352 lab=pbias}
+C {lab_pin.sym} 2280 2200 0 0 {name=l352 lab=pbb}
 C {lab_pin.sym} 2320 2170 0 1 {name=l353 lab=vdd}
 C {lab_pin.sym} 2320 2200 0 1 {name=l354 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1900 0 0 {name=MTNB2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1900 0 0 {name=MTNB2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 1870 0 1 {name=l355 lab=tnb}
-C {lab_pin.sym} 2430 1900 0 0 {name=l356 lab=nbias}
+C {lab_pin.sym} 2430 1900 0 0 {name=l356 lab=nbb}
 C {lab_pin.sym} 2470 1930 0 1 {name=l357 lab=vss}
 C {lab_pin.sym} 2470 1900 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 2200 0 0 {name=MTPB2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 2200 0 0 {name=MTPB2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 2230 0 1 {name=l359 lab=tpb}
-C {lab_pin.sym} 2430 2200 0 0 {name=l360 lab=pbias}
+C {lab_pin.sym} 2430 2200 0 0 {name=l360 lab=pbb}
 C {lab_pin.sym} 2470 2170 0 1 {name=l361 lab=vdd}
 C {lab_pin.sym} 2470 2200 0 1 {name=l362 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MTNB3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1900 0 0 {name=MTNB3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1870 0 1 {name=l363 lab=tnb}
-C {lab_pin.sym} 2580 1900 0 0 {name=l364 lab=nbias}
+C {lab_pin.sym} 2580 1900 0 0 {name=l364 lab=nbb}
 C {lab_pin.sym} 2620 1930 0 1 {name=l365 lab=vss}
 C {lab_pin.sym} 2620 1900 0 1 {name=l366 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2200 0 0 {name=MTPB3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2200 0 0 {name=MTPB3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 2230 0 1 {name=l367 lab=tpb}
-C {lab_pin.sym} 2580 2200 0 0 {name=l368 lab=pbias}
+C {lab_pin.sym} 2580 2200 0 0 {name=l368 lab=pbb}
 C {lab_pin.sym} 2620 2170 0 1 {name=l369 lab=vdd}
 C {lab_pin.sym} 2620 2200 0 1 {name=l370 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1900 0 0 {name=MBN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1870 0 1 {name=l371 lab=tn}
-C {lab_pin.sym} 2880 1900 0 0 {name=l372 lab=boost}
+C {lab_pin.sym} 2880 1900 0 0 {name=l372 lab=boosts}
 C {lab_pin.sym} 2920 1930 0 1 {name=l373 lab=tnb}
 C {lab_pin.sym} 2920 1900 0 1 {name=l374 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2200 0 0 {name=MBP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 2230 0 1 {name=l375 lab=tp}
-C {lab_pin.sym} 2880 2200 0 0 {name=l376 lab=boostb}
+C {lab_pin.sym} 2880 2200 0 0 {name=l376 lab=boostbs}
 C {lab_pin.sym} 2920 2170 0 1 {name=l377 lab=tpb}
 C {lab_pin.sym} 2920 2200 0 1 {name=l378 lab=vdd}
 T {weak inversion at 5 uA} 70 -10 0 0 0.2 0.2 {}
@@ -588,7 +588,7 @@ T {logic} 1570 1610 0 0 0.2 0.2 {}
 T {logic} 1770 1610 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1390 0 0 0.2 0.2 {}
 T {logic, minimum length} 1970 1510 0 0 0.2 0.2 {}
-T {boost window, about 8 ns more, 20 ns at ss cold; its end disturbs the bias, so it ends early} 630 1840 0 0 0.2 0.2 {}
+T {boost window, about 8 ns more, 20 ns at ss cold} 630 1840 0 0 0.2 0.2 {}
 T {with the rppd above} 730 1940 0 0 0.2 0.2 {}
 T {empties CDL1 while disabled, under 0.5 ns at ss cold} 470 1640 0 0 0.2 0.2 {}
 T {empties CDL2 while disabled, under 1 ns at ss cold} 470 2040 0 0 0.2 0.2 {}
@@ -612,3 +612,55 @@ T {bias unit, slew boost} 2670 1890 0 0 0.2 0.2 {}
 T {bias unit, slew boost} 2670 2190 0 0 0.2 0.2 {}
 T {boost switch} 2970 1890 0 0 0.2 0.2 {}
 T {boost switch} 2970 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1900 0 0 {name=MBDN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1870 0 1 {name=l419 lab=nbb}
+C {lab_pin.sym} 3180 1900 0 0 {name=l420 lab=nbb}
+C {lab_pin.sym} 3220 1930 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 3220 1900 0 1 {name=l422 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2200 0 0 {name=MBFN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2230 0 1 {name=l423 lab=nbb}
+C {lab_pin.sym} 3180 2200 0 0 {name=l424 lab=pbias}
+C {lab_pin.sym} 3220 2170 0 1 {name=l425 lab=vdd}
+C {lab_pin.sym} 3220 2200 0 1 {name=l426 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 2200 0 0 {name=MBDP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3470 2230 0 1 {name=l427 lab=pbb}
+C {lab_pin.sym} 3430 2200 0 0 {name=l428 lab=pbb}
+C {lab_pin.sym} 3470 2170 0 1 {name=l429 lab=vdd}
+C {lab_pin.sym} 3470 2200 0 1 {name=l430 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 1900 0 0 {name=MBFP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3470 1870 0 1 {name=l431 lab=pbb}
+C {lab_pin.sym} 3430 1900 0 0 {name=l432 lab=nbias}
+C {lab_pin.sym} 3470 1930 0 1 {name=l433 lab=vss}
+C {lab_pin.sym} 3470 1900 0 1 {name=l434 lab=vss}
+C {sg13g2_pr/rppd.sym} 3700 1900 0 0 {name=RBS w=0.5u l=27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 1870 0 0 {name=l435 lab=boost}
+C {lab_pin.sym} 3700 1930 0 0 {name=l436 lab=boosts}
+C {sg13g2_pr/cap_cmim.sym} 3800 1900 0 0 {name=CBS model=cap_cmim w=14u l=21.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 3800 1870 0 0 {name=l437 lab=boosts}
+C {lab_pin.sym} 3800 1930 0 0 {name=l438 lab=vss}
+C {sg13g2_pr/rppd.sym} 3700 2200 0 0 {name=RBBS w=0.5u l=27u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 2170 0 0 {name=l439 lab=boostb}
+C {lab_pin.sym} 3700 2230 0 0 {name=l440 lab=boostbs}
+C {sg13g2_pr/cap_cmim.sym} 3800 2200 0 0 {name=CBBS model=cap_cmim w=18u l=17u m=1 spiceprefix=X}
+C {lab_pin.sym} 3800 2170 0 0 {name=l441 lab=boostbs}
+C {lab_pin.sym} 3800 2230 0 0 {name=l442 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1600 0 0 {name=MPRN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1570 0 1 {name=l443 lab=top}
+C {lab_pin.sym} 2280 1600 0 0 {name=l444 lab=start}
+C {lab_pin.sym} 2320 1630 0 1 {name=l445 lab=n1}
+C {lab_pin.sym} 2320 1600 0 1 {name=l446 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1600 0 0 {name=MPRP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1630 0 1 {name=l447 lab=n1}
+C {lab_pin.sym} 2480 1600 0 0 {name=l448 lab=startb}
+C {lab_pin.sym} 2520 1570 0 1 {name=l449 lab=top}
+C {lab_pin.sym} 2520 1600 0 1 {name=l450 lab=vdd}
+T {boost mirrors own diode, so their switching never reaches nbias} 3270 1890 0 0 0.2 0.2 {}
+T {feeds mbdn from pbias} 3270 2190 0 0 0.2 0.2 {}
+T {as mbdn, for the p mirrors} 3520 2190 0 0 0.2 0.2 {}
+T {feeds mbdp from nbias} 3520 1890 0 0 0.2 0.2 {}
+T {about 6 ns with cbs, so the boost current fades out} 3730 1890 0 0 0.2 0.2 {}
+T {with rbs} 3830 1890 0 0 0.2 0.2 {}
+T {as rbs} 3730 2190 0 0 0.2 0.2 {}
+T {as cbs} 3830 2190 0 0 0.2 0.2 {}
+T {holds n1 on the string top during the start pulse, so the second stage leaves it near balance} 2370 1590 0 0 0.2 0.2 {}
+T {with mprn} 2570 1590 0 0 0.2 0.2 {}

@@ -62,8 +62,8 @@ The chip must provide the following around the IP.
   aggressor's harmonics at 50 and 150 MHz. The bench uses 24 kit NMOS
   capacitors of 100 x 10 um (about 300 pF) in series with a damping rppd
   40 um wide and 0.45 um long, which gives 90.0 MHz with a Q of 1.09 at
-  tt, 92.0 MHz with 1.02 at ss_cold and 85.9 MHz with 1.18 at ff_hot (the
-  jitter bench's impedance run in the CI run named under Performance).
+  tt, 90.0 MHz with 1.02 at ss_cold and 85.9 MHz with 1.18 at ff_hot (the
+  jitter bench's impedance run in the run named under Performance).
 * The guard ring on a pin of its own (vsub), bonded to the board ground
   beside vss but not joined to vss or to the pad drivers' ground on chip.
   This tie gave the lowest jitter at every corner (Ties).
@@ -158,16 +158,16 @@ crossings of process, supply, temperature and passives that the
 specification's ranges allow, on the extraction of every drawn leaf, and
 writes what each printed to the Crossings document. Every block worked at
 every crossing: the reference starts with a current ratio of 1.000, the
-V-to-I loop keeps at least 53.2 degrees of phase margin (ss at 1.32 V and
--20 C), the string top follows vctrl within 0.51 mV, the ring oscillates
+V-to-I loop keeps at least 50.8 degrees of phase margin (ss at 1.32 V and
+-20 C), the string top follows vctrl within 0.70 mV, the ring oscillates
 from 30 uA per slave at every crossing (20 uA starts it only at the fast
-ones and sf), and clk swings at least 103.5 % of the supply.
+ones and sf), and clk swings at least 103.3 % of the supply.
 
 Layout
 ------
 
 The whole VCO is drawn in Magic (``layout/bail.tcl`` and one script for
-each leaf) and covers 345.8 x 137.4 um with its guard ring. The V-to-I
+each leaf) and covers 346.5 x 137.4 um with its guard ring. The V-to-I
 lies left of the ring with its pass array in the row and on the pitch of
 the ring's slave array, the buffer right of the ring and the bias under
 it. One closed p+ guard ring on vsub, 2 um wide, surrounds the VCO, with
@@ -177,12 +177,12 @@ isolation box with vss taps inside it. The pins are labelled on
 TopMetal2 (vdd, vss, en, band1, band0, vctrl, clk) and on Metal1 for the
 guard ring (vsub). ``signoff run signoff/bail_top.toml`` holds the drawn
 top to DRC and LVS, extracts it and reads its frequency at 0.6 V in band 1:
-703.3 MHz at tt, 636.9 MHz at ss_cold and 789.2 MHz at ff_hot, about 1.3 %
+704.5 MHz at tt, 640.1 MHz at ss_cold and 789.3 MHz at ff_hot, 1.2 %
 below the VCO simulated from the leaves' own extractions, which the
-top's wiring explains (the CI run named under Performance). The rows
+top's wiring explains (the runs named under Performance). The rows
 below simulate the leaves' extractions joined by the top netlist, so the
-top's own wiring capacitance (3780 fF, of which 2 to 30 fF per net reaches
-vsub) is judged by that row alone.
+top's own wiring capacitance (3958 fF in the flat extraction, of which
+0.2 to 30 fF per net reaches vsub) is judged by that row alone.
 
 .. image:: bail.png
 
@@ -193,7 +193,7 @@ bail_ring  7617          drawn, DRC and LVS clean
 bail_buf   2410          drawn, DRC and LVS clean
 bail_bias  2061          drawn, DRC and LVS clean
 bail_vtoi  19075         drawn, DRC and LVS clean
-bail       47998         drawn, DRC and LVS clean, pin stubs included
+bail       48092         drawn, DRC and LVS clean, pin stubs included
 =========  ============  ==========================================
 
 Model
@@ -205,8 +205,8 @@ first-order lag, and the ring's frequency as the exponential of a quartic
 in vdd - vp with a linear supply term. The model bench fits it at the
 corner being judged from runs of the V-to-I and the ring, then compares
 it with the whole circuit at five control points in every band. The
-worst error reads 0.855 % at tt, 0.621 % at ss_cold and 0.686 % at
-ff_hot (limit 3 %), each in band 0 or 1 at 0.3 V. The curves below show
+worst error reads 0.941 % at tt, 1.241 % at ss_cold and 0.539 % at
+ff_hot (limit 3 %). The curves below show
 the transistors as points and the model as lines, from the same run.
 
 .. image:: frequency.png
@@ -214,14 +214,14 @@ the transistors as points and the model as lines, from the same run.
 ``make study`` runs a charge-pump PLL around the model fitted at tt in
 every band (50 MHz reference, divide by 16, 50 uA pump, second-order
 filter), a run of 4 us that is too long for the transistors. From the
-model card of the CI run named under Performance (``tclsh
+model card of the run named under Performance (``tclsh
 bench/model_study.tcl`` on that run's tt folder):
 
 =====  ===============  ============
 Band   Control at lock  Lock time
 =====  ===============  ============
-0      0.8292 V         1.62 us
-1      0.6717 V         0.89 us
+0      0.8293 V         1.62 us
+1      0.6717 V         0.90 us
 2      0.5330 V         0.92 us
 3      0.4215 V         1.50 us
 =====  ===============  ============
@@ -229,9 +229,11 @@ Band   Control at lock  Lock time
 Performance
 -----------
 
-The figures below come from one run, ``.ci/run`` on a fresh clone of
-commit 2ba3442 with an empty HOME, which took 2089 s on 8 cores and ended
-SIGNOFF PASS for the whole VCO, every leaf and the top. Every row
+The figures below come from one run of ``signoff run
+signoff/bail.toml`` (signoff 1.6c) on the design of this release, which
+took 1995 s on 8 cores and ended SIGNOFF PASS, and the top's and the
+leaves' from ``signoff run`` on their own configurations, each SIGNOFF
+PASS on the same design. Every row
 simulates the four leaves from their extracted layout; the fixtures'
 kit inverters are schematics. Corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows show the
@@ -249,75 +251,75 @@ their worst value or their span.
      - Source
    * - osc_tt, frequency at 0.6 V, band 1
      - 700 to 900 MHz
-     - 712.5
+     - 712.8
      -  
      -  
      - extracted
    * - swing at clk
      - at least 90 %
-     - 105.1
+     - 105.0
      - 108.1
      - 103.6
      - extracted
    * - range_low, f(0.3 V) in the covering band
      - at most 500 MHz
-     - 391.0
-     - 406.9
-     - 380.3
+     - 389.4
+     - 402.7
+     - 379.8
      - extracted
    * - range_high, f(0.9 V) in the covering band
      - at least 1000 MHz
-     - 1198.5
-     - 1227.6
-     - 1184.3
+     - 1196.8
+     - 1234.8
+     - 1184.0
      - extracted
    * - kvco, every 0.1 V step
      - 0.7 to 2.2 GHz/V
-     - 1.297 to 1.483
-     - 1.298 to 1.505
-     - 1.277 to 1.505
+     - 1.296 to 1.482
+     - 1.313 to 1.543
+     - 1.277 to 1.504
      - extracted
    * - supply, 1.08 to 1.32 V, every band
      - at most 15 %
-     - 1.59
-     - 1.02
-     - 1.73
+     - 1.35
+     - 0.91
+     - 1.75
      - extracted
    * - jitter, 64 periods, aggressor running, own-pin tie
      - at most 15 ps
-     - 1.29 to 2.94
-     - 1.38 to 4.91
-     - 1.11 to 2.16
+     - 0.46 to 3.18
+     - 4.03 to 5.87
+     - 2.13 to 3.11
      - extracted
    * - jitter_stretch
      - at most 8 ps
-     - 2.94
-     - 4.91
-     - 2.16
+     - 3.18
+     - 5.87
+     - 3.11
      - extracted
    * - jitter_floor (own row)
      - at most 1.5 ps
-     - 0.156
-     - 0.140
-     - 0.236
+     - 0.174
+     - 0.172
+     - 0.247
      - extracted
    * - jitter_drift (own row)
      - at most 0.3 ps
-     - 0.140
-     - 0.123
-     - 0.196
+     - 0.154
+     - 0.149
+     - 0.206
      - extracted
    * - ring_symmetry
      - at most 5 %
      - 4.27
      - 3.17
-     - 4.54
+     - 4.55
      - extracted
-   * - startup, re-enables included
+   * - startup, both temperature ends, re-enables included
      - at most 50 ns
-     - 39.11
-     - 49.02
-     - 36.25
+     - 42.44
+     - 47.51
+     - 30.60
      - extracted
    * - ref_start
      - 0.95 to 1.05
@@ -327,33 +329,33 @@ their worst value or their span.
      - extracted
    * - loop_pm
      - at least 45 deg
-     - 57.31
-     - 64.43
-     - 50.69
+     - 55.42
+     - 62.69
+     - 48.56
      - extracted
    * - power at 800 MHz
      - at most 1.6 mW
-     - 1.388
+     - 1.422
      -  
      -  
      - extracted
    * - f_mismatch, mean and 3 sigma of 40 samples
      - 740 to 860 MHz
-     - 783.2 to 817.6
+     - 783.7 to 813.8
      -  
      -  
      - extracted
    * - model, worst of 20 points
      - at most 3 %
-     - 0.855
-     - 0.621
-     - 0.687
+     - 0.941
+     - 1.241
+     - 0.539
      - model against extracted
    * - disable_pulse (own row)
      - at least 40 %
-     - 47.78
-     - 46.77
-     - 47.59
+     - 47.80
+     - 46.79
+     - 47.61
      - extracted
    * - disable_stop (own row), clk ends low
      - 1
@@ -363,13 +365,13 @@ their worst value or their span.
      - extracted
    * - disable_current (own row)
      - at most 3 uA
-     - 1.223
-     - 0.910
-     - 2.439
+     - 1.227
+     - 0.909
+     - 2.519
      - extracted
    * - vp_injection (own row), vdd - vp per 15 mV of vsub
      - at most 0.2 mV
-     - 0.0032
-     - 0.0030
      - 0.0034
+     - 0.0031
+     - 0.0036
      - extracted

@@ -35,12 +35,12 @@ First review
      - The amplifier output stopped at vdd - 0.4 V, so at ff, 85 C, band 0, 0.3 V the loop railed.
      - blocks range_low, kvco, loop_pm
      - The second stage is a PMOS common source with a degenerated NMOS sink, and reaches within 0.28 V of vdd.
-     - ``signoff sim signoff/bail.toml headroom --corner ff_hot`` on the extracted V-to-I: string top within 0.22 mV of vctrl, vdd - vp 0.277 V at band 0, 0.3 V. At ss_cold vdd - vp is at most 0.548 V.
+     - ``signoff sim signoff/bail.toml headroom --corner ff_hot`` on the extracted V-to-I: string top within 0.24 mV of vctrl, vdd - vp 0.277 V at band 0, 0.3 V. At ss_cold vdd - vp is at most 0.548 V.
    * - 4
      - The mirror's gate charge could not be slewed in time, and start-up and phase margin could not both hold.
      - blocks startup or loop_pm
      - A start pulse diode-connects the pass device at enable, and a boost window of about 12 ns quadruples the amplifier's tails while the Miller capacitor slews.
-     - ``signoff run``, startup: worst t_osc 31.5 ns at tt, 43.0 ns at ss_cold (band 0, 0.3 V) and 20.7 ns at ff_hot; vp settles within 3 mV in 39.8 ns or less at ss_cold. ``signoff run``, loop at ss_cold, band 0, 0.9 V is within the loop row's 52 points.
+     - ``signoff run``, startup at both temperature ends: worst t_osc 42.44 ns at tt, 47.51 ns at ss_cold (band 0, 0.3 V, -20 C) and 30.60 ns at ff_hot; vp settles within 3 mV in 40.7 ns or less at ss_cold and -20 C, 53.1 ns at 85 C. ``signoff run``, loop: least margin 48.56 deg (ff_hot, band 0, 0.6 V) over each corner's 52 points.
    * - 5
      - A loop bench at three control points missed the worst margin where both input pairs conduct.
      - hides a loop_pm miss
@@ -169,3 +169,8 @@ circuit's enable and disable.
      - a disabled current from power-up; open
      - Not built. A PMOS leaker from vdd to mb, gated by en (0.3 um by 0.3 um), makes holding m need o1 above about 0.7 of vdd, so that m clears from the mid level at every corner; on the extracted circuit it kept the disable bench's narrowest pulse at 46.72 % or more in scans of 50 phases at ss_cold and ff_hot. It also made the start-up at ss_cold, band 0, 0.3 V, enabled again after 5 ns low, take 51.39 ns against 49.02 ns (``signoff sim signoff/bail.toml startup --corner ss_cold``), over the 50 ns row, because the buffer then restarts from its grounded input, so it waits on a faster start-up.
      - ``signoff sim signoff/bail.toml poweron --corner tt,ss_cold,ff_hot`` (``make review``) on the extracted circuit, latch started set: 124.65, 16.35 and 383.7 uA with en low; started clear: 1.25, 0.90 and 2.48 uA. With the leaker: 1.25, 0.90 and 2.48 uA in both states.
+   * - 21
+     - At ss, 85 C the boost overshot the string top and its end disturbed the reference: 60.33 ns.
+     - blocks startup
+     - n1 held on the top at start; own boost diodes, faded gates; smaller bias units.
+     - ``signoff run``: 47.51 ns.

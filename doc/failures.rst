@@ -486,3 +486,59 @@ four windows whose phase against the aggressor shifts with any change,
 moved most. ``layout/extract.tcl`` now writes every capacitor with its
 nodes in sorted order, sorts the list and renumbers it, so that one layout
 gives the same netlist byte for byte; two builds from scratch were compared.
+
+Start-up at the slow corner and 85 C
+------------------------------------
+
+With the startup row run at both ends of the temperature range, ss at
+1.08 V and 85 C read 60.33 ns in band 0 at 0.9 V on the first enable, and
+the re-enables after 5 ns low read 45.7 to 56.4 ns there and up to
+51.3 ns at ss_cold (``signoff sim signoff/bail.toml startup --corner
+ss_cold --at temp=85``, and decks of the same points run by hand at the
+other ends). Three causes were found in probes of those runs. First, the
+amplifier's first stage was railed during the start pulse and charged the
+Miller capacitor, so n1 ended 80 to 120 mV from the level at which M2
+balances MS. When the start switch opened, the second stage moved vp by
+about that much, and at 0.9 V control the string top ran to 1.0 V, where
+MN2 sits in triode and the first stage returns only about 9 uA against
+16 uA in the other direction (a DC sweep of the extracted V-to-I at ss,
+85 C). Second, the boost mirrors hung on nbias and pbias, and opening
+their drains changed their channel charge, which stepped nbias by about
+30 mV when the boost ended. Third, the reference's own loop settled with
+a time constant of 12 to 19 ns (a 2 fC kick on nbias in the bias bench at
+ss_cold, ss at 85 C and tt), so each disturbance lasted about 40 ns.
+
+The fix has four parts. A transmission gate (MPRN, MPRP) holds n1 on the
+string top during the start pulse, so the second stage leaves the pulse
+near balance. The boost mirrors take their gates from diodes of their own
+(MBDN and MBDP, fed from pbias and nbias by MBFN and MBFP), so their
+switching never reaches the reference. The boost switches' gates go
+through 14 kOhm of rppd onto a MIM, so the boost current fades over about
+6 ns. The bias units are half as wide and half as long (1u/1u PMOS,
+0.5u/1u NMOS, the degeneration rppd 33 um for the same current), which
+takes the reference's time constant to 3.5 to 5 ns. Each part alone did
+not meet the row. In hand-run decks of the four startup points on the
+extracted leaves, with the netlist edited, the worst point at ss and 85 C
+read 58.3 ns with the boost steered to a dump, 58.2 ns with one boost unit
+for three, 64.2 ns with the smaller bias units alone and 70.5 ns with a
+fixed ideal reference, because the reference's start-up overshoot had
+been doing part of the boost's work. n1 held on the top gave 51.7 ns at
+ss and 85 C and 51.5 ns at ss_cold. With the own diodes and the faded
+boost added, 52.1 ns at ss_cold, and with the smaller bias units as well
+44.9 ns. A boost window 1.5 um shorter (CDL2) or a fade half as long
+gave 47.39 and 46.13 ns against 44.9 ns in the same hand-run decks, so
+neither was taken.
+
+The first drawn V-to-I and bias gave 47.36 ns at ss_cold and 44.25 ns at
+ss and 85 C, but loop_pm at ff_hot fell from 50.69 to 46.96 degrees
+(``signoff run signoff/bail.toml``). MPRP had two fingers, so its top
+column's Metal4 riser ran 40 um down to the channel between the two n1
+risers and put 18.6 fF between n1 and top; in hand-run loop decks of band
+0 at 0.55 to 0.65 V at ff_hot, that capacitance cost 2 degrees, the
+bias's 4.7 % higher current at ff_hot (15.03 against 14.35 uA in the
+bias bench) about 1 degree, and n1's other new wiring the rest. MPRP is now one finger whose top column joins the pass array's top
+strap, which leaves 5.1 fF between the nets. A Miller resistor RZ of 3.0
+or 4.5 um instead of 3.5 um gave 46.87 and 44.07 degrees in the same
+decks, so RZ stays. The whole VCO now reads 48.56 degrees at ff_hot, and
+start-up at most 47.51 ns at ss_cold and 39.97 ns at ss and 85 C
+(``signoff run signoff/bail.toml``).

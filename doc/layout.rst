@@ -195,11 +195,11 @@ settle after en rises, because start ends the kick and the kick's overshoot
 settles through the mirror gates. nbias and pbias therefore take the outer
 tracks, mpullup has its drain on the left and its gate contact near its
 left end, and start and nbias end at about x = 33 um. The tail current of the bias's
-own bench settles within 2 % of its final value 50.6 ns after en at tt
-(settle_ns from ``signoff sim signoff/bail_bias.toml bias_alone --corner
-tt``), against 45.3 ns for the schematic without wiring (the same with
-``--schematic``). The first order (en, disable, start, nbias, pbias, degen)
-with mpullup the other way round took about 1.3 ns more.
+own bench settles within 2 % of its final value 14.1 ns after en at tt,
+17.2 ns at ss_cold and 10.2 ns at ff_hot (settle_ns from ``signoff sim
+signoff/bail_bias.toml bias_alone --corner tt,ss_cold,ff_hot``), against
+11.6, 13.5 and 8.5 ns for the schematic without wiring (the same with
+``--schematic``).
 
 ============  ==============================================================
 Row           Devices, left to right
@@ -209,14 +209,17 @@ PMOS          dummy, mdiode1, mdegen (first half), mdiode2, mdegen (second
               mstartset, mpullup
 NMOS          dummy, msink1, msink2, mndiode, msink3, dummy at a 3.2 um
               pitch; msense, mnoff, minvn, the mkickp and mkickn pairs
-box, below    degeneration rppd (37.5 x 0.5 um) lying along x, with its
+box, below    degeneration rppd (33 x 0.5 um) lying along x, with its
               own p+ guard ring joined to the vss strap
 ============  ==============================================================
 
-The mirror devices are single fingers of their schematic size. mdegen
-(4 um at 1 um) is drawn as two 2 um devices that alternate with the three
-pbias diodes, so the diodes and mdegen share one centroid, the ratio that
-sets the current. The three sinks and the nbias diode form a row with
+The mirror devices are single fingers of their schematic size: 1u/1u for
+the pbias diodes and 0.5u/1u for the sinks and the nbias diode. mdegen
+(2 um at 0.5 um, two fingers) is drawn as two 1 um devices that alternate
+with the three pbias diodes, the ratio that sets the current. Each half
+sits off the 3.2 um pitch so that its nbias and degen strips clear the
+sinks' pbias strips below, which puts mdegen's centroid 0.95 um left of
+the diodes'. The three sinks and the nbias diode form a row with
 mndiode third. Each row ends in a dummy of the mirror's size with gate,
 source and drain on the supply, which LVS drops as a shorted device. The
 start-up kick's series pairs (mkickp with mkickpen, mkickn with mkicknen)
@@ -229,7 +232,7 @@ pbias, nbias and en climb from their tracks to TopMetal1 pads 2.6 um square,
 and vdd from its strap, so that the level above can reach them on TopMetal2
 through the fill.
 
-The extracted bias carries 142.9 fF of wiring. Its signal nets keep under
+The extracted bias carries 138.4 fF of wiring. Its signal nets keep under
 0.01 fF to vsub, except the rppd's body (0.12 fF).
 
 Results
@@ -246,7 +249,7 @@ Cell       DRC           LVS                     Wiring         Area
 =========  ============  ======================  =============  ============
 bail_ring  no violation  33 devices, 6 ports     442.6 fF       7617 um2
 bail_buf   no violation  23 devices, 7 ports     190.9 fF       2410 um2
-bail_bias  no violation  22 devices, 6 ports     142.9 fF       2061 um2
+bail_bias  no violation  20 devices, 6 ports     138.4 fF       2061 um2
 =========  ============  ======================  =============  ============
 
 Most of the wiring is signal to fill, so to vss (the ring's stage nodes
@@ -290,9 +293,9 @@ with its slaves mirrored from a fixed 70 uA master and out loaded by a
 2.05 um MIM, and its frequency must lie between 550 and 1000 MHz. The buffer
 is driven by an 800 MHz wave from 0 to 0.7 V, and clk must swing at least
 90% of the supply into 20 fF. The bias is enabled by a kit inverter and
-loaded by the V-to-I's tail gates, and one 2u/2u PMOS tail on pbias must
-carry 5.8 to 15.8 uA into mid supply, 10 % beyond the schematic's spread
-over the corners.
+loaded by the V-to-I's tail gates, and one 1u/1u PMOS tail on pbias must
+carry 5.8 to 15.8 uA into mid supply, about 10 % below and 5 % above the
+spread over the corners.
 
 ===========================  ===========  ===========  ===========
 Row                          tt           ss_cold      ff_hot
@@ -300,8 +303,8 @@ Row                          tt           ss_cold      ff_hot
 ring_alone_f                 729.3 MHz    627.8 MHz    847.5 MHz
 ring_alone_f, schematic      768.7 MHz    666.9 MHz    885.9 MHz
 buf_alone_swing              105.4 %      108.3 %      104.1 %
-bias_alone_current           9.844 uA     6.433 uA     14.351 uA
-bias_alone_current, sch.     9.844 uA     6.433 uA     14.351 uA
+bias_alone_current           10.23 uA     6.442 uA     15.03 uA
+bias_alone_current, sch.     10.23 uA     6.442 uA     15.03 uA
 ===========================  ===========  ===========  ===========
 
 The schematic lines are the cells' schematics without wiring. The bias
@@ -331,26 +334,6 @@ the fill the jitter row read 6.2 to 16.8 ps at tt, osc_tt 765.0 MHz and
 ring_symmetry 2.34 %. The jitter row at ff_hot has not been run on these
 cells.
 
-With the bias drawn as well, the whole VCO gives the figures below, against
-the same runs with the bias's schematic (without its former wire loads).
-
-=========  ========  ======================  ======================
-Row        Corner    Extracted bias          Schematic bias
-=========  ========  ======================  ======================
-osc_tt     tt        712.08 MHz              712.85 MHz
-swing      tt        105.21 %                105.21 %
-ref_start  all       1.000                   1.000 (tt)
-startup    ss_cold   15.5 to 48.14 ns        15.7 to 46.46 ns
-=========  ========  ======================  ======================
-
-Both startup runs find their worst case in band 0 at 0.3 V, enabled again
-after 5 ns low with the bias drawn and after 20 ns low with its schematic,
-where the clock's period settles to 5 % about one period later with the
-bias drawn. The osc run took 20.9 and 22.9 s of CPU with the bias extracted
-and 20.2 and 22.4 s with its schematic (user time, two runs each), so the
-extracted bias costs no measurable time. No other row has been run with the
-bias drawn.
-
 With CD at 2.05 um square the stage that drives out and the stage that out
 drives were the slow ones (259.4 and 255.1 ps against 244.2 to 246.5 ps),
 because the wider first buffer stage and the fill raise g's capacitance,
@@ -375,7 +358,7 @@ seconds where the whole-VCO symmetry bench took over two minutes.
 V-to-I
 ------
 
-The V-to-I is 195.7 x 96.0 um (18787 um2). Its size is set by the Miller
+The V-to-I is 198.7 x 96.0 um (19075 um2). Its size is set by the Miller
 capacitor CC (72 um square) and by the rsil string, whose longest device
 RS4 is a single 176 um strip.
 
@@ -383,14 +366,16 @@ RS4 is a single 176 um strip.
 Region          Contents
 ==============  ==============================================================
 top             n+ strap on vdd, and the PMOS row: enable, decode and start
-                logic, bias units and tail switches, the PMOS input pair, ML1
-                and ML2, M2 with MOFF1, MOFF2 and MSWP, and the pass array at
-                the right end
-channel         52 Metal3 tracks 0.7 um apart, one for each signal net
-box             the NMOS row in the same order of functions, its p+ strap on
-                vss, and five rows of resistors under a vss Metal1 sheet
+                logic, bias units, the boost diode and feed, and tail
+                switches, the PMOS input pair, ML1 and ML2, M2 with MOFF1,
+                MOFF2 and MSWP, MPRP, and the pass array at the right end
+channel         56 Metal3 tracks 0.65 um apart, one for each signal net
+box             the NMOS row in the same order of functions (MPRN beside
+                MSWN), its p+ strap on vss, and five rows of resistors under
+                a vss Metal1 sheet, RBS and RBBS at the left of the second
 over the rows   CC and CD on one vp plate (Metal5) over the second stage, CDL1
-                and CDL2 on vss plates over the start logic
+                and CDL2 on vss plates over the start logic, CBS and CBBS on
+                vss plates over the resistors
 ==============  ==============================================================
 
 Every transistor keeps the finger count of the schematic. Its gate contacts
@@ -418,6 +403,14 @@ under the n+ strap and its drains down to a Metal1 strap on the net top. Fingers
 56 others into MPASS1 to MPASS4. The array lies at the right end of the top
 row, where the ring's slave array can face it in the top. Its gate strap
 carries the gate port, which the top joins to vp.
+
+MPRP, the PMOS half of the switch that holds n1 on the string top during
+the start pulse, is one 8 um finger just left of the pass array. Its top
+column joins the array's top strap on Metal1, and only its n1 column
+climbs to the channel, because a top riser beside the n1 riser put
+18.6 fF between the two nets and took 2 degrees off the loop's phase
+margin at ff_hot (the loop bench's band 0 points at 0.55 to 0.65 V, run
+by hand on the extraction); n1 and top now share 5.1 fF.
 
 The rsil string is one run in three rows: RS4 (176 um) to the right, RS3
 (49 um) and RS2 (63 um) back, and RS1 (80 um) to the right again, all 1 um
@@ -455,26 +448,28 @@ Results of the V-to-I
 
 ``signoff run signoff/bail_vtoi.toml`` (signoff 1.6c) ends in SIGNOFF PASS
 on this layout. DRC finds no violation in the kit's KLayout deck, LVS matches
-104 devices and 11 ports, and the extraction holds 2794.1 fF of wiring, most
-of it from signal to the vdd fill. vp carries 577 fF of wiring, of which
-406 fF is to vdd, 1.8 fF to vss and 0.017 fF to vsub.
+114 devices and 11 ports, and the extraction holds 3014.5 fF of wiring, most
+of it from signal to the vdd fill. vp carries 613.5 fF of wiring, of which
+441.2 fF is to vdd, 2.4 fF to vss and 0.13 fF to vsub.
 
 The table gives every signal net of the V-to-I with more than 0.05 fF to
-vsub in the netlist that ``signoff extract`` writes. The resistor bodies
-(``net_*``) keep up to 0.22 fF, as the ring's bleed resistor does.
+vsub in the netlist that ``signoff run signoff/bail_vtoi.toml`` writes,
+its nodes named by matching the schematic's devices. The resistor bodies
+keep up to 0.22 fF, as the ring's bleed resistor does.
 
 =========================  ===========
 Net                        To vsub
 =========================  ===========
-cz                         0.480 fF
-dl2a                       0.370 fF
-gate                       0.267 fF
-dl1a                       0.217 fF
-top                        0.201 fF
-vm                         0.081 fF
-n1                         0.074 fF
-en                         0.073 fF
-d1, enb                    0.062, 0.060 fF
+cz                         0.770 fF
+dl2a                       0.354 fF
+boosts                     0.323 fF
+gate                       0.320 fF
+dl1a                       0.311 fF
+boostbs                    0.279 fF
+top                        0.208 fF
+vp                         0.127 fF
+n1, d1                     0.071, 0.065 fF
+vm, en, enb                0.062, 0.060, 0.057 fF
 =========================  ===========
 
 The configuration's own row holds the current of the ring's five slaves,
@@ -486,24 +481,14 @@ layout adds only capacitance.
 =====================  ===========  ===========  ===========
 Row                    tt           ss_cold      ff_hot
 =====================  ===========  ===========  ===========
-vtoi_alone_current     365.95 uA    382.14 uA    356.04 uA
+vtoi_alone_current     365.96 uA    382.16 uA    356.05 uA
 =====================  ===========  ===========  ===========
 
-With the extracted V-to-I in the whole VCO (the bias still a schematic),
-``signoff sim signoff/bail.toml osc --corner tt`` reads 713.6 MHz and a swing
-of 105.2 %, against 712.6 MHz with the V-to-I's schematic.
-``BAIL_JOBS=2 signoff sim signoff/bail.toml range --corner tt -j 1`` chooses
-band 1 at -20 C (370.6 to 1218.6 MHz, Kvco 1.378 to 1.478 GHz/V) and band 2
-at 85 C (392.4 to 1199.7 MHz, Kvco 1.298 to 1.448 GHz/V). The other corners
-and benches have not been run on the drawn V-to-I.
-
-Magic extracts every finger as a transistor of its own, so the V-to-I
-simulates as 241 transistors where its schematic has 89 (with 8 to 60
-fingers in the pass array, MS, M2, MOFF2 and the tap switches). The osc run
-took 58.7 s of user time (``/usr/bin/time``) with the V-to-I extracted
-against 29.2 s with its schematic, both run side by side on a loaded
-machine; two earlier pairs gave 54.5 against 28.2 s and 78.0 against
-43.7 s. The range run above took 1055 s of user time.
+The whole VCO's rows run on this extraction with every other leaf drawn
+(Performance, in the datasheet). The extraction writes the fingers of
+each transistor as one device with a multiplier, so the V-to-I simulates as
+88 MOS devices, the pass array's dummies included, where its schematic has
+95.
 
 Top
 ---
@@ -512,14 +497,14 @@ The top (``bail``) is drawn by ``layout/bail.tcl``, which ``make layout``
 runs after the leaves. It reads the leaves' GDS with ``gds readonly``, so
 that the rppd's EXTBlock is kept, places them round the ring, which keeps
 its own coordinates, and draws the guard ring, the taps and the wiring. The
-outline, guard ring included, is 345.8 x 137.4 um (47513 um2). The pin
-stubs on TopMetal2 reach 1 um beyond it, so sign-off reports 47998 um2.
+outline, guard ring included, is 346.5 x 137.4 um (47609 um2). The pin
+stubs on TopMetal2 reach 1 um beyond it, so sign-off reports 48092 um2.
 
 =========  ===================  ==============================================
 Leaf       Origin (um)          Place
 =========  ===================  ==============================================
 bail_ring  0, 0                 middle
-bail_vtoi  -222.05, -27.7       left of the ring, 3.1 um from it   
+bail_vtoi  -222.73, -27.7       left of the ring, 3.78 um from it  
 bail_buf   67.0, -2.4           right of the ring, its in plate level with out
 bail_bias  -22.25, -75.96       3 um under the ring
 =========  ===================  ==============================================
@@ -640,51 +625,44 @@ Results of the top
 ~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/bail_top.toml`` (signoff 1.6c) ends in SIGNOFF PASS.
-DRC finds no violation in the kit's KLayout deck, LVS matches 180 devices
+DRC finds no violation in the kit's KLayout deck, LVS matches 198 devices
 and 8 ports against ``build/netlist/bail.spice`` (``cells/bail.spice``
-with the leaves' netlists, written by ``make``), and the extraction holds
-3540 fF of wiring. Two runs with ``-j 2`` on a shared machine took 93 and
-126 s of CPU (55 and 74 s of wall time).
+with the leaves' netlists, written by ``make``), and the flat extraction
+holds 3958 fF of wiring.
 
 The configuration's row holds the frequency of the extracted top at 0.6 V
 control in band 1 (``bench/top_osc.spice``, the osc bench on the top). Its
 limits lie 3% outside the spread of the whole VCO built from the leaves'
-own extractions (``signoff sim signoff/bail.toml osc --corner
-tt,ss_cold,ff_hot``). The top's wiring takes 1.2 to 1.5% off the
-frequency.
+own extractions (the osc bench of ``signoff run signoff/bail.toml``). The
+top's wiring takes 1.2 % off the frequency at each corner.
 
 =============================  ===========  ===========  ===========
 Row                            tt           ss_cold      ff_hot
 =============================  ===========  ===========  ===========
-top_osc_f (630 to 823 MHz)     704.1 MHz    639.4 MHz    789.5 MHz
-osc on the leaves' extraction  713.3 MHz    649.6 MHz    799.4 MHz
+top_osc_f (630 to 823 MHz)     704.5 MHz    640.1 MHz    789.3 MHz
+osc on the leaves' extraction  712.8 MHz    647.7 MHz    798.8 MHz
 =============================  ===========  ===========  ===========
-
-With the wider Miller capacitor and the buffer's master latch, the CI
-run of commit 76c668f read top_osc_f at 703.3 MHz at tt, 636.9 MHz at
-ss_cold and 789.2 MHz at ff_hot, with 3780 fF of wiring in the top's
-extraction.
 
 A net whose TopMetal2 passes within 8 um of bare substrate (the gaps
 between the leaves' wells and the corners of the outline) picks up
 capacitance to vsub in Magic's extraction. The table gives each signal net of the top against the sum of its
-pieces in the leaves' own extractions (``signoff extract`` on each
-configuration). The bias lines cross about 30 um of bare substrate between
+pieces in the leaves' own extractions (the netlists that ``make`` writes
+in build/pex). The bias lines cross about 30 um of bare substrate between
 the bias and the V-to-I, and en runs round the outline over bare substrate.
 
 ========  ==============  ==============  ============
 Net       Wiring, top     To vsub, top    To vsub, leaves
 ========  ==============  ==============  ============
-en        125.6 fF        29.59 fF        0.07 fF
-pbias     79.2 fF         5.57 fF         under 0.01 fF
-nbias     70.6 fF         5.40 fF         0.04 fF
-run       29.3 fF         2.84 fF         under 0.01 fF
-vctrl     61.4 fF         2.29 fF         0.01 fF
+en        131.4 fF        29.84 fF        0.09 fF
+pbias     69.9 fF         5.68 fF         under 0.01 fF
+nbias     66.6 fF         5.44 fF         0.02 fF
+run       29.1 fF         2.84 fF         under 0.01 fF
+vctrl     64.4 fF         2.16 fF         under 0.01 fF
 ring      24.8 fF         2.24 fF         under 0.01 fF
-vp        744.5 fF        2.00 fF         0.72 fF
-band0     35.5 fF         1.16 fF         under 0.01 fF
+vp        788.5 fF        1.98 fF         0.71 fF
+band0     37.0 fF         1.15 fF         under 0.01 fF
 clk       9.4 fF          1.07 fF         under 0.01 fF
-band1     43.2 fF         0.26 fF         under 0.01 fF
+band1     46.0 fF         0.24 fF         under 0.01 fF
 ========  ==============  ==============  ============
 
 No row of ``signoff/bail.toml`` has been run on the drawn top. The jitter

@@ -21,7 +21,7 @@ set extent(bail_vtoi) {-11.85 -31.55 186.85 64.45}
 # height, gates up, and source and drain columns on the slaves' 0.88 um grid. The first column and
 # the array's centre height of each, in the leaf's own coordinates:
 set slave {-22.56 21.3}
-set pass {120.29 49.0}
+set pass {123.61 49.0}
 set pitch 0.88
 set origin(bail_ring) {0.0 0.0}
 set steps [expr {int(ceil(([lindex $slave 0] - [lindex $pass 0] + 32.1 + $gap + 186.85) / $pitch - 1e-6))}]
@@ -212,11 +212,11 @@ foreach {name cell x y} {
     vtoi_en    bail_vtoi 1.31 30.0
     vtoi_band1 bail_vtoi 10.36 41.0
     vtoi_band0 bail_vtoi 15.79 35.5
-    vtoi_vctrl bail_vtoi 40.0 25.2
-    vtoi_pbias bail_vtoi 47.21 47.0
-    vtoi_nbias bail_vtoi 52.0 19.6
-    vtoi_gate  bail_vtoi 145.81 58.2
-    vtoi_vp    bail_vtoi 152.0 58.2
+    vtoi_vctrl bail_vtoi 40.0 27.8
+    vtoi_pbias bail_vtoi 44.71 47.0
+    vtoi_nbias bail_vtoi 52.0 21.3
+    vtoi_gate  bail_vtoi 149.13 58.2
+    vtoi_vp    bail_vtoi 154.0 58.2
     vtoi_vss   bail_vtoi 181.0 -2.0
     vtoi_vdd1  bail_vtoi 70.0 58.0
     vtoi_vdd2  bail_vtoi 178.0 -28.0

@@ -20,27 +20,28 @@ foreach net $nets { set track($net) [expr {0.9 + 1.0 * [lsearch $nets $net]}] ; 
 # a long gate's via offset from the gate's centre (mpullup's sits near its left end, to keep nbias short); a
 # pair {name x w l left gate1 middle gate2 right} is two fingers that share their middle diffusion.
 # The mirrors are single devices at a 3.2 um pitch with a dummy at each end. The pbias diodes alternate
-# with the two halves of mdegen, and mndiode sits among the three sinks.
+# with the two halves of mdegen, and mndiode sits among the three sinks. The halves of mdegen sit off
+# the pitch, so that their nbias and degen strips clear the sinks' pbias strips below them.
 set pmos {
-    {mdp1 2.5 2 2 vdd vdd vdd}
-    {mdiode1 5.7 2 2 vdd pbias pbias}
-    {mdegen1 8.9 2 1 degen pbias nbias}
-    {mdiode2 12.1 2 2 vdd pbias pbias}
-    {mdegen2 15.3 2 1 degen pbias nbias}
-    {mdiode3 18.5 2 2 vdd pbias pbias}
-    {mdp2 21.7 2 2 vdd vdd vdd}
+    {mdp1 2.5 1 1 vdd vdd vdd}
+    {mdiode1 5.7 1 1 vdd pbias pbias}
+    {mdegen1 8.0 1 0.5 degen pbias nbias}
+    {mdiode2 12.1 1 1 vdd pbias pbias}
+    {mdegen2 14.3 1 0.5 degen pbias nbias}
+    {mdiode3 18.5 1 1 vdd pbias pbias}
+    {mdp2 21.7 1 1 vdd vdd vdd}
     {mpoff 24.5 0.5 0.13 vdd en pbias}
     {minvp 26.9 0.3 0.13 vdd en disable}
     {mstartset 29.3 0.3 0.13 vdd en start 1}
     {mpullup 37.5 0.15 10 start nbias vdd -3.8}
 }
 set nmos {
-    {mdn1 2.5 1 2 vss vss vss}
-    {msink1 5.7 1 2 vss nbias pbias}
-    {msink2 8.9 1 2 vss nbias pbias}
-    {mndiode 12.1 1 2 vss nbias nbias}
-    {msink3 15.3 1 2 vss nbias pbias}
-    {mdn2 18.5 1 2 vss vss vss}
+    {mdn1 2.5 0.5 1 vss vss vss}
+    {msink1 5.7 0.5 1 vss nbias pbias}
+    {msink2 8.9 0.5 1 vss nbias pbias}
+    {mndiode 12.1 0.5 1 vss nbias nbias}
+    {msink3 15.3 0.5 1 vss nbias pbias}
+    {mdn2 18.5 0.5 1 vss vss vss}
     {msense 21.5 0.3 1 vss nbias start}
     {mnoff 23.9 0.3 0.13 vss disable nbias}
     {minvn 26.3 0.15 0.13 vss en disable}
@@ -168,9 +169,9 @@ foreach p $pmos {
 }
 
 # degeneration rppd along x under the vss strap: degen at its left head, vdd at its right
-set xr 18.99
-set head 18.99
-device rdegen rppd $xr $yRB -rotate 90 w 0.5 l 37.5 bar 0
+set xr 16.74
+set head 16.74
+device rdegen rppd $xr $yRB -rotate 90 w 0.5 l 33 bar 0
 drop degen [expr {$xr - $head}] $yRB
 rect m2 [expr {$xr + $head - 0.2}] [expr {$yRB - 0.15}] [expr {$xv + 0.2}] [expr {$yRB + 0.15}]
 foreach x {4.0 11.0 18.0 25.0 32.0} { rect m1 [expr {$x - 0.2}] [expr {$yRB + 0.7}] [expr {$x + 0.2}] $yVss }

@@ -9,7 +9,7 @@ load bail_vtoi
 set yVss -2.0       ;# p+ strap under the NMOS row (vss)
 set yN 0.0          ;# NMOS diffusions stand on this line
 set yT0 7.0         ;# lowest track of the channel
-set step 0.7        ;# track pitch
+set step 0.65       ;# track pitch
 set yP 54.0         ;# PMOS diffusions hang from this line
 set yVdd 55.25      ;# n+ strap over the PMOS row (vdd)
 set yB -23.0        ;# p+ strap under the resistors (vss)
@@ -18,10 +18,9 @@ set Yb 24.0         ;# top edge of the isolation box
 # One Metal3 track for each net, bottom to top: nets that reach the resistors, then NMOS only, then
 # both rows, then PMOS only, so that the risers from the resistors stay short.
 set order {
-    top tap3 tap2 tap1 vmx vm n1 cz ss sr ena dl1a endl dl2a
+    top tap3 tap2 tap1 vmx vm n1 cz ss sr ena dl1a endl dl2a boost boostb boosts boostbs
     tn tnx tnb d3x nbias
-    vp g q1 r1 d1 e1 e2 vctrl en enb band1 band0 t1b t1 t2b t2 t3b t3 dl1b start startb dl2b endl2
-    boost boostb
+    nbb pbb vp g q1 r1 d1 e1 e2 vctrl en enb band1 band0 t1b t1 t2b t2 t3b t3 dl1b start startb dl2b endl2
     tp tpx tpb gx d1x stx bsx pbias
 }
 foreach net $order { set track($net) [expr {$yT0 + $step * [lsearch $order $net]}] }
@@ -61,7 +60,8 @@ proc high_riser {net x y} {
 
 # A transistor of the kit's generator with its diffusion from x to x + width. Column k of its nf + 1
 # source and drain columns is on net a when k is even and on b when odd. Supply columns run to the
-# strap on the far side of the row; every other column and the gate get a riser to their tracks.
+# strap on the far side of the row; a column on a net written =name is left for the caller to join;
+# every other column and the gate get a riser to their tracks.
 # NMOS stand on yN with their gate contacts above, PMOS hang from yP with theirs below.
 set gap 1.0
 proc mos {type name x w l nf a b g} {
@@ -93,6 +93,8 @@ proc mos {type name x w l nf a b g} {
             } else {
                 rect m1 [expr {$xk - 0.13}] [expr {$yP - 0.1}] [expr {$xk + 0.13}] $yVdd
             }
+        } elseif {[string index $net 0] eq "="} {
+            continue
         } elseif {$type eq "n"} {
             low_riser $net $xk $pin
         } else {
@@ -140,10 +142,11 @@ set logic_p {
     {mbspa 2 0.13 1 vdd bsx enb}     {mbspb 2 0.13 1 bsx boost endl2} {mbsip 2 0.13 1 boostb vdd boost}
 }
 set bias_p {
-    {mtr1 2 2 1 gx vdd pbias}        {mtr2 2 2 1 vdd gx pbias}        {menr 2 0.13 1 gx g enb}
-    {mtp1 2 2 1 tpx vdd pbias}       {menp 4 0.13 2 tpx tp enb}
-    {mtpb1 2 2 1 tpb vdd pbias}      {mtpb2 2 2 1 vdd tpb pbias}      {mtpb3 2 2 1 tpb vdd pbias}
-    {mbp 4 0.13 2 tpb tp boostb}     {mq1 2 1 1 q1 vdd q1}            {mq2 2 1 1 vdd tp q1}
+    {mtr1 1 1 1 gx vdd pbias}        {mtr2 1 1 1 vdd gx pbias}        {menr 2 0.13 1 gx g enb}
+    {mtp1 1 1 1 tpx vdd pbias}       {menp 4 0.13 2 tpx tp enb}
+    {mtpb1 1 1 1 tpb vdd pbb}        {mtpb2 1 1 1 vdd tpb pbb}        {mtpb3 1 1 1 tpb vdd pbb}
+    {mbp 4 0.13 2 tpb tp boostbs}    {mq1 2 1 1 q1 vdd q1}            {mq2 2 1 1 vdd tp q1}
+    {mbfn 1 1 1 vdd nbb pbias}       {mbdp 1 1 1 pbb vdd pbb}
 }
 # the input pairs in units of two fingers, common-centroid with the steering device (3 1 2 3 3 2 1 3)
 set pair_p {}
@@ -162,7 +165,15 @@ set stage_p {
 set x [row p 0.0 $logic_p]
 set x [row p [expr {$x + 1.5}] $bias_p]
 set x [row p [expr {$x + 1.5}] $pair_p]
-set xPR [row p [expr {$x + 1.5}] $stage_p]
+set x [row p [expr {$x + 1.5}] $stage_p]
+# n1's preset switch 2 um on, so that its n1 riser clears the vm riser from RM1's head below. One
+# finger, so that its top column joins the pass array's top strap beside it and no top riser runs
+# down beside the n1 riser (18.6 fF between them cost the loop 2 degrees at ff_hot).
+set xMPe [row p [expr {$x + 2.0}] {{mprp 8 0.13 1 n1 =top startb}}]
+set xMP [expr {$xMPe - 0.15}]
+# the pass array keeps the place that a two-finger mprp gave it: 0.51 um further left, the
+# extraction joined top to sr
+set xPR [expr {$xMPe + 0.51}]
 
 # NMOS row under its partners
 set logic_n {
@@ -179,10 +190,10 @@ set switches {
     {mt1 4 0.13 8 vss tap1 t1}       {mt2 4 0.13 10 vss tap2 t2}      {mt3 4 0.13 12 vss tap3 t3}
 }
 set bias_n {
-    {mtn1 1 2 1 tnx vss nbias}       {menn 4 0.13 1 tn tnx en}
-    {mtnb1 1 2 1 tnb vss nbias}      {mtnb2 1 2 1 vss tnb nbias}      {mtnb3 1 2 1 tnb vss nbias}
-    {mbn 4 0.13 1 tnb tn boost}      {mr1 2 1 1 r1 vss r1}            {mr2 2 1 1 vss tn r1}
-    {menm 4 0.13 1 vmx vss en}
+    {mtn1 0.5 1 1 tnx vss nbias}     {menn 4 0.13 1 tn tnx en}
+    {mtnb1 0.5 1 1 tnb vss nbb}      {mtnb2 0.5 1 1 vss tnb nbb}      {mtnb3 0.5 1 1 tnb vss nbb}
+    {mbn 4 0.13 1 tnb tn boosts}     {mr1 2 1 1 r1 vss r1}            {mr2 2 1 1 vss tn r1}
+    {menm 4 0.13 1 vmx vss en}       {mbdn 0.5 1 1 vss nbb nbb}       {mbfp 0.5 1 1 vss pbb nbias}
 }
 set fold_n {
     {mf1 2 1 1 e1 vss e1}            {mf1o 2 1 1 vss n1 e1}
@@ -190,7 +201,7 @@ set fold_n {
 }
 set stage_n {
     {moff3 1 0.13 1 g vss enb}       {mr 0.8 0.3 2 sr g g}
-    {ms 0.8 0.3 15 ss vp g}          {mswn 5 0.13 4 top vp start}
+    {ms 0.8 0.3 15 ss vp g}          {mswn 5 0.13 4 top vp start}     {mprn 4 0.13 1 top n1 start}
 }
 set x [row n 0.0 $logic_n]
 set x [row n [expr {$x + 1.5}] $switches]
@@ -216,6 +227,12 @@ for {set k 0} {$k <= 60} {incr k} {
     }
 }
 rect m1 [expr {$x0 + 0.88 * 3 - 0.13}] [expr {$yTop - 0.2}] [expr {$x0 + 0.88 * 57 + 0.13}] [expr {$yTop + 0.2}]
+# mprp's top column (its right one) down on Metal2 and along the strap's line on Metal1
+set yMP [expr {$yP - 8.0 + 0.3}]
+cut via1 $xMP $yMP
+wire m2 top [expr {$xMP - 0.105}] [expr {$yTop - 0.15}] [expr {$xMP + 0.105}] [expr {$yMP + 0.36}]
+cut via1 $xMP $yTop
+rect m1 [expr {$xMP - 0.2}] [expr {$yTop - 0.2}] [expr {$x0 + 0.88 * 3}] [expr {$yTop + 0.2}]
 foreach k {12 30 48} { high_riser top [expr {$x0 + 0.88 * $k}] $yTop }
 set g2 [expr {$x0 + 0.88 * 2.5}]
 set g57 [expr {$x0 + 0.88 * 57.5}]
@@ -261,6 +278,8 @@ lassign [res rppd rs 144.0 $y1 2 10] ss vss2
 lassign [res rppd rz 157.0 $y1 1 3.5] n1 cz
 lassign [res rsil rs2 61.0 $y2 1 63] tap1b tap2
 lassign [res rsil rs3 125.0 $y2 1 49] tap2b tap3
+lassign [res rppd rbs 0.0 $y2 0.5 27] boost boosts
+lassign [res rppd rbbs 29.5 $y2 0.5 27] boostb boostbs
 lassign [res rsil rs4 -2.0 $y3 1 176] top tap3b
 lassign [res rppd rm1 -1.0 $y4 2 120] vdd1 vm
 lassign [res rppd rr 149.0 $y4 0.5 19] sr vss3
@@ -268,7 +287,8 @@ lassign [res rppd rdl2 1.0 $y5 0.5 60] endl dl2a
 lassign [res rppd rm2 63.0 $y5 2 106] vmb vmx
 rect m1 $tap2 [expr {$y2 - 0.18}] $tap2b [expr {$y2 + 0.18}]
 foreach {net x y} [list ena $ena $y1 dl1a $dl1a $y1 tap1 $tap1 $y1 ss $ss $y1 n1 $n1 $y1 cz $cz $y1 \
-        tap1 $tap1b $y2 tap2 $tap2b $y2 tap3 $tap3 $y2 top $top $y3 tap3 $tap3b $y3 vm $vm $y4 sr $sr $y4 \
+        tap1 $tap1b $y2 tap2 $tap2b $y2 tap3 $tap3 $y2 \
+        boost $boost $y2 boosts $boosts $y2 boostb $boostb $y2 boostbs $boostbs $y2 top $top $y3 tap3 $tap3b $y3 vm $vm $y4 sr $sr $y4 \
         endl $endl $y5 dl2a $dl2a $y5 vm $vmb $y5 vmx $vmx $y5] {
     high_riser $net $x $y
 }
@@ -280,7 +300,7 @@ foreach {net x y} [list ena $ena $y1 dl1a $dl1a $y1 tap1 $tap1 $y1 ss $ss $y1 n1
 # is not on vss.
 set holes [list \
     $y1 1.35 [list $ena $dl1a $tap1 $ss $n1 $cz] [list $ena $cz] \
-    $y2 0.85 [list $tap1b $tap2 $tap2b $tap3] [list $tap1b $tap3] \
+    $y2 0.85 [list $boost $boosts $boostb $boostbs $tap1b $tap2 $tap2b $tap3] [list $boost $tap3] \
     $y3 0.85 [list $top $tap3b] [list $top $tap3b] \
     $y4 1.35 [list $vdd1 $vm $sr] [list $vdd1 $vss3] \
     $y5 1.35 [list $endl $dl2a $vmb $vmx] [list $endl $vmx]]
@@ -300,10 +320,12 @@ foreach {y half heads ends} $holes {
 }
 
 # MIMs over the rows, each beside the nodes it serves: CC (cz over vp) and CD (vdd over vp) on one
-# vp plate over the second stage, CDL1 and CDL2 (timer nodes over vss) over the start logic. The
+# vp plate over the second stage, CDL1 and CDL2 (timer nodes over vss) over the start logic, CBS and
+# CBBS (the boost switches' gates over vss) over the resistors. The
 # generator stops at 30 um unless told otherwise; the kit's deck allows 5625 um2 a MIM (MIM.g).
-proc mim {name x y size} {
-    set extent [device $name cap_cmim $x $y w $size l $size wmax 75 lmax 75]
+proc mim {name x y size {height ""}} {
+    if {$height eq ""} { set height $size }
+    set extent [device $name cap_cmim $x $y w $size l $height wmax 75 lmax 75]
     keep {m5 m6} {*}$extent
     return $extent
 }
@@ -311,6 +333,8 @@ lassign [mim cc 139.4 17.0 75] ccL ccB ccR ccT
 lassign [mim cd 82.1 34.9 36] cdL cdB cdR cdT
 mim cdl2 9.5 0.25 12.5
 mim cdl1 26.5 -2.0 10
+mim cbs 41.4 -12.35 14 21.9
+mim cbbs 70.0 -10.0 18 17
 rect m5 $cdR $cdB $ccL $cdT
 
 # a via stack from a net's Metal3 track up to Metal5 at x, and on to TopMetal1 through a Metal5
@@ -326,8 +350,8 @@ proc track_up {net x {topmetal 1}} {
     lappend span($net) $x
     return $t
 }
-# the timer capacitors' plates from above or below, CZ's from its left side
-foreach {net x ymim} {dl2a 9.5 5.0 dl1a 26.5 1.5} {
+# the timer and boost capacitors' plates from above or below, CZ's from its left side
+foreach {net x ymim} {dl2a 9.5 5.0 dl1a 26.5 1.5 boosts 41.4 -4.0 boostbs 61.0 -4.0} {
     set t [track_up $net $x]
     rect m6 [expr {$x - 0.82}] [expr {min($t, $ymim) - 0.82}] [expr {$x + 0.82}] [expr {max($t, $ymim) + 0.82}]
 }
@@ -335,10 +359,10 @@ set t [track_up cz 96.5]
 rect m6 [expr {96.5 - 0.65}] [expr {$t - 0.82}] [expr {$ccL + 2.0}] [expr {$t + 0.82}]
 
 # vp up into its plate
-foreach x {111.5 131.5} { track_up vp $x 0 }
+foreach x {111.96 131.5} { track_up vp $x 0 }
 
-# vss up into the timer MIMs' plate, vdd from the n+ strap down onto CD's TopMetal1
-foreach x {9.5 26.5} { stack 1 4 $x $yVss ; cut via4 $x $yVss ; rect m5 [expr {$x - 0.2}] [expr {$yVss - 0.2}] [expr {$x + 0.2}] [expr {$yVss + 0.2}] }
+# vss up into the plates of the timer and boost MIMs, vdd from the n+ strap down onto CD's TopMetal1
+foreach {x y} [list 9.5 $yVss 26.5 $yVss 41.4 -11.0 70.0 -11.0] { stack 1 4 $x $y ; cut via4 $x $y ; rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 stack 1 5 82.1 $yVdd
 topvia 82.1 $yVdd
 rect m6 81.28 [expr {$cdT - 2.0}] 82.92 [expr {$yVdd + 0.82}]
@@ -362,7 +386,7 @@ proc track_pad {net x} {
 riser_pad en 1.31 30.0
 riser_pad band1 10.36 41.0
 riser_pad band0 15.79 35.5
-riser_pad pbias 47.21 47.0
+riser_pad pbias 44.71 47.0
 track_pad vctrl 40.0
 track_pad nbias 52.0
 
@@ -373,9 +397,9 @@ rect m3 [expr {$xGate - 0.2}] [expr {$yP + 0.32}] [expr {$xGate + 0.2}] 58.2
 stack 3 5 $xGate 58.2
 topvia $xGate 58.2
 pad $xGate 58.2
-rect m5 151.69 [expr {$ccT - 0.5}] 152.31 58.2
-topvia 152.0 58.2
-pad 152.0 58.2
+rect m5 153.69 [expr {$ccT - 0.5}] 154.31 58.2
+topvia 154.0 58.2
+pad 154.0 58.2
 
 # vss at the right end of the NMOS row's strap, vdd in the fill
 rect m1 [expr {$xR - 0.1}] [expr {$yVss - 0.2}] 181.2 [expr {$yVss + 0.2}]

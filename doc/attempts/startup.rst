@@ -112,3 +112,10 @@ points but leaves the high ones short of boost, so the 12.5 um capacitor
 balances the two with about 1 ns to spare. A wider margin needs the
 boost's end to leave the reference alone, for example by switching the
 boost mirrors' gates off pbias and nbias instead of opening their drains.
+
+The boost mirrors now take their gates from diodes of their own, as
+suggested above, together with three other changes (Design failures,
+Start-up at the slow corner and 85 C). With the startup row run at both
+ends of the temperature range, the worst point reads 47.51 ns at ss_cold
+and -20 C, in band 0 at 0.3 V on the first enable (``signoff run
+signoff/bail.toml``).

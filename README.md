@@ -39,52 +39,55 @@ low phase without a runt, and a disabled VCO draws no bias current.
 The whole VCO is drawn: the four leaves and the top with its guard ring
 (`layout/`). Every row below simulates the leaves from the project's own
 extraction of their layout, and the model row compares the Verilog-A
-model with that circuit. Every figure comes from one run: `.ci/run` on a
-fresh clone of commit 2ba3442 with an empty HOME, which took 2089 s on 8
-cores (Run time, below) and ended SIGNOFF PASS for the whole VCO (`signoff/bail.toml`),
-each drawn leaf and the top. Corners are tt (1.2 V, 27 C), ss_cold (ss,
+model with that circuit. Every figure comes from one run of
+`signoff run signoff/bail.toml` (signoff 1.6c) on the design as committed
+here, which took 1995 s on 8 cores and ended SIGNOFF PASS, and from
+`signoff run` on each drawn leaf's configuration and the top's, each
+SIGNOFF PASS on the same design. Corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows run at both
 temperature ends of every corner and show the worse end, and rows with
 several points show their worst value or their span.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.5 |  |  | extracted |
-| swing at clk | at least 90 % | 105.1 | 108.1 | 103.6 | extracted |
-| range_low, f(0.3 V) in the covering band | at most 500 MHz | 391.0 | 406.9 | 380.3 | extracted |
-| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1198.5 | 1227.6 | 1184.3 | extracted |
-| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.297 to 1.483 | 1.298 to 1.505 | 1.277 to 1.505 | extracted |
-| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.59 | 1.02 | 1.73 | extracted |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 1.29 to 2.94 | 1.38 to 4.91 | 1.11 to 2.16 | extracted |
-| jitter_stretch | at most 8 ps | 2.94 | 4.91 | 2.16 | extracted |
-| jitter_floor (own row) | at most 1.5 ps | 0.156 | 0.140 | 0.236 | extracted |
-| jitter_drift (own row) | at most 0.3 ps | 0.140 | 0.123 | 0.196 | extracted |
-| ring_symmetry | at most 5 % | 4.27 | 3.17 | 4.54 | extracted |
-| startup, re-enables included | at most 50 ns | 39.11 | 49.02 | 36.25 | extracted |
+| osc_tt, frequency at 0.6 V, band 1 | 700 to 900 MHz | 712.8 |  |  | extracted |
+| swing at clk | at least 90 % | 105.0 | 108.1 | 103.6 | extracted |
+| range_low, f(0.3 V) in the covering band | at most 500 MHz | 389.4 | 402.7 | 379.8 | extracted |
+| range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1196.8 | 1234.8 | 1184.0 | extracted |
+| kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.296 to 1.482 | 1.313 to 1.543 | 1.277 to 1.504 | extracted |
+| supply, 1.08 to 1.32 V, every band | at most 15 % | 1.35 | 0.91 | 1.75 | extracted |
+| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.46 to 3.18 | 4.03 to 5.87 | 2.13 to 3.11 | extracted |
+| jitter_stretch | at most 8 ps | 3.18 | 5.87 | 3.11 | extracted |
+| jitter_floor (own row) | at most 1.5 ps | 0.174 | 0.172 | 0.247 | extracted |
+| jitter_drift (own row) | at most 0.3 ps | 0.154 | 0.149 | 0.206 | extracted |
+| ring_symmetry | at most 5 % | 4.27 | 3.17 | 4.55 | extracted |
+| startup, both temperature ends, re-enables included | at most 50 ns | 42.44 | 47.51 | 30.60 | extracted |
 | ref_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted |
-| loop_pm | at least 45 deg | 57.31 | 64.43 | 50.69 | extracted |
-| power at 800 MHz | at most 1.6 mW | 1.388 |  |  | extracted |
-| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 783.2 to 817.6 |  |  | extracted |
-| model, worst of 20 points | at most 3 % | 0.855 | 0.621 | 0.687 | model against extracted |
-| disable_pulse (own row) | at least 40 % | 47.78 | 46.77 | 47.59 | extracted |
+| loop_pm | at least 45 deg | 55.42 | 62.69 | 48.56 | extracted |
+| power at 800 MHz | at most 1.6 mW | 1.422 |  |  | extracted |
+| f_mismatch, mean and 3 sigma of 40 samples | 740 to 860 MHz | 783.7 to 813.8 |  |  | extracted |
+| model, worst of 20 points | at most 3 % | 0.941 | 1.241 | 0.539 | model against extracted |
+| disable_pulse (own row) | at least 40 % | 47.80 | 46.79 | 47.61 | extracted |
 | disable_stop (own row), clk ends low | 1 | 1 | 1 | 1 | extracted |
-| disable_current (own row) | at most 3 uA | 1.223 | 0.910 | 2.439 | extracted |
-| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0032 | 0.0030 | 0.0034 | extracted |
+| disable_current (own row) | at most 3 uA | 1.227 | 0.909 | 2.519 | extracted |
+| vp_injection (own row), vdd - vp per 15 mV of vsub | at most 0.2 mV | 0.0034 | 0.0031 | 0.0036 | extracted |
 
 The drawn cells pass their own configurations in the same run
 (`signoff run signoff/bail_ring.toml`, `bail_buf`, `bail_bias`,
 `bail_vtoi` and `bail_top`): DRC in the kit's KLayout deck, LVS, and a
-row on the extracted block. The top reads 703.3 MHz at 0.6 V in band 1 at
-tt, 636.9 MHz at ss_cold and 789.2 MHz at ff_hot (top_osc_f, 630 to
-823 MHz), about 1.3 % below the VCO built from the leaves' own
-extractions. The VCO covers 47998 um2 with its guard ring.
+row on the extracted block. The top reads 704.5 MHz at 0.6 V in band 1 at
+tt, 640.1 MHz at ss_cold and 789.3 MHz at ff_hot (top_osc_f, 630 to
+823 MHz), 1.2 % below the VCO built from the leaves' own extractions at
+each corner (the osc bench of the same run). The VCO covers 48092 um2
+with its guard ring.
 
 The jitter row binds the guard ring on a pin of its own, the tie that
 gave the least jitter at ss_cold and ff_hot in `make ties` on the drawn
 design (Jitter attempts, Drawn V-to-I and top). In the same run the 800
-MHz point lay at 0.671 V in band 1 at tt, 0.731 V at ss_cold and 0.601 V
-at ff_hot. The startup row at ss_cold (49.02 ns against 50) has the least
-margin (Start-up attempts, Drawn V-to-I).
+MHz point lay at 0.671 V in band 1 at tt, 0.730 V at ss_cold and 0.601 V
+at ff_hot. The rows with the least margin are the startup row at ss_cold
+and -20 C (47.51 ns against 50, in band 0 at 0.3 V on the first enable) and
+loop_pm at ff_hot (48.56 degrees against 45, band 0 at 0.6 V).
 
 `signoff/pending`, the list of what is still open, is empty, and
 `doc/attempts/` records what was tried.
@@ -184,17 +187,17 @@ two frequencies and its error as `f_err_pct`, which the model row holds
 to 3 %. It makes 20 whole-circuit runs, four V-to-I runs of 600 ns
 without oscillation, two ring runs of 168 and 88 ns, and one model run.
 Its figures are in the table of results, and its planted fault reruns it
-at every corner, which takes most of the 296 s of the faults check.
+at every corner, which takes most of the 264 s of the faults check.
 
 The planted fault `tests/faults/tap2_gate_vctrl.patch` wires the gate of
 the tap2 switch to vctrl, in the schematic and in the drawn V-to-I, so the
 current of bands 0 to 2 steps between two strings partway through the
 control span. The model row catches it, because a smooth curve of vdd - vp
 against vctrl no longer follows those bands. In the faults check of the
-CI run named under Results, the patched copy read 4.55 % at tt, 3.45 % at
-ss_cold and 1.71 % at ff_hot. The first planted fault,
+run named under Results, the patched copy read 4.62 % at tt, 3.75 % at
+ss_cold and 1.65 % at ff_hot. The first planted fault,
 `tests/faults/decode_t1_and.patch`, runs band 1 on band 0's string, and
-osc_tt read 562.7 MHz on its copy in the same run.
+osc_tt read 562.9 MHz on its copy in the same run.
 
 `make study` fits the model at tt through the model bench and runs a
 charge-pump PLL around it in every band, with a 50 MHz reference, a divider
@@ -202,14 +205,14 @@ of 16, a 50 uA pump and a second-order loop filter. It writes the control
 voltage at lock and the lock time (the last time vctrl lies more than 2 mV
 from its final value) to `build/study/study.md`.
 
-With the model fitted at tt in the CI run named under Results, the study
+With the model fitted at tt in the run named under Results, the study
 read as below (`tclsh bench/model_study.tcl` on that run's tt folder of
 the model bench, which is what `make study` does after its own fit).
 
 | Band | Target | Control at lock | Lock time |
 |---|---|---|---|
-| 0 | 800 MHz | 0.8292 V | 1.62 us |
-| 1 | 800 MHz | 0.6717 V | 0.89 us |
+| 0 | 800 MHz | 0.8293 V | 1.62 us |
+| 1 | 800 MHz | 0.6717 V | 0.90 us |
 | 2 | 800 MHz | 0.5330 V | 0.92 us |
 | 3 | 800 MHz | 0.4215 V | 1.50 us |
 
