@@ -22,8 +22,10 @@ vdd        supply     clean supply, 1.08 to 1.32 V; biases every n-well and
                       every isolation ring
 vss        ground     sources of every NMOS and the isolated p-wells
 vsub       ground     p+ guard ring on a pin of its own
-en         input      enable, active high
-band1:0    input      band select, binary, 0 is the slowest band
+en         input      enable, active high; held low until vdd is up, and
+                      start-up is timed from its rise on a settled supply
+band1:0    input      band select, binary, 0 is the slowest band; static,
+                      chosen at the operating temperature
 vctrl      input      control voltage, 0.3 to 0.9 V, gates only
 clk        output     full-swing clock into a divider input of 20 fF
 =========  =========  ==========================================================
@@ -41,15 +43,33 @@ Load on clk           20 fF (a divider input)
 Devices               sg13_lv MOS, rppd and rsil resistors, MIM capacitors
 ====================  ======================================================
 
-Each band covers 500 MHz to 1 GHz with margin at every corner. With en
-low the ring stops, clk is held low and the bias is off.
+At every corner and at both ends of the temperature range some band
+covers 500 MHz to 1 GHz over 0.3 to 0.9 V, and the range rows under
+Performance give that band's ends. Not every band does: at tt and 27 C,
+band 0 spans 238.6 to 878.3 MHz and band 3 569.2 to 1640.0 MHz, so only
+bands 1 and 2 cover the range there (the model bench of the run named
+under Performance). Nothing in the IP follows temperature, so the band
+must be chosen at the operating temperature, because a band held across
+the temperature range does not cover 500 MHz to 1 GHz at every corner.
+At ss and 1.08 V, band 1 spans 288.3 to 1017.8 MHz at -20 C but reaches
+only 803.6 MHz at 85 C, and band 3 spans 402.7 to 1234.8 MHz at 85 C but
+starts at 508.1 MHz at -20 C. Band 2 covers both ends there, with 0.2 %
+to spare at 85 C (1002.0 MHz), but starts at 624.6 MHz at ff and -20 C
+(the range bench of the same run).
+
+en must be held low until vdd is up: the start-up row counts from en
+rising on a settled supply, and an enable during a fast supply ramp is not
+covered by it. With en low the ring stops and the bias is off. After a
+disable, and once the supply has settled, clk is held low; a fast
+power-up can give a few clk pulses before en has first been high (no
+bench of the project ramps the whole VCO's supply).
 
 After power-up with en low, the buffer's master latch can start set.
-clk is then still held low, but the buffer rests at its trip point and
-draws 124.65 uA at tt, 16.35 uA at ss_cold and 383.7 uA at ff_hot until en
-has been high once (``signoff sim signoff/bail.toml poweron --corner
-tt,ss_cold,ff_hot``, Design review, case 20). A chip that needs the
-disabled current from power-up must pulse en once.
+The buffer then rests at its trip point and draws 124.65 uA at tt,
+16.35 uA at ss_cold and 383.7 uA at ff_hot until en has been high once
+(``signoff sim signoff/bail.toml poweron --corner tt,ss_cold,ff_hot``,
+Design review, case 20). A chip that needs the disabled current from
+power-up must pulse en once.
 
 Integration
 -----------
@@ -285,7 +305,7 @@ their worst value or their span.
      - 0.91
      - 1.75
      - extracted
-   * - jitter, 64 periods, aggressor running, own-pin tie
+   * - jitter, 64 periods, aggressor running 40 ns before, own-pin tie
      - at most 15 ps
      - 0.46 to 3.18
      - 4.03 to 5.87
@@ -375,3 +395,10 @@ their worst value or their span.
      - 0.0031
      - 0.0036
      - extracted
+
+Each jitter window of 64 periods opens at least 198 ns after en rises:
+the quiet window of the floor and drift rows at 198 ns, and each
+aggressor window 40 ns after its aggressor starts and 240 ns or more
+after en (the jitter bench of the same run). Periods taken from 40 ns
+after enable still hold the last of the start-up's drift (Design review,
+case 13).

@@ -46,7 +46,12 @@ here, which took 1995 s on 8 cores and ended SIGNOFF PASS, and from
 SIGNOFF PASS on the same design. Corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows run at both
 temperature ends of every corner and show the worse end, and rows with
-several points show their worst value or their span.
+several points show their worst value or their span. At every corner and
+temperature end some band covers 500 MHz to 1 GHz, and the range rows give
+that band's ends; not every band does. Each jitter window of 64 periods
+opens at least 198 ns after en rises: the quiet window of the floor and
+drift rows at 198 ns, each aggressor window 40 ns after its aggressor
+starts and 240 ns or more after en.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -56,7 +61,7 @@ several points show their worst value or their span.
 | range_high, f(0.9 V) in the covering band | at least 1000 MHz | 1196.8 | 1234.8 | 1184.0 | extracted |
 | kvco, every 0.1 V step | 0.7 to 2.2 GHz/V | 1.296 to 1.482 | 1.313 to 1.543 | 1.277 to 1.504 | extracted |
 | supply, 1.08 to 1.32 V, every band | at most 15 % | 1.35 | 0.91 | 1.75 | extracted |
-| jitter, 64 periods, aggressor running, own-pin tie | at most 15 ps | 0.46 to 3.18 | 4.03 to 5.87 | 2.13 to 3.11 | extracted |
+| jitter, 64 periods, aggressor running 40 ns before, own-pin tie | at most 15 ps | 0.46 to 3.18 | 4.03 to 5.87 | 2.13 to 3.11 | extracted |
 | jitter_stretch | at most 8 ps | 3.18 | 5.87 | 3.11 | extracted |
 | jitter_floor (own row) | at most 1.5 ps | 0.174 | 0.172 | 0.247 | extracted |
 | jitter_drift (own row) | at most 0.3 ps | 0.154 | 0.149 | 0.206 | extracted |
@@ -107,8 +112,8 @@ case 17).
 | vdd | supply | clean supply, 1.08 to 1.32 V, bias of every n-well and of the isolation rings |
 | vss | ground | sources of every NMOS and the isolated p-wells that hold every NMOS and poly resistor |
 | vsub | ground | p+ guard ring on a pin of its own; the substrate side of every n-well and isolation junction, no device body |
-| en | input | enable, active high; low stops the ring in clk's low phase and turns off the bias |
-| band1, band0 | input | band select, binary, 0 is the slowest band |
+| en | input | enable, active high; low stops the ring in clk's low phase and turns off the bias; held low until vdd is up, because start-up is timed from its rise on a settled supply and a fast power-up can give a few clk pulses before en has first been high |
+| band1, band0 | input | band select, binary, 0 is the slowest band; static, chosen at the operating temperature, because no band covers 500 MHz to 1 GHz at every corner and temperature (the datasheet's Operating conditions) |
 | vctrl | input | control voltage, 0.3 to 0.9 V, gates only |
 | clk | output | full-swing clock into the divider (20 fF) |
 
