@@ -539,9 +539,9 @@ along the closed ring takes that stretch into its own width, so no stretch
 is counted twice. ``layout/substrate.tcl`` treats each tap as a line contact
 of length L and width w, reaching out to s, half the mean distance between
 taps (the outline's area over twice the whole tap length), and sums the
-conductances pi L / (rho ln(4 s / w)). The 44 taps are 2190 um long in all
+conductances pi L / (rho ln(4 s / w)). The 44 taps are 2192 um long in all
 and 21.7 um apart on average, which gives a guard ring resistance of
-223.9 Ohm (the planned floorplan gave 198.9 Ohm). The n-wells and the
+223.0 Ohm (the planned floorplan gave 198.9 Ohm). The n-wells and the
 isolation boxes are those of the placed leaves, with 775.5 fF of n-well
 junction at 1.2 V. ``make`` writes the model to ``build/substrate.spice``,
 which must equal the committed ``bench/substrate.spice``.

@@ -43,7 +43,9 @@ model with that circuit. Every figure comes from one run of
 `signoff run signoff/bail.toml` (signoff 1.6c) on the design as committed
 here, which took 1995 s on 8 cores and ended SIGNOFF PASS, and from
 `signoff run` on each drawn leaf's configuration and the top's, each
-SIGNOFF PASS on the same design. Corners are tt (1.2 V, 27 C), ss_cold (ss,
+SIGNOFF PASS on the same design. `.ci/run` on a fresh clone of commit
+f00b836, which holds the same design, with an empty HOME printed the same
+rows and ended SIGNOFF PASS for every configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C). The range rows run at both
 temperature ends of every corner and show the worse end, and rows with
 several points show their worst value or their span. At every corner and
@@ -97,13 +99,13 @@ loop_pm at ff_hot (48.56 degrees against 45, band 0 at 0.6 V).
 `signoff/pending`, the list of what is still open, is empty, and
 `doc/attempts/` records what was tried.
 
-Run time: `.ci/run` on fresh clones of the same design took 1544 s
-(commit 4d32378), 1759 s (44d0af5, documents only) and 2089 s (2ba3442,
-the extraction's capacitors sorted, which moves no simulation's cost: one
-whole-VCO deck took 26 to 38 s alone on this machine with either order,
-minutes apart). The work is the same in each, and the host's speed sets
-the time, which therefore lies on both sides of 30 minutes (Design review,
-case 17).
+Run time: `.ci/run` on the fresh clone of commit f00b836 took 2450 s on
+8 cores, of which the whole VCO's rows took 2014 s and its planted faults
+297 s; its closing line read 0 s of CPU time, because `times` ran in a
+pipe, which `.ci/run` no longer does. Fresh clones of the design before
+(commits 4d32378, 44d0af5 and 2ba3442) took 1544, 1759 and 2089 s, so
+the time lies on both sides of 30 minutes with the host's speed (Design
+review, case 17).
 
 ## Pins
 
