@@ -661,6 +661,6 @@ T {feeds mbdp from nbias} 3520 1890 0 0 0.2 0.2 {}
 T {about 6 ns with cbs, so the boost current fades out} 3730 1890 0 0 0.2 0.2 {}
 T {with rbs} 3830 1890 0 0 0.2 0.2 {}
 T {as rbs} 3730 2190 0 0 0.2 0.2 {}
-T {as cbs} 3830 2190 0 0 0.2 0.2 {}
-T {holds n1 on the string top during the start pulse, so the second stage leaves it near balance} 2370 1590 0 0 0.2 0.2 {}
-T {with mprn} 2570 1590 0 0 0.2 0.2 {}
+T {as cbs, about the same area, shaped to fit over the resistors} 3830 2190 0 0 0.2 0.2 {}
+T {holds n1 on the string top during the start pulse, so the second stage leaves it near balance; minimum length for the least channel charge onto n1 when start falls} 2370 1590 0 0 0.2 0.2 {}
+T {with mprn, twice its width for the pmos's weaker drive; one finger, so its top column joins the pass array's strap} 2570 1590 0 0 0.2 0.2 {}
